@@ -1,0 +1,38 @@
+* ============================================================================
+* osc_fixture.spice : tick_osc with its sources and OSC load
+* ============================================================================
+
+* ---------------------------------------------------------------------------
+* Supplies and reference
+* ---------------------------------------------------------------------------
+
+VDD   VDD  0    {vdd}
+VREFS VREFS 0   0.6
+RREF  VREFS VREF 10k
+
+* ---------------------------------------------------------------------------
+* Trim pins from the rails
+* ---------------------------------------------------------------------------
+
+VT0   TRIM0 0   {trim0*vdd}
+VT1   TRIM1 0   {trim1*vdd}
+VT2   TRIM2 0   {trim2*vdd}
+VT3   TRIM3 0   {trim3*vdd}
+
+* ---------------------------------------------------------------------------
+* PD through two kit inverters, released at 100 ns
+* ---------------------------------------------------------------------------
+
+VPDS  PDS  0    PWL(0 {vdd} 100n {vdd} 102n 0)
+XPDI1 PDN  PDS  VDD 0 sg13g2_inv_1
+XPDI2 PD   PDN  VDD 0 sg13g2_inv_1
+
+* ---------------------------------------------------------------------------
+* Macro and the counter cells that OSC drives
+* ---------------------------------------------------------------------------
+
+XDUT  VDD 0 VREF PD TRIM0 TRIM1 TRIM2 TRIM3 OSC tick_osc
+XL1   OSCN1 OSC VDD 0 sg13g2_inv_1
+XL2   OSCN2 OSC VDD 0 sg13g2_inv_1
+XL3   OSCN3 OSC VDD 0 sg13g2_inv_1
+XL4   CLKL  OSC OSCN1 VDD 0 sg13g2_and2_1

@@ -1,0 +1,93 @@
+* wake: tick_osc with tick_ready, supply ramp and four wake-ups
+
+.param trim3=1 trim2=0 trim1=0 trim0=0
+.include ../spice/tick_osc.spice
+.include ../build/logic/tick_ready.spice
+
+* ---------------------------------------------------------------------------
+* Schedule, seconds
+* ---------------------------------------------------------------------------
+
+.param ramp_end    = 1u
+.param rst_release = 1.5u
+.param trip_arm    = 10u
+.param trip_wake   = 12.5u
+.param short_sleep = 21.5u
+.param short_wake  = 22.5u
+.param long_sleep  = 31.5u
+.param long_wake   = 36.5u
+.param hold_start  = {long_wake - 20n}
+.param run_end     = 45.5u
+.param edge        = 2n
+
+* ---------------------------------------------------------------------------
+* Supplies and reference
+* ---------------------------------------------------------------------------
+
+VDD   VDD   0    PWL(0 0 {ramp_end} {vdd})
+VREFS VREFS 0    0.6
+RREF  VREFS VREF 10k
+
+VT0   TRIM0 0    {trim0*vdd}
+VT1   TRIM1 0    {trim1*vdd}
+VT2   TRIM2 0    {trim2*vdd}
+VT3   TRIM3 0    {trim3*vdd}
+
+* ---------------------------------------------------------------------------
+* Reset and power-down request through kit cells
+* ---------------------------------------------------------------------------
+
+VRSTS RSTS  0    PWL(0 0 {rst_release} 0 {rst_release + edge} {vdd})
+XRST1 RSTB  RSTS VDD 0 sg13g2_inv_1
+XRST2 RST_N RSTB VDD 0 sg13g2_inv_1
+
+VPDS  PDS   0    PWL(0 0 {short_sleep} 0 {short_sleep + edge} {vdd}
++                  {short_wake} {vdd} {short_wake + edge} 0
++                  {long_sleep} 0 {long_sleep + edge} {vdd}
++                  {long_wake} {vdd} {long_wake + edge} 0)
+XPDI1 PDN   PDS  PDT VDD 0 sg13g2_nor2_1
+XPDI2 PD    PDN  VDD 0 sg13g2_inv_1
+
+* Trip sleep: a bench switch with hysteresis latches PDT high at the first
+* TA fall after trip_arm and holds it until trip_wake, so pd rises as CA
+* reaches its trip point at every corner without a second run.
+VARM  ARM   0    PWL(0 0 {trip_arm} 0 {trip_arm + edge} {vdd}
++                  {trip_wake} {vdd} {trip_wake + edge} 0)
+STRIP ARM   PDT  ARM xdut.ta STRIP
+RTRIP PDT   0    100k
+.model STRIP sw vt={0.25*vdd} vh={0.5*vdd} ron=10 roff=1e12
+
+* Long sleep: bench switches on the inner nets pull TA and TB low for the
+* last 20 ns of the sleep against the power-down pull-ups. They open at the
+* pd source edge, ahead of the macro's own release through the counter.
+VHOLD HOLD  0    PWL(0 0 {hold_start} 0 {hold_start + 1n} {vdd}
++                  {long_wake} {vdd} {long_wake + 1n} 0)
+SHTA  xdut.ta 0  HOLD 0 SHOLD
+SHTB  xdut.tb 0  HOLD 0 SHOLD
+.model SHOLD sw vt={vdd/2} vh=0 ron=10 roff=1e12
+
+* ---------------------------------------------------------------------------
+* Macro, counter and CLK load
+* ---------------------------------------------------------------------------
+
+XDUT  VDD 0 VREF OSC_PD TRIM0 TRIM1 TRIM2 TRIM3 OSC tick_osc
+XCNT  OSC PD RST_N CLK CLK_OK OSC_PD VDD 0 tick_ready
+XLC1  CLKN1 CLK    VDD 0 sg13g2_inv_1
+XLC2  CLKN2 CLK    VDD 0 sg13g2_inv_1
+XLK1  OKN   CLK_OK VDD 0 sg13g2_inv_1
+
+.tran 1n {run_end}
+
+.control
+save v(vdd) v(pd) v(rst_n) v(osc) v(clk) v(clk_ok) v(osc_pd)
++    v(xdut.ta) v(xdut.ca) v(xdut.cb) v(xdut.nd) v(xdut.vb1)
+run
+rusage cputime
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata wake.dat v(vdd) v(pd) v(rst_n) v(osc) v(clk) v(clk_ok) v(osc_pd)
++    v(xdut.ta) v(xdut.ca) v(xdut.cb) v(xdut.nd) v(xdut.vb1)
+.endc
+
+.end

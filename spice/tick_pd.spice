@@ -1,0 +1,32 @@
+* ============================================================================
+* tick_pd.spice : power-down buffer, VREF pass gate and node parking
+* ============================================================================
+
+.subckt tick_pd VDD VSS PD PDB VREF VREFI VB1 VB2 VA ND TA TB
+
+* PD buffer, drives the footer gates
+XBP   PDB  PD   VDD  VDD sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XBN   PDB  PD   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+
+* VREF pass gate into N0 and its pull-down
+XTN   VREFI PDB VREF VSS sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XTP   VREFI PD  VREF VDD sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XRN   VREFI PD  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* bias lines pulled up, mirrors off
+XUB1  VB1  PDB  VDD  VDD sg13_lv_pmos w=0.42u l=0.3u as=0.143p ad=0.143p ps=1.52u pd=1.52u
+XUB2  VB2  PDB  VDD  VDD sg13_lv_pmos w=0.42u l=0.3u as=0.143p ad=0.143p ps=1.52u pd=1.52u
+
+* comparator outputs held high, so no trip is read at release
+XUTA  TA   PDB  VDD  VDD sg13_lv_pmos w=0.42u l=0.3u as=0.143p ad=0.143p ps=1.52u pd=1.52u
+XUTB  TB   PDB  VDD  VDD sg13_lv_pmos w=0.42u l=0.3u as=0.143p ad=0.143p ps=1.52u pd=1.52u
+
+* VA parked at VREF, near its working level, with the trim string open
+XVAN  VA   PD   VREF VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XVAP  VA   PDB  VREF VDD sg13_lv_pmos w=0.42u l=0.13u as=0.143p ad=0.143p ps=1.52u pd=1.52u
+
+* ND parked at VREF, close to its working level, so the loop restarts fast
+XHN   ND   PD   VREF VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XHP   ND   PDB  VREF VDD sg13_lv_pmos w=0.42u l=0.13u as=0.143p ad=0.143p ps=1.52u pd=1.52u
+
+.ends tick_pd
