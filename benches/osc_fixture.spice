@@ -9,6 +9,8 @@
 VDD   VDD  0    {vdd}
 VREFS VREFS 0   0.6
 RREF  VREFS VREF 10k
+* reference line load, which also keeps ngspice's steps on VREF finite
+CREF  VREF 0    1p
 
 * ---------------------------------------------------------------------------
 * Trim pins from the rails

@@ -7,6 +7,7 @@
 VDD   VDD  0    {vdd}
 VREFS VREFS 0   0.6
 RREF  VREFS VREF 10k
+CREF  VREF 0    1p
 VT0   TRIM0 0   {trim0*vdd}
 VT1   TRIM1 0   {trim1*vdd}
 VT2   TRIM2 0   {trim2*vdd}

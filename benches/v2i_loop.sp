@@ -7,6 +7,7 @@
 VDD   VDD  0    {vdd}
 VREFS VREFS 0   0.6
 RREF  VREFS VREF 10k
+CREF  VREF 0    1p
 VPD   PD   0    0
 
 VT0   TRIM0 0   0
