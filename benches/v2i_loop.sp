@@ -32,6 +32,10 @@ VTB   TB   0    {vdd/2}
 * Blackman: Z(VA) = Zol/(1+T), where Zol has P4's gate held still. The
 * capacitor at VB2 is altered from nothing to 1 F to take Zol.
 IINJ  0    VA   DC 0 AC 1
+
+* bias line capacitance, from the admittance at 20 MHz
+IVB1  0    VB1  DC 0 AC 0
+IVB2  0    VB2  DC 0 AC 0
 CBRK  VB2  0    1e-18
 
 .ac dec 20 1k 1g
@@ -61,6 +65,18 @@ foreach code 0 8 15
   ac dec 20 1k 1g
   wrdata open_$code v(va)
 end
+
+alter cbrk c = 1e-18
+alter iinj acmag = 0
+alter ivb1 acmag = 1
+ac lin 1 20meg 20meg
+let vb1_cap_ff = 1e15*imag(1/v(vb1))/(2*pi*20e6)
+print vb1_cap_ff
+alter ivb1 acmag = 0
+alter ivb2 acmag = 1
+ac lin 1 20meg 20meg
+let vb2_cap_ff = 1e15*imag(1/v(vb2))/(2*pi*20e6)
+print vb2_cap_ff
 .endc
 
 .end

@@ -1,0 +1,77 @@
+.. ==========================================================================
+.. design_notes.rst : design failures met, with cause and fix
+.. ==========================================================================
+
+====================
+tick design notes
+====================
+
+Each entry is a failure seen in a simulation of the schematic, with its cause
+and the change that cleared it. Figures come from ``signoff sim`` runs of the
+named bench on the schematic, or from scratch copies of those decks with one
+device changed, as stated.
+
+1. Temperature drift of the first cut
+=====================================
+
+With k0/k1 = 1.3 (N1 at 2/18.2 um) the mid-code frequency at tt and 1.2 V
+fell from 1.924 MHz at -40 C to 1.803 MHz at 125 C, 6.4 % peak to peak. The
+converter alone was nearly flat (VA rose 0.1 mV/K against the resistor's
+170 ppm/K). The loss came from the comparator. Its decision delay grew from
+13.7 ns to 22.5 ns over temperature, because N4's transconductance falls and
+TA must still swing from VDD to the latch threshold.
+
+The ratio was raised until the whole circuit was flat. N1 is now 2/28 um
+(k0/k1 = 2.0, a = 1.41), which gave 2.1 % at 1.2 V in the same scratch
+sweep. The plan's estimate of a = 1.15 covers the converter alone.
+
+2. Converter loop phase margin
+==============================
+
+The first nulling resistor (4 squares of rppd, about 1 kohm) left the right
+half-plane zero of N1's small gm near the crossover. ``v2i_loop`` at tt gave
+27 to 33 degrees. With N1 lengthened the fast corner fell to 24 degrees. A
+nulling resistor of 200 um of rppd at w = 0.5 um (about 100 kohm) and a Miller
+capacitor of 26 x 26 um cap_cmim (about 1.0 pF) give 70 to 71 degrees at tt,
+79 to 85 at slow and 51 to 53 at fast over codes 0000, 1000 and 1111.
+
+3. Drift at 1.08 V
+==================
+
+After change 1, the trim bench at tt showed 5.5 % drift at 1.08 V against
+0.9 % at 1.2 V. The frequency rose at 125 C. The larger ratio lifts Vgs1 to
+0.79 V at 125 C, which left P4 only 0.29 V of drain-source voltage, so P4 fell
+out of saturation and the mirror P3 to P6 and P7 copied more than the current
+in R. P3, P4, P6 and P7 are now 4/3 um (lower overdrive), which brought the
+1.08 V drift to 0.5 % in a scratch sweep.
+
+4. Short first OSC pulse after release
+======================================
+
+The first OSC pulse after power-down was 92 ns long, 18 % of the period,
+and the first edge came 126 ns after release. VA was pulled to ground in
+power-down, so N1 was off at release. ND then ran up to 1.1 V, N2 pulled VB2
+to 0.42 V against 0.62 V settled, and Ic overshot for about 500 ns.
+
+VA is now parked at VREF through a pass gate, and the trim string gets an
+NMOS footer that PDB opens in power-down, so the parking draws no current.
+The first pulse is 231 ns (46 % of the period) at tt in a scratch copy of
+the osc deck, and settles from the third edge on. Edges 3 to 7 are used by
+the osc bench for the same reason.
+
+5. Timestep too small on VREF
+=============================
+
+The trim bench at the fast corner, code 0010, 1.32 V and 125 C stopped with
+"Timestep too small" on node vref. The bench fed VREF through 10 kohm into
+gates alone. A 1 pF line capacitance on VREF is now part of every bench that
+feeds the macro, as a real reference line has.
+
+6. Headroom of N1 and P1
+========================
+
+With N2 at 0.5/6 um, ND sat at 0.74 V at 27 C and 0.86 V at 125 C, which
+leaves P1 too little drain-source voltage at 1.08 V. With N2 at 0.7/6 um, an
+operating point of the osc deck at tt holds ND between 0.58 V (-40 C) and
+0.67 V (125 C) at both 1.08 V and 1.2 V, so P1 keeps 0.41 V at 1.08 V and
+125 C.
