@@ -4,28 +4,29 @@
 .include ../spice/tick_osc.spice
 .include ../build/logic/tick_ready.spice
 
-VDD   VDD  0    {vdd}
-VREFS VREFS 0   0.6
+* supplies ramp from 0 V with PD high, so the start needs no operating point
+VDD   VDD  0    PWL(0 0 200n {vdd})
+VREFS VREFS 0   PWL(0 0 200n 0.6)
 RREF  VREFS VREF 10k
 CREF  VREF 0    1p
-VT0   TRIM0 0   {trim0*vdd}
-VT1   TRIM1 0   {trim1*vdd}
-VT2   TRIM2 0   {trim2*vdd}
-VT3   TRIM3 0   {trim3*vdd}
+VT0   TRIM0 0   PWL(0 0 200n {trim0*vdd})
+VT1   TRIM1 0   PWL(0 0 200n {trim1*vdd})
+VT2   TRIM2 0   PWL(0 0 200n {trim2*vdd})
+VT3   TRIM3 0   PWL(0 0 200n {trim3*vdd})
 
 * PD high from the start, through two kit inverters on their own supply
-VLOG  VLOG 0    {vdd}
-VPDS  PDS  0    {vdd}
+VLOG  VLOG 0    PWL(0 0 200n {vdd})
+VPDS  PDS  0    PWL(0 0 200n {vdd})
 XPDI1 PDN  PDS  VLOG 0 sg13g2_inv_1
 XPDI2 PD   PDN  VLOG 0 sg13g2_inv_1
 
 XDUT  VDD 0 VREF PD TRIM0 TRIM1 TRIM2 TRIM3 OSC tick_osc
 
 * counter on its own supply, asleep, for its leakage alone
-VCNT  VCNT 0    {vdd}
+VCNT  VCNT 0    PWL(0 0 200n {vdd})
 XCNT  OSC  PD   VCNT CLK CLKOK OSCPD VCNT 0 tick_ready
 
-.tran 10n 4u
+.tran 10n 4u 0 1n
 
 * Idle current comes from the transient, never an operating point, because a
 * failed operating point can leave the latch anywhere.

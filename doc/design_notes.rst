@@ -75,3 +75,23 @@ leaves P1 too little drain-source voltage at 1.08 V. With N2 at 0.7/6 um, an
 operating point of the osc deck at tt holds ND between 0.58 V (-40 C) and
 0.67 V (125 C) at both 1.08 V and 1.2 V, so P1 keeps 0.41 V at 1.08 V and
 125 C.
+
+7. N1 conducting from VREF in power-down
+========================================
+
+Once VA was parked at VREF (note 4), N1 had 0.6 V on its gate in power-down
+while ND was held at VREF too, so N1 drew about 1.8 uA from the VREF pin
+through the parking gates at fast and 125 C. N1 now has a PDB footer of the
+same size as N0's always-on footer, which opens that path and matches the two
+devices' source drops in operation.
+
+8. Power-down bench at slow
+===========================
+
+The pd deck failed at slow, first in its operating point and then, with the
+supplies ramped from 0 V, with "Timestep too small" on node vref at about
+94 ns. Ramping VDD, VREF and PD together from 0 V removes the need for an
+operating point, and a maximum step of 1 ns lets the ramp through. The
+figure is taken after 2 us, long after the ramp. The same deck with gmin
+lowered or with trapezoidal integration also ran, which points to a
+numerical limit rather than a circuit fault.

@@ -24,7 +24,9 @@ XP1   ND   VB1   VDD  VDD sg13_lv_pmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u
 * k0/k1 = 2.0 (a = 1.41): Vgs1 = a VREF - (a - 1) Vth rises with temperature
 * to cancel rppd and the comparator delay. The threshold alone asks for 1.3;
 * the ratio was taken from the whole circuit's drift at tt over -40 to 125 C.
-XN1   ND   VA    VSS  VSS sg13_lv_nmos w=2u   l=28u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN1   ND   VA    NS1  VSS sg13_lv_nmos w=2u   l=28u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* footer as N0's, opened in power-down because VA and ND both sit at VREF
+XNF1  NS1  PDB   VSS  VSS sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * N2 narrow and long, so ND sits high enough to keep N1 saturated
 XN2   VB2  ND    NS2  VSS sg13_lv_nmos w=0.7u l=6u    as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XNF2  NS2  PDB   VSS  VSS sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
