@@ -25,16 +25,19 @@ VT3   TRIM3 0   {trim3*vdd}
 * PD through two kit inverters, released at 100 ns
 * ---------------------------------------------------------------------------
 
+* kit cells sit on their own supply, so VDD's current is the macro's alone
+VLOG  VLOG 0    {vdd}
 VPDS  PDS  0    PWL(0 {vdd} 100n {vdd} 102n 0)
-XPDI1 PDN  PDS  VDD 0 sg13g2_inv_1
-XPDI2 PD   PDN  VDD 0 sg13g2_inv_1
+XPDI1 PDN  PDS  VLOG 0 sg13g2_inv_1
+XPDI2 PD   PDN  VLOG 0 sg13g2_inv_1
 
 * ---------------------------------------------------------------------------
 * Macro and the counter cells that OSC drives
 * ---------------------------------------------------------------------------
 
 XDUT  VDD 0 VREF PD TRIM0 TRIM1 TRIM2 TRIM3 OSC tick_osc
-XL1   OSCN1 OSC VDD 0 sg13g2_inv_1
-XL2   OSCN2 OSC VDD 0 sg13g2_inv_1
-XL3   OSCN3 OSC VDD 0 sg13g2_inv_1
-XL4   CLKL  OSC OSCN1 VDD 0 sg13g2_and2_1
+XL1   OSCN OSC  VLOG 0 sg13g2_inv_1
+XL2   Q2   OSC  0    VLOG VLOG 0 sg13g2_dfrbpq_1
+XL3   Q3   OSC  0    VLOG VLOG 0 sg13g2_dfrbpq_1
+XL4   Q4   OSC  0    VLOG VLOG 0 sg13g2_dfrbpq_1
+XL5   Q5   OSC  0    VLOG VLOG 0 sg13g2_dfrbpq_1

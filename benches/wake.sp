@@ -1,4 +1,6 @@
-* wake: tick_osc with tick_ready, supply ramp and four wake-ups
+* ============================================================================
+* wake.sp : wake-ups of tick_osc with its clock-ready counter
+* ============================================================================
 
 .param trim3=1 trim2=0 trim1=0 trim0=0
 .include ../spice/tick_osc.spice
@@ -9,15 +11,15 @@
 * ---------------------------------------------------------------------------
 
 .param ramp_end    = 1u
-.param rst_release = 1.5u
-.param trip_arm    = 10u
-.param trip_wake   = 12.5u
-.param short_sleep = 21.5u
-.param short_wake  = 22.5u
-.param long_sleep  = 31.5u
-.param long_wake   = 36.5u
+.param rst_release = 1.2u
+.param trip_arm    = 5.5u
+.param trip_wake   = 8u
+.param short_sleep = 12.2u
+.param short_wake  = 13.2u
+.param long_sleep  = 17.4u
+.param long_wake   = 20.4u
 .param hold_start  = {long_wake - 20n}
-.param run_end     = 45.5u
+.param run_end     = 30u
 .param edge        = 2n
 
 * ---------------------------------------------------------------------------
@@ -27,6 +29,7 @@
 VDD   VDD   0    PWL(0 0 {ramp_end} {vdd})
 VREFS VREFS 0    0.6
 RREF  VREFS VREF 10k
+CREF  VREF  0    1p
 
 VT0   TRIM0 0    {trim0*vdd}
 VT1   TRIM1 0    {trim1*vdd}
@@ -48,14 +51,17 @@ VPDS  PDS   0    PWL(0 0 {short_sleep} 0 {short_sleep + edge} {vdd}
 XPDI1 PDN   PDS  PDT VDD 0 sg13g2_nor2_1
 XPDI2 PD    PDN  VDD 0 sg13g2_inv_1
 
-* Trip sleep: a bench switch with hysteresis latches PDT high at the first
-* TA fall after trip_arm and holds it until trip_wake, so pd rises as CA
-* reaches its trip point at every corner without a second run.
+* Trip sleep: a bench switch latches PDT high at the first TA fall after
+* trip_arm and holds it to trip_wake, so pd rises as CA reaches its trip
+* point at every corner without a second run. The control is ARM - TA, with
+* thresholds outside the range that TA alone can reach.
 VARM  ARM   0    PWL(0 0 {trip_arm} 0 {trip_arm + edge} {vdd}
-+                  {trip_wake} {vdd} {trip_wake + edge} 0)
-STRIP ARM   PDT  ARM xdut.ta STRIP
++                  {trip_wake} {vdd} {trip_wake + edge} {-vdd}
++                  {trip_wake + 20n} {-vdd} {trip_wake + 20n + edge} 0)
+VLIFT LIFT  0    {vdd}
+STRIP LIFT  PDT  ARM xdut.ta STRIP
 RTRIP PDT   0    100k
-.model STRIP sw vt={0.25*vdd} vh={0.5*vdd} ron=10 roff=1e12
+.model STRIP sw vt={-0.5*vdd} vh={vdd} ron=10 roff=1e12
 
 * Long sleep: bench switches on the inner nets pull TA and TB low for the
 * last 20 ns of the sleep against the power-down pull-ups. They open at the
@@ -76,17 +82,20 @@ XLC1  CLKN1 CLK    VDD 0 sg13g2_inv_1
 XLC2  CLKN2 CLK    VDD 0 sg13g2_inv_1
 XLK1  OKN   CLK_OK VDD 0 sg13g2_inv_1
 
-.tran 1n {run_end}
+* Keep reltol at 1e-5 and chgtol at 1e-15. With the counter's flops on OSC,
+* the defaults stop with timestep too small at a comparator trip.
+.option reltol=1e-5 chgtol=1e-15
+
+.tran 5n {run_end}
 
 .control
-save v(vdd) v(pd) v(rst_n) v(osc) v(clk) v(clk_ok) v(osc_pd)
+save v(vdd) v(pd) v(rst_n) v(osc) v(clk) v(clk_ok)
 +    v(xdut.ta) v(xdut.ca) v(xdut.cb) v(xdut.nd) v(xdut.vb1)
 run
-rusage cputime
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
-wrdata wake.dat v(vdd) v(pd) v(rst_n) v(osc) v(clk) v(clk_ok) v(osc_pd)
+option numdgt=12
+wrdata wake.dat v(vdd) v(pd) v(rst_n) v(osc) v(clk) v(clk_ok)
 +    v(xdut.ta) v(xdut.ca) v(xdut.cb) v(xdut.nd) v(xdut.vb1)
 .endc
 

@@ -95,3 +95,43 @@ operating point, and a maximum step of 1 ns lets the ramp through. The
 figure is taken after 2 us, long after the ramp. The same deck with gmin
 lowered or with trapezoidal integration also ran, which points to a
 numerical limit rather than a circuit fault.
+
+9. Short first CLK pulse after a wake-up
+========================================
+
+The wake bench (``signoff sim`` of wake at tt, slow and fast) gives a first
+CLK pulse of 43.2 % of the period at tt, 46.1 % at slow and 33.8 % at fast,
+against the 45 % of the row wake_clk_pulse. No OSC edge comes in the first
+100 ns and the first ramp is on CA at every corner, so the pulse is whole in
+logic terms but short. Ir still overshoots at release. VA sags through the
+trim string while VB2 is still at VDD, ND then rises to about 1.07 V, N2
+pulls VB2 about 0.2 V below its settled level and VA overshoots to about
+1.0 V. The fast corner, with the lowest loop gain and the slowest crossover,
+recovers last. These changes were tried in scratch copies of the osc deck
+with PD raised at 2.1 us and released at 4 us, at the three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - First pulse, share of period (tt, slow, fast)
+     - Kept
+   * - VA parked at VREF, trim string opened in power-down (note 4)
+     - 18 % to 46 % at tt, before N1's footer
+     - yes
+   * - ring released 43 ns after PDB by a slow inverter in tick_ring
+     - no change within 0.3 ns, since the overshoot is timed from release
+     - no
+   * - 0.39 pF cap_cmim from PD to VB2, a kick at release
+     - 48 %, 48 %, 39 %
+     - no, the kick follows VDD while VB2's level does not
+   * - N2 at 0.4/8 um
+     - 46 %, 48 %, 44 %
+     - no, fast still misses
+   * - N2 at 0.3/10 um
+     - 50 %, 50 %, 50 %
+     - no, the mid-code period grew 3.5 % at tt and the first edge came
+       426 ns after release at slow
+
+The row stays in signoff/pending. A start-up scheme for the converter loop
+is the next step.

@@ -10,8 +10,8 @@ tick design review
 ===========
 
 The plan was reviewed before design work by reading and hand calculation,
-and again in a second reading of the plan and the specification. Each
-finding that held is listed below with its failing case, severity, fix, the
+and again in a second reading of the plan and the specification. S2 came
+from the wake bench. Each finding that held is listed below with its failing case, severity, fix, the
 test or run that covers it and its status in this revision. The status names
 the run that gave each figure. All figures are from the schematic.
 
@@ -33,14 +33,19 @@ the run that gave each figure. All figures are from the schematic.
        PDB footers, N0 an always-on twin.
      - wake bench (TA and TB discharged before release, PD during a trip),
        row wake_clk_pulse of 45 % or more
-     - built; see the wake rows of the last ``signoff run``
+     - partly met: no OSC edge in the first 100 ns and the first ramp on
+       CA at every corner, but the first CLK pulse is 43.2 % of the period
+       at tt and 33.8 % at fast (``signoff sim`` of wake), so
+       wake_clk_pulse is pending (design notes, note 9)
    * - R2
      - A supply ramp with PD low leaves the counter anywhere, so CLK_OK can
        rise before any edge.
      - high
-     - tick_ready takes rst_n, which clears it with PD.
+     - tick_ready takes rst_n, which clears it with PD and parks the macro
+       through osc_pd, so the first edge after reset is a CA ramp away.
      - Icarus reset case in tests/test_tick_ready.py, wake bench supply ramp
-     - built; the signoff logic rows are pending
+     - met in the Icarus reset and pd_at_release cases and in the wake
+       bench supply ramp; the signoff logic rows are pending
    * - R3
      - The VA pole (R against 60 to 80 fF) was left out, so compensating
        VB2 alone gave 0 to 20 degrees.
@@ -58,7 +63,9 @@ the run that gave each figure. All figures are from the schematic.
        also parked at VREF with the trim string opened, because a grounded
        VA made Ir overshoot at release.
      - wake bench at every corner, with ND and VB1 settling times
-     - built; see the wake rows of the last ``signoff run``
+     - met: first edge 165 to 424 ns, CLK_OK 1.78 to 2.82 us, period at
+       CLK_OK within 0.0001 % of settled; ND settles in 412 to 527 ns and
+       VB1 in 230 to 341 ns (``signoff sim`` of wake, three corners)
    * - R5
      - CI took about 29 minutes of simulation before faults.
      - medium
@@ -86,6 +93,14 @@ the run that gave each figure. All figures are from the schematic.
      - Icarus entry cases in tests/test_tick_ready.py, wake bench PD during
        a trip, row wake_clk_pulse
      - fixed; the Icarus cases pass
+   * - S2
+     - A pd pulse that ends before stop2 is set finds OSC running, and pd
+       falling at stop2's clock edge may give osc_pd a glitch, which would
+       cut an OSC pulse while CLK_OK is low.
+     - medium
+     - none yet
+     - no bench yet
+     - open, listed in signoff/pending
 
 2. Port change from S1
 ======================
@@ -104,5 +119,6 @@ The fix of S1 adds one output to tick_ready, as given in this table.
        pd rises and cleared at once when pd falls
 
 The macro's PD pin is driven by osc_pd, so the last CLK pulse before
-power-down is whole. At release the clear is asynchronous, because the
+power-down is whole. Reset raises osc_pd too, so the macro is parked during
+reset and its first edge after release comes a CA ramp later. At release the clear is asynchronous, because the
 first OSC edge comes a full CA ramp after osc_pd falls.

@@ -24,14 +24,18 @@ module tick_ready (
 
   logic       stop1;
   logic       stop2;
-  logic       run;
   logic       stop_reset_n;
   logic       count_reset_n;
   logic [2:0] edge_count;
 
-  // Release from power-down clears stop1 and stop2 without a synchroniser.
-  // Timing exception: osc_pd falls with them and the macro gives its first
-  // osc edge more than 100 ns later, so no flop sees the clear near an edge.
+  // Timing exception, no synchroniser on pd and rst_n. pd rising releases
+  // the stop reset at any point of the osc cycle, and stop2 samples stop1 a
+  // whole period later, so the pair acts as a synchroniser. pd falling and
+  // rst_n release find the macro parked, so osc's first edge comes more than
+  // 100 ns after the resets move. A pd pulse that ends before stop2 is set
+  // finds osc running; that case is listed as open in the design review.
+  // With pd high at rst_n release, osc runs to its second falling edge and
+  // clk_ok stays low.
   assign stop_reset_n  = pd & rst_n;
   assign count_reset_n = rst_n & ~stop1;
 
@@ -47,12 +51,6 @@ module tick_ready (
       stop1 <= 1'b1;
       stop2 <= stop1;
     end
-  end
-
-  // Clock enable after reset
-  always_ff @(negedge osc or negedge rst_n) begin
-    if (!rst_n) run <= 1'b0;
-    else        run <= 1'b1;
   end
 
   // --------------------------------------------------------------------------
@@ -74,9 +72,10 @@ module tick_ready (
   // Outputs
   // --------------------------------------------------------------------------
 
-  // Glitch-free gate: stop2 and run move only just after a falling osc edge
-  // or while osc is parked low, so they never change while osc is high.
-  assign clk    = osc & ~stop2 & run;
-  assign osc_pd = stop2;
+  // No glitch: stop2 moves only just after a falling osc edge or while osc is
+  // parked low, and rst_n release finds osc parked low. rst_n assertion is a
+  // power-on reset and may cut a clk pulse short.
+  assign clk    = osc & ~stop2 & rst_n;
+  assign osc_pd = stop2 | ~rst_n;
 
 endmodule

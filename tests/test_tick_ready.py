@@ -15,7 +15,7 @@ RTL         = ROOT / "rtl" / "tick_ready.sv"
 BENCH       = ROOT / "tests" / "cases" / "tick_ready_entry_tb.sv"
 RUN_TIMEOUT = 60
 SUMMARY     = re.compile(r"^(\d+) passed, (\d+) failed$")
-CASES       = ["entry_after_rise", "entry_while_low", "reset"]
+CASES       = ["entry_after_rise", "entry_while_low", "reset", "pd_at_release"]
 
 
 def require_tool(name):

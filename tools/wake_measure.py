@@ -1,0 +1,328 @@
+# ============================================================================
+# wake_measure.py : wake-up figures from the wake bench data
+# ============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# ----------------------------------------------------------------------------
+# Data file and limits of the measurement
+# ----------------------------------------------------------------------------
+
+DATA_NAME       = "wake.dat"
+COLUMNS         = ("time", "v(vdd)", "v(pd)", "v(rst_n)", "v(osc)", "v(clk)",
+                   "v(clk_ok)", "v(xdut.ta)", "v(xdut.ca)", "v(xdut.cb)",
+                   "v(xdut.nd)", "v(xdut.vb1)")
+SETTLE_DELAY_S  = 3e-6
+SETTLED_PERIODS = 3
+SETTLE_BAND     = 0.01
+SETTLE_STEP_S   = 1e-9
+QUIET_S         = 100e-9
+RAMP_LEVEL      = 0.25
+RUNT_LEVEL      = 0.10
+SUPPLY_UP       = 0.90
+
+
+class WakeError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_data(path):
+    path = Path(path)
+    if not path.is_file():
+        raise WakeError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise WakeError(f"{path}: empty")
+
+    header = lines[0].split()
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise WakeError(f"{path}: no column {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise WakeError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WakeError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+    if len(rows) < 2:
+        raise WakeError(f"{path}: fewer than two samples")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise WakeError(f"{path}: nan or inf in the data")
+    step = np.diff(table[:, header.index("time")])
+    if np.any(step < 0):
+        raise WakeError(f"{path}: time does not increase")
+
+    # Steps below the printed precision repeat a time; the last sample stands.
+    table = table[np.concatenate((step > 0, [True]))]
+    if len(table) < 2:
+        raise WakeError(f"{path}: fewer than two distinct times")
+    return {name: table[:, header.index(name)] for name in COLUMNS}
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level, rising):
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0 = value[index]
+    v1 = value[index + 1]
+    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+
+
+def first_after(edges, start, stop=math.inf):
+    inside = edges[(edges > start) & (edges < stop)]
+    return inside[0] if inside.size else None
+
+
+def high_pulses(time, value, level):
+    # A pulse needs both edges in the data; a high start or end is no pulse.
+    rises = crossings(time, value, level, True)
+    falls = crossings(time, value, level, False)
+    pulses = []
+    for rise in rises:
+        fall = first_after(falls, rise)
+        if fall is not None:
+            pulses.append((rise, fall - rise))
+    return pulses
+
+
+def runts(time, value, low, high):
+    # An excursion above low that never reaches high is a runt of no width.
+    found = []
+    above = value > low
+    starts = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    for start in starts:
+        stop = start
+        while stop < len(value) and above[stop]:
+            stop += 1
+        if stop < len(value) and value[start:stop].max() < high:
+            found.append(time[start])
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Wake-up figures
+# ----------------------------------------------------------------------------
+
+def mean_over(time, value, start, stop):
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside],
+                        [np.interp(stop, time, value)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def settle_time(time, value, start, stop, final, period):
+    # ND and VB1 ripple by a few per cent at each trip, so the band is held
+    # by their mean over one settled period, centred on each point in turn.
+    steps = np.concatenate(([0.0], np.cumsum((value[1:] + value[:-1]) * np.diff(time) / 2)))
+    centres = np.arange(start + period / 2, stop - period / 2, SETTLE_STEP_S)
+    if centres.size == 0:
+        return None
+    means = (np.interp(centres + period / 2, time, steps)
+             - np.interp(centres - period / 2, time, steps)) / period
+    outside = np.nonzero(np.abs(means - final) > SETTLE_BAND * abs(final))[0]
+    if outside.size == 0:
+        return centres[0] - start
+    if outside[-1] + 1 >= centres.size:
+        return None
+    return centres[outside[-1] + 1] - start
+
+
+def releases(data, level):
+    time = data["time"]
+    found = []
+    for edge in crossings(time, data["v(rst_n)"], level, True):
+        if np.interp(edge, time, data["v(pd)"]) < level:
+            found.append((edge, "rst_n"))
+    for edge in crossings(time, data["v(pd)"], level, False):
+        if np.interp(edge, time, data["v(rst_n)"]) > level:
+            found.append((edge, "pd"))
+    return sorted(found)
+
+
+def stretch_end(data, level, release):
+    time = data["time"]
+    entries = np.concatenate((crossings(time, data["v(pd)"], level, True),
+                              crossings(time, data["v(rst_n)"], level, False)))
+    end = first_after(entries, release)
+    return time[-1] if end is None else end
+
+
+class Wake:
+    def __init__(self, data, level, release, kind):
+        time = data["time"]
+        self.release = release
+        self.kind = kind
+        self.end = stretch_end(data, level, release)
+        at = f"{kind} release at {1e6 * release:.3f} us"
+
+        clk_rises = crossings(time, data["v(clk)"], level, True)
+        self.rises = clk_rises[(clk_rises > release) & (clk_rises < self.end)]
+        if self.rises.size == 0:
+            raise WakeError(f"no CLK edge after the {at}")
+        self.clk_ok = first_after(crossings(time, data["v(clk_ok)"], level, True),
+                                  release, self.end)
+        if self.clk_ok is None:
+            raise WakeError(f"no CLK_OK after the {at}")
+
+        # CLK and CLK_OK leave the counter within a gate delay of each other,
+        # so the edge that raised CLK_OK is the nearest CLK edge on either side.
+        index = int(np.argmin(np.abs(self.rises - self.clk_ok)))
+        if index + 1 >= self.rises.size:
+            raise WakeError(f"no CLK period after CLK_OK, {at}")
+        self.period_at_ok = self.rises[index + 1] - self.rises[index]
+
+    def settled_window(self):
+        late = self.rises[self.rises >= self.clk_ok + SETTLE_DELAY_S]
+        if late.size < SETTLED_PERIODS + 1:
+            raise WakeError(f"fewer than {SETTLED_PERIODS} CLK periods "
+                            f"{1e6 * SETTLE_DELAY_S:g} us after the last CLK_OK")
+        return late[0], late[SETTLED_PERIODS]
+
+    def figures(self, data, level, settled, finals):
+        time = data["time"]
+        result = {
+            "first_edge_ns":    1e9 * (self.rises[0] - self.release),
+            "clk_ok_us":        1e6 * (self.clk_ok - self.release),
+            "period_error_pct": 100 * abs(self.period_at_ok - settled) / settled,
+        }
+        for name, column in (("nd", "v(xdut.nd)"), ("vb1", "v(xdut.vb1)")):
+            lapse = settle_time(time, data[column], self.release, self.end,
+                                finals[column], settled)
+            if lapse is None:
+                raise WakeError(f"{column} not within {100 * SETTLE_BAND:g} % of its "
+                                f"final value when the {self.kind} release at "
+                                f"{1e6 * self.release:.3f} us ends")
+            result[f"{name}_settle_ns"] = 1e9 * lapse
+
+        if self.kind == "pd":
+            osc_edges = np.concatenate([crossings(time, data["v(osc)"], level, rising)
+                                        for rising in (True, False)])
+            result["early_osc_edges"] = int(np.sum((osc_edges > self.release)
+                                                   & (osc_edges < self.release + QUIET_S)))
+            ramp = RAMP_LEVEL * 2 * level
+            ca = first_after(crossings(time, data["v(xdut.ca)"], ramp, True),
+                             self.release, self.end)
+            cb = first_after(crossings(time, data["v(xdut.cb)"], ramp, True),
+                             self.release, self.end)
+            if ca is None and cb is None:
+                raise WakeError(f"neither timing cap ramps after the pd release at "
+                                f"{1e6 * self.release:.3f} us")
+            result["first_ramp_ca"] = int(cb is None or (ca is not None and ca < cb))
+        return result
+
+
+def sleep_note(data, level, release):
+    time = data["time"]
+    entry = crossings(time, data["v(pd)"], level, True)
+    entry = entry[entry < release]
+    if entry.size == 0:
+        return "pd high from the start"
+    start = entry[-1]
+    trips = crossings(time, data["v(xdut.ta)"], level, False)
+    before = trips[trips <= start]
+    note = f"after {1e6 * (release - start):.2f} us of pd"
+    if before.size:
+        note += f", pd rose {1e9 * (start - before[-1]):.1f} ns after a TA fall"
+    return note
+
+
+# ----------------------------------------------------------------------------
+# Shortest CLK pulse
+# ----------------------------------------------------------------------------
+
+def min_pulse_pct(data, level, settled):
+    # CLK follows the rising supply before it is up; that is no runt.
+    supplied = np.nonzero(data["v(vdd)"] >= SUPPLY_UP * 2 * level)[0][0]
+    time = data["time"][supplied:]
+    clk = data["v(clk)"][supplied:]
+    widths = [width for _start, width in high_pulses(time, clk, level)]
+    widths += [0.0 for _start in runts(time, clk, RUNT_LEVEL * 2 * level, level)]
+    if not widths:
+        raise WakeError("no CLK pulse in the run")
+    return 100 * min(widths) / settled
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def report(path):
+    data = read_data(path)
+    time = data["time"]
+    tail = data["v(vdd)"][time >= time[0] + 0.9 * (time[-1] - time[0])]
+    vdd = float(np.median(tail))
+    if not vdd > 0.5:
+        raise WakeError(f"supply at the end of the run is {vdd:.3f} V")
+    level = vdd / 2
+
+    found = releases(data, level)
+    if not found:
+        raise WakeError("no release of rst_n or pd in the run")
+    wakes = [Wake(data, level, release, kind) for release, kind in found]
+
+    # Only the last stretch runs on past its CLK_OK, so its settled state
+    # stands for every wake-up; the steady state does not depend on how the
+    # macro woke.
+    window = wakes[-1].settled_window()
+    settled = (window[1] - window[0]) / SETTLED_PERIODS
+    finals = {column: mean_over(time, data[column], *window)
+              for column in ("v(xdut.nd)", "v(xdut.vb1)")}
+
+    lines = []
+    for number, wake in enumerate(wakes, start=1):
+        title = f"# wake {number}: {wake.kind} release at {1e6 * wake.release:.3f} us"
+        if wake.kind == "pd":
+            title += ", " + sleep_note(data, level, wake.release)
+        lines.append(title)
+        for name, value in wake.figures(data, level, settled, finals).items():
+            lines.append(f"{name} = {value:.6g}")
+
+    lines.append(f"# whole run, settled period {1e9 * settled:.2f} ns")
+    lines.append(f"clk_min_pulse_pct = {min_pulse_pct(data, level, settled):.6g}")
+    return lines
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = Path(argv[1])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / DATA_NAME
+    else:
+        print("wake_measure: SIGNOFF_DIR is not set and no data file was given",
+              file=sys.stderr)
+        return 2
+    try:
+        lines = report(path)
+    except WakeError as error:
+        print(f"wake_measure: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

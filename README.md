@@ -30,7 +30,7 @@ its own coefficient (doc/design_notes.rst, note 1).
                                              tick_timing: CA, CB ──► N4, N7 ─► TA, TB
                                                          ▲                      │
                                                        DA, DB ◄── tick_ring: latch ─► OSC ─► tick_ready ─► CLK, CLK_OK
-    pd ─► tick_ready ─► osc_pd = PD ─► tick_pd parks VREFI, VB1, VB2, VA, ND, TA, TB; tick_ring holds state A
+    pd, rst_n ─► tick_ready ─► osc_pd = PD ─► tick_pd parks VREFI, VB1, VB2, VA, ND, TA, TB; tick_ring holds state A
 
 The blocks are listed in this table.
 
@@ -57,6 +57,7 @@ The macro's pins are given in this table.
 tick_ready takes osc, the chip's pd and rst_n, and gives clk, clk_ok and
 osc_pd. It holds the macro running until the second falling OSC edge after pd
 rises, so the last CLK pulse is whole and CLK_OK falls one period before it.
+Reset parks the macro through osc_pd as power-down does.
 
 ## 2 Results
 
