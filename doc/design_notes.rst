@@ -135,3 +135,13 @@ with PD raised at 2.1 us and released at 4 us, at the three corners:
 
 The row stays in signoff/pending. A start-up scheme for the converter loop
 is the next step.
+
+10. Timestep too small in one mismatch sample
+=============================================
+
+With four counter flops on OSC, one mismatch sample of the osc bench (slow,
+125 C, 1.08 V, seed 28) stopped with "Timestep too small" on node vref at
+2.7 us. A maximum step of 2 ns did not help. A charge tolerance of 1e-15 C
+(ngspice's chgtol) did, and is now set for every simulation in
+signoff/tick.toml. The wake bench also keeps reltol at 1e-5, without which
+it stopped at every corner.
