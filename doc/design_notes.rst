@@ -145,3 +145,8 @@ With four counter flops on OSC, one mismatch sample of the osc bench (slow,
 (ngspice's chgtol) did, and is now set for every simulation in
 signoff/tick.toml. The wake bench also keeps reltol at 1e-5, without which
 it stopped at every corner.
+
+signoff also notes that the wake deck's operating point converged only
+through ngspice's transient fallback. The deck starts with VDD at 0 V, so no
+latch holds a state at that point, and every figure is taken after the
+supply ramp.

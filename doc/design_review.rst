@@ -53,8 +53,9 @@ the run that gave each figure. All figures are from the schematic.
      - Miller capacitor across N1 with a nulling resistor, sized at codes
        0000, 1000 and 1111 at every corner.
      - v2i_loop bench at every corner
-     - met: 70 to 71 degrees at tt, 79 to 85 at slow, 51 to 53 at fast
-       (``signoff sim`` of v2i_loop); 60 degrees is missed at fast
+     - met: 70 to 71 degrees at tt and 79 to 85 at slow (``signoff sim``
+       of v2i_loop), 50.8 degrees at worst at fast (``signoff run``); the
+       plan's 60 degrees is missed at fast
    * - R4
      - The wake-up timeline did not close at slow (first edge 490 to
        750 ns).
@@ -79,7 +80,7 @@ the run that gave each figure. All figures are from the schematic.
      - sigma target of 1.4 %, PMOS mirrors at low overdrive, NMOS units
        2 um wide or more.
      - osc mismatch run, 30 samples at slow, 1.08 V, -40 and 125 C
-     - met: mc_sigma 0.86 % at -40 C and 0.74 % at 125 C (``signoff run``).
+     - met: mc_sigma 0.69 % at -40 C and 0.61 % at 125 C (``signoff run``).
        v2i_loop prints 130 fF on VB1 and 450 fF on VB2 at tt; VB2 is over
        the plan's 0.3 pF because P3, P4, P6 and P7 were widened for P4's
        headroom

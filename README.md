@@ -62,14 +62,39 @@ Reset parks the macro through osc_pd as power-down does.
 ## 2 Results
 
 The table below is spec/table.md of one whole `signoff run signoff/tick.toml`
-on revision RUN_REVISION. Every figure comes from the schematic with junction
-areas and estimated wire loads; no block is drawn yet.
+in `.ci/run` on a clean clone of revision 3caa881. Every figure comes from the
+schematic with junction areas and estimated wire loads; no block is drawn
+yet. "Worst" is the figure nearest its limit over the corners and samples.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Frequency at 1.2 V and 27 C, untrimmed at mid-code | at least 1.94, at most 2.06 | 2.0057 | MHz | tt | 2.0057 | 2.0057 | met on the schematic |
+| Whole circuit oscillates untrimmed, inside the trim's reach | at least 1.5, at most 2.7 | 1.6713 | MHz | slow | 1.6713 | 2.3794 | met on the schematic |
+| Frequency over supply and temperature, one trim code per process corner | at least 1.8, at most 2.2 | 2.0598 | MHz | fast | 1.959 | 2.0598 | met on the schematic |
+| Peak-to-peak drift from -40 to 125 C at each supply, code fixed, share of 27 C value | at most 5 | 2.8512 | % | tt | 1.7925 | 2.8512 | met on the schematic |
+| Every mismatch sample oscillates at 1.08 V, slow corner, both temperature ends | at least 1 | 1 |  | slow temp=-40 vdd=1.08 sample 1 | 1 | 1 | met on the schematic |
+| Frequency sigma over mismatch at 1.08 V, slow corner, both temperature ends | at most 0.02 | 0.0068918 |  | slow temp=-40 vdd=1.08, sigma/mean of 30 samples | 0.0061177 | 0.0068918 | met on the schematic |
+| First CLK edge after release of power-down | at most 500 | 423.87 | ns | slow | 165.26 | 423.87 | met on the schematic |
+| CLK_OK after release of power-down | at most 3.5 | 2.8174 | us | slow | 1.781 | 2.8174 | met on the schematic |
+| Period at CLK_OK against the settled period | at most 2 | 8.8377e-05 | % | fast | 1.0667e-07 | 8.8377e-05 | met on the schematic |
+| Active supply current of the macro | at most 40 | 22.03 | uA | tt | 22.03 | 22.03 | met on the schematic |
+| Power-down current of the macro at 125 C, fast, 1.32 V | at most 100 | 41.22 | nA | fast | 41.22 | 41.22 | met on the schematic |
+| Phase margin of the Vref-to-current loop | at least 45 | 50.83 | deg | fast | 50.83 | 84.07 | met on the schematic |
+| Model frequency against transistors at the same trim code | at most 1 |  | % |  |  |  | not measured |
+| Duty cycle of OSC | at least 45, at most 55 | 50.039 | % | fast | 50.014 | 50.039 | met on the schematic (stretch) |
+| Period jitter, rms, estimated from .noise | at most 0.1 |  | % |  |  |  | not measured (stretch) |
+| Failures in the self-checking bench of the clock-ready counter | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after power-down in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the counter after the OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the counter at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the counter at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Shortest CLK pulse over every wake-up and sleep entry, share of the period | at least 45 | 33.812 | % | fast | 33.812 | 46.115 | missed on the schematic |
 
 Rows not met or not built yet stand in signoff/pending with their reasons.
-One whole `signoff run` took RUN_TIME on 8 cores, and one osc run at tt took
-OSC_TIME of wall time on one thread.
+The shortest CLK pulse is the project's own row and misses at tt and fast
+(doc/design_notes.rst, note 9). In that run the spec check took 659 s and
+the whole of `.ci/run` 11 min 34 s on 8 cores. One osc run at tt took 26 s
+of wall time on one thread.
 
 ## 3 Use
 
