@@ -266,18 +266,22 @@ def test_runt_at_sleep_entry(tmp_path):
     assert figures(result.stdout)[-1]["clk_min_pulse_pct"] == pytest.approx(3.0, abs=1e-3)
 
 
-def test_runt_below_half_supply(tmp_path):
-    path = base_run(tmp_path)
+def set_clk(path, inside, value):
+    # rewrite v(clk) wherever inside(time) holds
     lines = path.read_text().splitlines()
     header = lines[0].split()
     clk = header.index("v(clk)")
     time = header.index("time")
     rows = [line.split() for line in lines[1:]]
     for row in rows:
-        when = float(row[time])
-        if PD_ENTRY + 0.1 * US <= when <= PD_ENTRY + 0.12 * US:
-            row[clk] = "0.4"
+        if inside(float(row[time])):
+            row[clk] = value
     path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+
+
+def test_runt_below_half_supply(tmp_path):
+    path = base_run(tmp_path)
+    set_clk(path, lambda when: PD_ENTRY + 0.1 * US <= when <= PD_ENTRY + 0.12 * US, "0.4")
     result = run_script(path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)[-1]["clk_min_pulse_pct"] == 0.0
@@ -324,15 +328,7 @@ def test_bad_file_fails(case_name, message):
 
 def test_wake_without_clk_edge_fails(tmp_path):
     path = base_run(tmp_path)
-    lines = path.read_text().splitlines()
-    header = lines[0].split()
-    clk = header.index("v(clk)")
-    time = header.index("time")
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        if float(row[time]) > PD_RELEASE:
-            row[clk] = "0"
-    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    set_clk(path, lambda when: when > PD_RELEASE, "0")
     result = run_script(path)
     assert result.returncode != 0
     assert "no CLK edge" in result.stderr
