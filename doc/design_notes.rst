@@ -150,3 +150,15 @@ signoff also notes that the wake deck's operating point converged only
 through ngspice's transient fallback. The deck starts with VDD at 0 V, so no
 latch holds a state at that point, and every figure is taken after the
 supply ramp.
+
+11. First CLK edge after reset
+==============================
+
+In the first wake bench, the first CLK edge after rst_n release came 581 ns
+after release at fast and 798 ns at slow, against 500 ns. The counter's run
+flop opened the CLK gate only at the first falling OSC edge after release,
+while the macro kept running through reset, so the first CLK edge waited
+0.5 to 1.5 periods. Reset now parks the macro through osc_pd as power-down
+does and the run flop is gone, so the first edge after reset is one CA ramp
+away (first edge at most 424 ns over every wake-up in the ``signoff run`` of
+the final revision).
