@@ -2,13 +2,16 @@
 # Makefile : build, typical run and checks of the tick macro
 # ============================================================================
 
-PYTHON  ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT   ?= /opt/pdk
+MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic typical test check clean
+.PHONY: all logic layout typical test check crossings clean
 
-all: logic
+all: logic layout
 
 # ----------------------------------------------------------------------------
 # Clock-ready counter as kit cells
@@ -22,10 +25,32 @@ build/logic/tick_ready.spice: rtl/tick_ready.sv rtl/synth.tcl tools/logic_netlis
 	$(PYTHON) tools/logic_netlist.py build/logic/tick_ready.json $@ --ports osc,pd,rst_n,clk,clk_ok,osc_pd
 
 # ----------------------------------------------------------------------------
+# Layout of the whole macro
+# ----------------------------------------------------------------------------
+
+layout: build/layout/tick_osc.gds doc/img/layout.png
+
+# Magic exits 0 after a script error, so its log and output are checked.
+build/layout/tick_osc.gds: $(wildcard layout/*.tcl) layout/finish.py
+	mkdir -p build/layout
+	rm -f build/layout/tick_osc_raw.gds $@
+	cd build/layout && TICK_GDS=$(CURDIR)/build/layout/tick_osc_raw.gds \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/tick_osc.tcl \
+	  < /dev/null > magic.log 2>&1
+	@if grep -q "^Error" build/layout/magic.log || [ ! -s build/layout/tick_osc_raw.gds ]; then \
+	  grep "^Error" build/layout/magic.log; echo "layout: Magic did not draw tick_osc"; exit 1; fi
+	$(PYTHON_EXE) layout/finish.py build/layout/tick_osc_raw.gds $@ tick_osc
+
+# doc/img/layout.png is committed; this rule is its generator
+doc/img/layout.png: build/layout/tick_osc.gds layout/picture.py
+	mkdir -p doc/img
+	$(PYTHON_EXE) layout/picture.py $< tick_osc $@
+
+# ----------------------------------------------------------------------------
 # Typical bench
 # ----------------------------------------------------------------------------
 
-typical: logic
+typical: logic layout
 	signoff sim signoff/tick.toml osc --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
@@ -35,13 +60,37 @@ typical: logic
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-check: logic test
+check: logic layout test
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI
+# ----------------------------------------------------------------------------
+
+CROSS_CONFIG := crossings/tick_crossings.toml
+CROSS_LOW    := ff_hot_low ff_wcs_hot_high ss_bcs_cold_low sf_cold_low fs_hot_low
+CROSS_PD     := ff_hot_low ff_wcs_hot_high ss_bcs_cold_low sf_cold_low fs_hot_high
+CROSS_RUNS   := $(foreach corner,$(CROSS_LOW),$(foreach bench,osc v2i_loop wake,$(corner)/$(bench))) \
+                $(foreach corner,$(CROSS_PD),$(corner)/pd)
+
+# One signoff sim a run, each in its own folder. A failed run is kept in its
+# log and listed at the end, so every crossing is recorded.
+crossings: logic layout
+	rm -rf build/crossings
+	$(MAKE) -k -j6 $(addprefix build/crossings/,$(addsuffix .log,$(CROSS_RUNS))) || true
+	@for run in $(CROSS_RUNS); do \
+	  echo "== $$run"; grep -E "^[a-z_0-9]+ [a-z_]+:|^row |FAILED" build/crossings/$$run.log || echo "no figures"; \
+	done
+
+build/crossings/%.log:
+	mkdir -p $(dir $@)
+	signoff sim $(CROSS_CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --samples 0 \
+	  --out build/crossings/$* > $@ 2>&1 || { echo "FAILED: exit $$?" >> $@; exit 1; }
 
 clean:
 	rm -rf build

@@ -1,7 +1,6 @@
 * osc: tick_osc at mid-code, OSC loaded by the counter's cells
 
 .param trim3=1 trim2=0 trim1=0 trim0=0
-.include ../spice/tick_osc.spice
 .include osc_fixture.spice
 
 .tran 0.5n 4.5u

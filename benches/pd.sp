@@ -1,7 +1,6 @@
 * pd: tick_osc held in power-down, VDD current after 2 us
 
 .param trim3=1 trim2=0 trim1=0 trim0=0
-.include ../spice/tick_osc.spice
 .include ../build/logic/tick_ready.spice
 
 * supplies ramp from 0 V with PD high, so the start needs no operating point

@@ -1,7 +1,7 @@
 * v2i_loop: return ratio of the VREF to current loop at codes 0000, 1000, 1111
 
 * ---------------------------------------------------------------------------
-* Converter with its power-down block and mirror loads
+* Whole macro, running, with the mirror outputs held
 * ---------------------------------------------------------------------------
 
 VDD   VDD  0    {vdd}
@@ -15,15 +15,15 @@ VT1   TRIM1 0   0
 VT2   TRIM2 0   0
 VT3   TRIM3 0   {vdd}
 
-XPD   VDD 0 PD PDB VREF VREFI VB1 VB2 VA ND TA TB                 tick_pd
-XV2I  VDD 0 PDB VREFI TRIM0 TRIM1 TRIM2 TRIM3 VB1 VB2 VA ND       tick_v2i
-XMIR  VDD VB1 VB2 CA CB TA TB                                     tick_mirror
+XDUT  VDD 0 VREF PD TRIM0 TRIM1 TRIM2 TRIM3 OSC tick_osc
 
-* mirror outputs held mid-ramp and at the trip level
-VCA   CA   0    0.3
-VCB   CB   0    0.3
-VTA   TA   0    {vdd/2}
-VTB   TB   0    {vdd/2}
+* The timing capacitors are held mid-ramp and the comparator outputs at the
+* trip level, so the operating point has every mirror copy saturated as it
+* is while a ramp runs.
+VCA   xdut.ca 0 0.3
+VCB   xdut.cb 0 0.3
+VTA   xdut.ta 0 {vdd/2}
+VTB   xdut.tb 0 {vdd/2}
 
 * ---------------------------------------------------------------------------
 * Loop probes
@@ -31,12 +31,12 @@ VTB   TB   0    {vdd/2}
 
 * Blackman: Z(VA) = Zol/(1+T), where Zol has P4's gate held still. The
 * capacitor at VB2 is altered from nothing to 1 F to take Zol.
-IINJ  0    VA   DC 0 AC 1
+IINJ  0    xdut.va DC 0 AC 1
 
 * bias line capacitance, from the admittance at 20 MHz
-IVB1  0    VB1  DC 0 AC 0
-IVB2  0    VB2  DC 0 AC 0
-CBRK  VB2  0    1e-18
+IVB1  0    xdut.vb1 DC 0 AC 0
+IVB2  0    xdut.vb2 DC 0 AC 0
+CBRK  xdut.vb2 0 1e-18
 
 .ac dec 20 1k 1g
 
@@ -60,22 +60,22 @@ foreach code 0 8 15
   alter vt0 dc = $&level0
   alter cbrk c = 1e-18
   ac dec 20 1k 1g
-  wrdata closed_$code v(va)
+  wrdata closed_$code v(xdut.va)
   alter cbrk c = 1
   ac dec 20 1k 1g
-  wrdata open_$code v(va)
+  wrdata open_$code v(xdut.va)
 end
 
 alter cbrk c = 1e-18
 alter iinj acmag = 0
 alter ivb1 acmag = 1
 ac lin 1 20meg 20meg
-let vb1_cap_ff = 1e15*imag(1/v(vb1))/(2*pi*20e6)
+let vb1_cap_ff = 1e15*imag(1/v(xdut.vb1))/(2*pi*20e6)
 print vb1_cap_ff
 alter ivb1 acmag = 0
 alter ivb2 acmag = 1
 ac lin 1 20meg 20meg
-let vb2_cap_ff = 1e15*imag(1/v(vb2))/(2*pi*20e6)
+let vb2_cap_ff = 1e15*imag(1/v(xdut.vb2))/(2*pi*20e6)
 print vb2_cap_ff
 .endc
 

@@ -3,7 +3,6 @@
 * ============================================================================
 
 .param trim3=1 trim2=0 trim1=0 trim0=0
-.include ../spice/tick_osc.spice
 .include ../build/logic/tick_ready.spice
 
 * ---------------------------------------------------------------------------
@@ -15,11 +14,11 @@
 .param trip_arm    = 5.5u
 .param trip_wake   = 8u
 .param short_sleep = 12.2u
-.param short_wake  = 13.2u
-.param long_sleep  = 17.4u
-.param long_wake   = 20.4u
+.param short_wake  = 14.2u
+.param long_sleep  = 19.4u
+.param long_wake   = 22.4u
 .param hold_start  = {long_wake - 20n}
-.param run_end     = 30u
+.param run_end     = 32u
 .param edge        = 2n
 
 * ---------------------------------------------------------------------------
@@ -89,14 +88,16 @@ XLK1  OKN   CLK_OK VDD 0 sg13g2_inv_1
 .tran 5n {run_end}
 
 .control
-save v(vdd) v(pd) v(rst_n) v(osc) v(clk) v(clk_ok)
-+    v(xdut.ta) v(xdut.ca) v(xdut.cb) v(xdut.nd) v(xdut.vb1)
+save v(vdd) v(pd) v(rst_n) v(osc) v(clk) v(clk_ok) v(osc_pd)
++    v(xdut.ta) v(xdut.tb) v(xdut.ca) v(xdut.cb) v(xdut.nd) v(xdut.vb1)
++    v(xdut.vb2)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wake.dat v(vdd) v(pd) v(rst_n) v(osc) v(clk) v(clk_ok)
-+    v(xdut.ta) v(xdut.ca) v(xdut.cb) v(xdut.nd) v(xdut.vb1)
+wrdata wake.dat v(vdd) v(pd) v(rst_n) v(osc) v(clk) v(clk_ok) v(osc_pd)
++    v(xdut.ta) v(xdut.tb) v(xdut.ca) v(xdut.cb) v(xdut.nd) v(xdut.vb1)
++    v(xdut.vb2)
 .endc
 
 .end

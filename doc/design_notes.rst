@@ -162,3 +162,110 @@ while the macro kept running through reset, so the first CLK edge waited
 does and the run flop is gone, so the first edge after reset is one CA ramp
 away (first edge at most 424 ns over every wake-up in the ``signoff run`` of
 the final revision).
+
+12. Rail excursions at release and at every discharge
+=====================================================
+
+The wake bench prints the worst excursion beyond either rail on VB1, VB2,
+TA and TB. On the schematic (``signoff sim`` of wake, three corners) VB1
+rose 0.39 to 0.45 V above VDD within a nanosecond of every release, and TA
+and TB fell 0.23 to 0.30 V below ground at every discharge.
+
+VB1 is lifted by N0. At release the pass gate stepped VREFI from 0 V to
+VREF in about 1 ns, and N0's 14 um channel drew much of its inversion
+charge from its drain while VB1 was still parked at VDD with P0 off. TA is
+pulled down by N4 in the same way when N5 collapses CA in under a
+nanosecond, since N4's channel charge then leaves through TA, which only
+the 4 uA of P5 holds.
+
+Both edges were slowed in scratch copies of the osc deck (release at
+100 ns, run to 3 us, fast corner unless stated). The figures are the worst
+excursion and the frequency from the second to the fourth OSC edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+     - Kept
+   * - pass gates XTN, XTP at 0.3/4 um (were 1/0.13)
+     - VB1 0.205 V over VDD
+     - no
+   * - pass gates at 0.3/6 um
+     - VB1 0.172 V over at fast and 0.095 V at slow, second OSC edge 32 ns
+       later
+     - no
+   * - pass gates at 0.3/10 um
+     - VB1 0.134 V over at fast and 0.072 V at slow, 48 ns later
+     - no
+   * - pass gates at 0.3/8 um
+     - between the two above
+     - yes
+   * - N5, N6 at 0.3/2 um (were 1/0.13)
+     - TA stays above ground, but CA is only discharged to 0.107 V and the
+       frequency rises 17 %
+     - no
+   * - N5, N6 at 0.6/2 um
+     - TA above ground, CA left at 46 mV, frequency up 5.9 %
+     - no
+   * - N5, N6 at 0.5/0.5 um
+     - TA -0.032 V, CA left at 16 mV, frequency up 1.6 %
+     - no
+   * - N5, N6 at 1/0.5 um
+     - TA -0.154 V at fast and -0.175 V at slow, CA left at 6 mV
+     - no, too little margin
+   * - N5, N6 at 2/1 um
+     - TA -0.162 V at fast and -0.210 V at slow, frequency down 2.2 %
+     - no
+   * - N5, N6 at 1/1 um
+     - TA -0.045 V at fast and -0.085 V at slow, CA left at 10 mV
+       (Ic times the switch resistance), frequency up 0.4 %
+     - yes
+
+With both changes the wake bench on the schematic gives 98 to 151 mV at
+release and 47 to 86 mV in steady operation, and the first edge comes at
+most 285 ns after release. The figures on the extracted layout are in the
+README. Two project rows, wake_rail_release and wake_rail_steady, now hold
+both excursions to 200 mV.
+
+13. Frequency of the first extracted layout
+===========================================
+
+The first drawn macro ran at 1.871 MHz at tt (1.571 MHz at slow, 2.193 MHz
+at fast) in ``signoff run signoff/tick_osc.toml``, against 2.080 MHz for
+the schematic without wire loads. Extraction put 63 fF on CA, 62 fF on CB,
+20 fF on TA and 22 fF on TB, against the 15 fF and 10 fF that the
+schematic had estimated. The extra charge on CA and CB lengthens each ramp,
+and the extra load on TA and TB lengthens the decision delay.
+
+The trim string's segments were shortened from 35 um to 32.5 um, which
+raises Ir at every code and keeps the trim law. The extracted macro then
+runs at 2.012 MHz at tt (``signoff sim`` of osc, extracted).
+
+14. Temperature ratio on the extracted layout
+=============================================
+
+The trim bench on the extracted macro (``signoff sim`` of trim, three
+corners, segments of 32.5 um) gives at most 3.40 % peak to peak at fast and
+1.32 V, 2.75 % at tt and 2.07 % at slow. The frequency falls with
+temperature at every corner, mostly above 27 C, so the ratio k0/k1 = 2.0
+undercompensates at 1.2 and 1.32 V.
+
+N1 was lengthened to 2/33.6 um (k0/k1 = 2.4) in a scratch copy of the
+extracted netlist, with the trim bench's own decks at three temperatures.
+At 1.2 V and tt the drift fell to 0.95 % and at fast and 1.32 V to 2.1 %,
+but at 1.08 V the frequency now rose with temperature, by 2.7 % at tt,
+3.7 % at fast and 2.1 % at slow. The higher Vgs1 lifts VA, and P4 leaves
+saturation at 1.08 V and 125 C as in note 3. The worst case over the
+three supplies got worse, so k0/k1 stays at 2.0.
+
+15. Wake bench sleeps shorter than the entry latency
+====================================================
+
+The first wake bench had a short sleep of 1.0 us, less than the two OSC
+periods that tick_ready waits before it parks the macro (1.2 us at
+1.67 MHz). At slow the macro never parked, and the "wake-up" that followed
+gave the worst first edge (424 ns) and CLK_OK (2.82 us) of the run. The
+short sleep is now 2.0 us, and the measure refuses any release that does
+not follow at least 100 ns with osc_pd high and OSC quiet, so such a case
+fails the bench instead of passing as a wake-up.

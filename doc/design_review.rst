@@ -103,7 +103,86 @@ the run that gave each figure. All figures are from the schematic.
      - no bench yet
      - open, listed in signoff/pending
 
-2. Port change from S1
+2. Review of the first build
+============================
+
+The first build was read again as a design review, with one clean-clone CI
+run and crossings of the loop and osc benches. Its five findings are listed
+below. The figures come from ``signoff sim`` runs of the named bench at tt,
+slow and fast on the extracted layout of this revision, unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 18 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - At slow the short sleep (1.0 us) ended before the two-period entry
+       latency, so the macro never parked and its "wake-up" gave the worst
+       first edge and CLK_OK of the run.
+     - high
+     - Every sleep of the wake bench lasts 2.0 us or more. The measure
+       counts a release only after 100 ns with osc_pd high and OSC quiet,
+       and refuses the run otherwise. A pd pulse shorter than the entry
+       latency is left to the logic bench (S2).
+     - wake bench at three corners; tests of tools/wake_measure.py with a
+       sleep that never parks, a park that ends early, OSC running while
+       parked and a reset that does not park
+     - fixed: every release is parked at every corner; first edge 224 to
+       333 ns, CLK_OK 1.86 to 2.69 us (design notes, note 15)
+   * - B2
+     - VB1 rose 0.33 to 0.45 V above VDD at each release and TA and TB fell
+       0.25 to 0.30 V below ground at each discharge.
+     - medium
+     - The VREF pass gate is 0.3/8 um, so VREFI rises over about 30 ns and
+       N0's channel fills from its source. N5 and N6 are 1/1 um, so CA and
+       CB discharge over a few ns and N4's channel charge leaves through
+       its source.
+     - wake bench figures release_excursion_mv and steady_excursion_mv,
+       project rows wake_rail_release and wake_rail_steady (200 mV)
+     - fixed: 105 to 117 mV at release and 26 to 41 mV in steady operation
+       (design notes, note 12)
+   * - B3
+     - tools/trim.py included the schematic of tick_osc after the netlist
+       from signoff, and v2i_loop built the converter from its leaf blocks,
+       so both would have stayed schematic figures after the layout.
+     - high
+     - tick_osc is the one listed cell. No bench or script includes a
+       schematic, trim.py refuses a netlist without tick_osc, and v2i_loop
+       breaks the loop at xdut.va inside the whole macro with PD low.
+     - trim and v2i_loop benches; test of trim.py with a netlist that lacks
+       tick_osc
+     - fixed: the loop margin on the extracted macro is 65 to 67 degrees at
+       tt, 70 to 79 at slow and 48 to 50 at fast
+   * - B4
+     - The counter's 18 kit cells leak 716 nA at fast, 125 C and 1.32 V
+       against the macro's 41 nA, and only the macro is judged.
+     - medium
+     - The pd bench prints both figures. The counter's leakage is cut and
+       the sum is stated in the datasheet with the logic work.
+     - pd bench at three corners
+     - open: macro 52.4 nA and counter 716 nA at fast, 1.56 and 3.83 nA at
+       tt, 0.14 and 0.23 nA at slow; the cut and the datasheet are listed
+       in signoff/pending
+   * - B5
+     - The comparator delay is about a tenth of the half period and
+       depends on the capacitance of TA and TB, which the layout changes.
+     - medium
+     - The frequency is re-centred and k0/k1 checked on the extracted
+       layout. The model carries td as its own term.
+     - trim bench on the extracted layout (drift row), model_agreement
+     - partly met: segments shortened to 32.5 um for 2.012 MHz at tt;
+       drift at most 3.40 % at fast (trim bench, extracted); k0/k1 = 2.4
+       was tried and not kept (design notes, notes 13 and 14). The model
+       is listed in signoff/pending
+
+3. Port change from S1
 ======================
 
 The fix of S1 adds one output to tick_ready, as given in this table.

@@ -8,9 +8,11 @@
 XBP   PDB  PD   VDD  VDD sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XBN   PDB  PD   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 
-* VREF pass gate into N0 and its pull-down
-XTN   VREFI PDB VREF VSS sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XTP   VREFI PD  VREF VDD sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+* VREF pass gate into N0 and its pull-down. The gate is long, so VREFI
+* rises over about 30 ns and N0's channel fills from its source; a fast step
+* drew that charge from VB1 and lifted it 0.45 V above VDD at release.
+XTN   VREFI PDB VREF VSS sg13_lv_nmos w=0.3u l=8u    as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XTP   VREFI PD  VREF VDD sg13_lv_pmos w=0.3u l=8u    as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRN   VREFI PD  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bias lines pulled up, mirrors off

@@ -44,49 +44,49 @@ XRZ   VA   NC    VSS rppd w=0.5u l=200u
 * ---------------------------------------------------------------------------
 
 * R(code) = (35 - code) units, so R(0) = 1.30 R(8) and R(15) = 0.74 R(8)
-XR01  VA   R01  VSS rppd w=1u l=35u
-XR02  R01  R02  VSS rppd w=1u l=35u
-XR03  R02  R03  VSS rppd w=1u l=35u
-XR04  R03  R04  VSS rppd w=1u l=35u
-XR05  R04  R05  VSS rppd w=1u l=35u
-XR06  R05  R06  VSS rppd w=1u l=35u
-XR07  R06  R07  VSS rppd w=1u l=35u
-XR08  R07  R08  VSS rppd w=1u l=35u
-XR09  R08  R09  VSS rppd w=1u l=35u
-XR10  R09  R10  VSS rppd w=1u l=35u
-XR11  R10  R11  VSS rppd w=1u l=35u
-XR12  R11  R12  VSS rppd w=1u l=35u
-XR13  R12  R13  VSS rppd w=1u l=35u
-XR14  R13  R14  VSS rppd w=1u l=35u
-XR15  R14  R15  VSS rppd w=1u l=35u
-XR16  R15  R16  VSS rppd w=1u l=35u
-XR17  R16  R17  VSS rppd w=1u l=35u
-XR18  R17  R18  VSS rppd w=1u l=35u
-XR19  R18  R19  VSS rppd w=1u l=35u
-XR20  R19  T3   VSS rppd w=1u l=35u
+XR01  VA   R01  VSS rppd w=1u l=32.5u
+XR02  R01  R02  VSS rppd w=1u l=32.5u
+XR03  R02  R03  VSS rppd w=1u l=32.5u
+XR04  R03  R04  VSS rppd w=1u l=32.5u
+XR05  R04  R05  VSS rppd w=1u l=32.5u
+XR06  R05  R06  VSS rppd w=1u l=32.5u
+XR07  R06  R07  VSS rppd w=1u l=32.5u
+XR08  R07  R08  VSS rppd w=1u l=32.5u
+XR09  R08  R09  VSS rppd w=1u l=32.5u
+XR10  R09  R10  VSS rppd w=1u l=32.5u
+XR11  R10  R11  VSS rppd w=1u l=32.5u
+XR12  R11  R12  VSS rppd w=1u l=32.5u
+XR13  R12  R13  VSS rppd w=1u l=32.5u
+XR14  R13  R14  VSS rppd w=1u l=32.5u
+XR15  R14  R15  VSS rppd w=1u l=32.5u
+XR16  R15  R16  VSS rppd w=1u l=32.5u
+XR17  R16  R17  VSS rppd w=1u l=32.5u
+XR18  R17  R18  VSS rppd w=1u l=32.5u
+XR19  R18  R19  VSS rppd w=1u l=32.5u
+XR20  R19  T3   VSS rppd w=1u l=32.5u
 
 * bit 3, eight segments
-XR21  T3   R21  VSS rppd w=1u l=35u
-XR22  R21  R22  VSS rppd w=1u l=35u
-XR23  R22  R23  VSS rppd w=1u l=35u
-XR24  R23  R24  VSS rppd w=1u l=35u
-XR25  R24  R25  VSS rppd w=1u l=35u
-XR26  R25  R26  VSS rppd w=1u l=35u
-XR27  R26  R27  VSS rppd w=1u l=35u
-XR28  R27  T2   VSS rppd w=1u l=35u
+XR21  T3   R21  VSS rppd w=1u l=32.5u
+XR22  R21  R22  VSS rppd w=1u l=32.5u
+XR23  R22  R23  VSS rppd w=1u l=32.5u
+XR24  R23  R24  VSS rppd w=1u l=32.5u
+XR25  R24  R25  VSS rppd w=1u l=32.5u
+XR26  R25  R26  VSS rppd w=1u l=32.5u
+XR27  R26  R27  VSS rppd w=1u l=32.5u
+XR28  R27  T2   VSS rppd w=1u l=32.5u
 
 * bit 2, four segments
-XR29  T2   R29  VSS rppd w=1u l=35u
-XR30  R29  R30  VSS rppd w=1u l=35u
-XR31  R30  R31  VSS rppd w=1u l=35u
-XR32  R31  T1   VSS rppd w=1u l=35u
+XR29  T2   R29  VSS rppd w=1u l=32.5u
+XR30  R29  R30  VSS rppd w=1u l=32.5u
+XR31  R30  R31  VSS rppd w=1u l=32.5u
+XR32  R31  T1   VSS rppd w=1u l=32.5u
 
 * bit 1, two segments
-XR33  T1   R33  VSS rppd w=1u l=35u
-XR34  R33  T0   VSS rppd w=1u l=35u
+XR33  T1   R33  VSS rppd w=1u l=32.5u
+XR34  R33  T0   VSS rppd w=1u l=32.5u
 
 * bit 0, one segment
-XR35  T0   RF   VSS rppd w=1u l=35u
+XR35  T0   RF   VSS rppd w=1u l=32.5u
 
 * trim switches, W/L = 4/0.13 keeps all four closed under 0.5 % of R
 XS3   T3   TRIM3 T2   VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

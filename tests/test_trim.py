@@ -201,7 +201,7 @@ def test_fixture_cells_found_in_kit():
     kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / trim.KIT_CELLS
     if not kit.is_file():
         pytest.fail(f"kit library {kit} is not on this machine")
-    lines = trim.kit_cells([trim.TOP.read_text(), trim.FIXTURE.read_text()], "", kit.read_text())
+    lines = trim.kit_cells([trim.FIXTURE.read_text()], "", kit.read_text())
     assert {"sg13g2_inv_1", "sg13g2_dfrbpq_1"} <= trim.subckt_names("\n".join(lines))
 
 
@@ -217,13 +217,13 @@ def test_deck_order_and_point_values():
         ".include /run/cells.spice",
         "* kit cells",
         ".param trim3=1 trim2=0 trim1=1 trim0=0",
-        f".include {trim.TOP}",
         f".include {trim.FIXTURE}",
         ".tran 0.5n 4u",
     )]
     assert order == sorted(order)
     assert deck[-1] == ".end"
-    assert trim.TOP.is_absolute() and trim.FIXTURE.is_absolute()
+    assert trim.FIXTURE.is_absolute()
+    assert not any("spice/tick_osc.spice" in line for line in deck)
 
 
 # ----------------------------------------------------------------------------
@@ -318,7 +318,7 @@ def bench_env(tmp_path):
     work = tmp_path / "work"
     work.mkdir()
     (tmp_path / "header.spice").write_text(HEADER)
-    (tmp_path / "cells.spice").write_text(".subckt tick_v2i A B\n.ends\n")
+    (tmp_path / "cells.spice").write_text(".subckt tick_osc A B\n.ends\n")
 
     return {
         "PATH":               f"{bin_dir}{os.pathsep}{os.environ.get('PATH', os.defpath)}",
@@ -402,3 +402,9 @@ def test_command_fails_on_missing_header(bench_env, tmp_path, capsys):
     bench_env["SIGNOFF_HEADER"] = str(tmp_path / "absent.spice")
     assert trim.main(bench_env) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_command_fails_without_macro_in_netlist(bench_env, tmp_path, capsys):
+    (tmp_path / "cells.spice").write_text(".subckt tick_v2i A B\n.ends\n")
+    assert trim.main(bench_env) == 1
+    assert "has no .subckt tick_osc" in capsys.readouterr().err

@@ -80,6 +80,10 @@ class Waves:
             else:
                 columns[name] = np.zeros_like(time)
 
+        for name, start, width, volts in getattr(self, "bumps", []):
+            inside = (time >= start) & (time <= start + width)
+            columns[name] = np.where(inside, volts, columns[name])
+
         names = list(columns)
         table = np.column_stack([columns[name] for name in names])
         with open(path, "w") as out:
@@ -127,11 +131,19 @@ ND_TAU       = 200 * NS
 VB1_TAU      = 80 * NS
 
 
+PARK_AT      = PD_ENTRY + 0.3 * US
+
+
 def base_run(tmp_path, clk_highs=None, extra_pulses=(), osc_extra=(),
-             cb_first=False, drop=(), supply_ramp=False):
+             cb_first=False, drop=(), supply_ramp=False, osc_pd=None, bumps=()):
     waves = Waves(RUN_STOP)
     waves.logic("v(rst_n)", False, [RST_RELEASE])
     waves.logic("v(pd)", False, [PD_ENTRY, PD_RELEASE])
+
+    # reset parks the macro, and so does the sleep from PARK_AT on
+    if osc_pd is None:
+        osc_pd = [RST_RELEASE + 1 * NS, PARK_AT, PD_RELEASE + 1 * NS]
+    waves.logic("v(osc_pd)", True, osc_pd)
 
     # the period that starts at the CLK_OK edge is 10 ns long
     first = clock_train(FIRST_RISE, 14, stretch_at=OK_INDEX, stretch=SLOW_PERIOD)
@@ -167,6 +179,9 @@ def base_run(tmp_path, clk_highs=None, extra_pulses=(), osc_extra=(),
                  + np.where(t < PD_ENTRY, vb1_first(t), vb1_second(t)))
     if supply_ramp:
         waves.analog("v(vdd)", lambda t: np.clip(t / (0.5 * US), 0, 1) * VDD)
+
+    # (column, start, width, volts): the column is held at volts in the window
+    waves.bumps = list(bumps)
     return waves.write(tmp_path / "wake.dat")
 
 
@@ -324,6 +339,63 @@ def test_bad_file_fails(case_name, message):
     result = run_script(CASES / case_name)
     assert result.returncode != 0
     assert message in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Parked check
+# ----------------------------------------------------------------------------
+
+def test_sleep_that_never_parks_is_refused(tmp_path):
+    result = run_script(base_run(tmp_path, osc_pd=[RST_RELEASE + 1 * NS]))
+    assert result.returncode != 0
+    assert "never parked before the pd release at 9.000 us" in result.stderr
+
+
+def test_park_that_ends_before_release_is_refused(tmp_path):
+    osc_pd = [RST_RELEASE + 1 * NS, PARK_AT, PD_RELEASE - 50 * NS]
+    result = run_script(base_run(tmp_path, osc_pd=osc_pd))
+    assert result.returncode != 0
+    assert "never parked" in result.stderr
+
+
+def test_osc_running_while_parked_is_refused(tmp_path):
+    late = [(PD_RELEASE - 60 * NS, 20 * NS)]
+    result = run_script(base_run(tmp_path, osc_extra=late))
+    assert result.returncode != 0
+    assert "OSC was not quiet before the pd release" in result.stderr
+
+
+def test_reset_that_does_not_park_is_refused(tmp_path):
+    result = run_script(base_run(tmp_path, osc_pd=[0.5 * US, PARK_AT, PD_RELEASE + 1 * NS]))
+    assert result.returncode != 0
+    assert "never parked before the rst_n release" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Rail excursions
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vb1_volts, tb_volts", [(0.33, -0.20), (0.20, -0.33)])
+def test_release_excursion_either_net(tmp_path, vb1_volts, tb_volts):
+    # VB1 rises above VDD and TB falls below ground, both right after release
+    bumps = [("v(xdut.vb1)", PD_RELEASE + 20 * NS, 50 * NS, VDD + vb1_volts),
+             ("v(xdut.tb)", PD_RELEASE + 200 * NS, 30 * NS, tb_volts)]
+    result = run_script(base_run(tmp_path, bumps=bumps))
+    assert result.returncode == 0, result.stderr
+    second = figures(result.stdout)[1]
+    assert second["release_excursion_mv"] == pytest.approx(330.0, abs=1.0)
+
+
+@pytest.mark.parametrize("ta_volts, vb2_volts", [(-0.25, 1.30), (-0.08, 1.45)])
+def test_steady_excursion_either_net(tmp_path, ta_volts, vb2_volts):
+    # TA below ground at a trip, VB2 above the rail, both long after release
+    bumps = [("v(xdut.ta)", 12 * US, 20 * NS, ta_volts),
+             ("v(xdut.vb2)", 13 * US, 20 * NS, vb2_volts)]
+    result = run_script(base_run(tmp_path, bumps=bumps))
+    assert result.returncode == 0, result.stderr
+    groups = figures(result.stdout)
+    assert groups[-1]["steady_excursion_mv"] == pytest.approx(250.0, abs=1.0)
+    assert groups[1]["release_excursion_mv"] < 20.0
 
 
 def test_wake_without_clk_edge_fails(tmp_path):

@@ -28,7 +28,7 @@ MAX_JOBS      = 3
 RUN_TIMEOUT_S = 1800
 
 ROOT      = Path(__file__).resolve().parent.parent
-TOP       = ROOT / "spice" / "tick_osc.spice"
+MACRO     = "tick_osc"
 FIXTURE   = ROOT / "benches" / "osc_fixture.spice"
 OSC_DECK  = ROOT / "benches" / "osc.sp"
 KIT       = "ihp-sg13g2"
@@ -113,8 +113,8 @@ def subckt_names(text):
 
 
 def kit_cells(instance_texts, netlist_text, kit_text):
-    # The listed netlist holds only the tick leaf cells, so the kit's logic
-    # cells that the fixture instantiates are copied from the kit library.
+    # The listed netlist holds only the macro, so the kit's logic cells that
+    # the fixture instantiates are copied from the kit library.
     used = set()
     for text in instance_texts:
         for line in text.splitlines():
@@ -148,7 +148,7 @@ def write_deck(corner, netlist, cells, measures, code, vdd, temp):
     lines += [f".include {netlist}"]
     lines += cells
     lines += [trim_params(code)]
-    lines += [f".include {TOP}", f".include {FIXTURE}"]
+    lines += [f".include {FIXTURE}"]
     lines += measures
     return "\n".join(lines) + "\n"
 
@@ -220,9 +220,14 @@ class Bench:
             netlist_text = netlist.read_text()
             osc_text     = OSC_DECK.read_text()
             kit_text     = kit_library.read_text()
-            instances    = [TOP.read_text(), FIXTURE.read_text()]
+            instances    = [FIXTURE.read_text()]
         except OSError as error:
             raise TrimError(f"cannot read {error.filename}: {error.strerror}") from None
+
+        # The macro must come from the netlist that signoff supplies, which
+        # is the extracted layout once it is drawn.
+        if MACRO not in subckt_names(netlist_text):
+            raise TrimError(f"{netlist} has no .subckt {MACRO}")
 
         self.header   = corner_lines(header_text)
         self.measures = measure_part(osc_text)

@@ -15,8 +15,10 @@ import numpy as np
 
 DATA_NAME       = "wake.dat"
 COLUMNS         = ("time", "v(vdd)", "v(pd)", "v(rst_n)", "v(osc)", "v(clk)",
-                   "v(clk_ok)", "v(xdut.ta)", "v(xdut.ca)", "v(xdut.cb)",
-                   "v(xdut.nd)", "v(xdut.vb1)")
+                   "v(clk_ok)", "v(osc_pd)", "v(xdut.ta)", "v(xdut.tb)",
+                   "v(xdut.ca)", "v(xdut.cb)", "v(xdut.nd)", "v(xdut.vb1)",
+                   "v(xdut.vb2)")
+RAIL_NETS       = ("v(xdut.vb1)", "v(xdut.vb2)", "v(xdut.ta)", "v(xdut.tb)")
 SETTLE_DELAY_S  = 3e-6
 SETTLED_PERIODS = 3
 SETTLE_BAND     = 0.01
@@ -25,6 +27,8 @@ QUIET_S         = 100e-9
 RAMP_LEVEL      = 0.25
 RUNT_LEVEL      = 0.10
 SUPPLY_UP       = 0.90
+PARKED_S        = 100e-9
+RELEASE_S       = 1e-6
 
 
 class WakeError(Exception):
@@ -171,6 +175,41 @@ def stretch_end(data, level, release):
     return time[-1] if end is None else end
 
 
+def check_parked(data, level, release, kind):
+    # A release counts as a wake-up only from a parked macro: osc_pd high and
+    # OSC quiet for PARKED_S before it. A sleep shorter than the entry
+    # latency never parks, and its release is refused.
+    time = data["time"]
+    at = f"{kind} release at {1e6 * release:.3f} us"
+    before = release - PARKED_S
+    if before < time[0]:
+        raise WakeError(f"the {at} comes too early to see the macro parked")
+
+    osc_pd = data["v(osc_pd)"]
+    falls = crossings(time, osc_pd, level, False)
+    if np.interp(before, time, osc_pd) < level or np.any((falls > before) & (falls < release)):
+        raise WakeError(f"the macro was never parked before the {at} (osc_pd low)")
+
+    osc = data["v(osc)"]
+    edges = np.concatenate([crossings(time, osc, level, rising) for rising in (True, False)])
+    if np.any((edges > before) & (edges < release)) or np.interp(before, time, osc) >= level:
+        raise WakeError(f"OSC was not quiet before the {at}, so the macro was never parked")
+
+
+def rail_excursion(data, start, stop):
+    # worst excursion beyond either rail on the bias and comparator nets
+    time = data["time"]
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        return 0.0
+    vdd = data["v(vdd)"][inside]
+    worst = 0.0
+    for column in RAIL_NETS:
+        value = data[column][inside]
+        worst = max(worst, float(np.max(value - vdd)), float(np.max(-value)))
+    return worst
+
+
 class Wake:
     def __init__(self, data, level, release, kind):
         time = data["time"]
@@ -178,6 +217,7 @@ class Wake:
         self.kind = kind
         self.end = stretch_end(data, level, release)
         at = f"{kind} release at {1e6 * release:.3f} us"
+        check_parked(data, level, release, kind)
 
         clk_rises = crossings(time, data["v(clk)"], level, True)
         self.rises = clk_rises[(clk_rises > release) & (clk_rises < self.end)]
@@ -208,6 +248,8 @@ class Wake:
             "first_edge_ns":    1e9 * (self.rises[0] - self.release),
             "clk_ok_us":        1e6 * (self.clk_ok - self.release),
             "period_error_pct": 100 * abs(self.period_at_ok - settled) / settled,
+            "release_excursion_mv": 1e3 * rail_excursion(
+                data, self.release, min(self.release + RELEASE_S, self.end)),
         }
         for name, column in (("nd", "v(xdut.nd)"), ("vb1", "v(xdut.vb1)")):
             lapse = settle_time(time, data[column], self.release, self.end,
@@ -301,8 +343,13 @@ def report(path):
         for name, value in wake.figures(data, level, settled, finals).items():
             lines.append(f"{name} = {value:.6g}")
 
+    steady = [rail_excursion(data, wake.release + RELEASE_S, wake.end)
+              for wake in wakes if wake.release + RELEASE_S < wake.end]
+    if not steady:
+        raise WakeError(f"no stretch runs longer than {1e6 * RELEASE_S:g} us after its release")
     lines.append(f"# whole run, settled period {1e9 * settled:.2f} ns")
     lines.append(f"clk_min_pulse_pct = {min_pulse_pct(data, level, settled):.6g}")
+    lines.append(f"steady_excursion_mv = {1e3 * max(steady):.6g}")
     return lines
 
 

@@ -1,0 +1,137 @@
+# ============================================================================
+# tick_osc.tcl : the tick macro, three parts placed and joined
+# ============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
+source [file join $here timing.tcl]
+source [file join $here v2i.tcl]
+source [file join $here logic.tcl]
+
+if {![info exists env(TICK_GDS)]} {
+    puts stderr "tick_osc.tcl: TICK_GDS names no output file"
+    quit -noprompt
+}
+
+drc off
+load tick_osc
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+# The timing part sits at the origin with its capacitor array at the bottom.
+# The converter part stands to its right and the logic part above it, with a
+# routing channel between the timing part and the logic part.
+set timing [timing_part 0 0]
+set v2i    [v2i_part 72.5 0]
+set logic  [logic_part 1 73]
+
+proc at {part net {index 0}} { lindex [dict get $part pins $net] $index }
+
+# ----------------------------------------------------------------------------
+# Top-level wiring
+# ----------------------------------------------------------------------------
+
+# Metal3 runs along x and Metal4 along y, over the parts' Metal1 and Metal2.
+# Every part pin is a Metal2 pad that takes a via2.
+proc rise {point} { via2 {*}$point }
+
+proc track {y x1 x2} {
+    if {$x1 != $x2} { wire metal3 0.3 $x1 $y $x2 $y }
+}
+
+proc drop {x y1 y2} {
+    via3 $x $y1
+    if {$y1 != $y2} {
+        wire metal4 0.3 $x $y1 $x $y2
+        via3 $x $y2
+    }
+}
+
+# pins joined by one channel track, each by a drop from its pad; the track
+# also reaches any column x given in reach
+proc channel {y points {reach {}}} {
+    set xs $reach
+    foreach point $points {
+        lassign $point x py
+        rise $point
+        drop $x $py $y
+        lappend xs $x
+    }
+    track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# a channel track carried east to column x, then down to side pins
+proc column {y x points} {
+    set low $y
+    foreach point $points {
+        lassign $point px py
+        rise $point
+        track $py $px $x
+        set low [expr {min($low, $py)}]
+    }
+    drop $x $y $low
+    foreach point $points {
+        lassign $point px py
+        if {$py != $low && $py != $y} { via3 $x $py }
+    }
+}
+
+# channel tracks, from the timing part upward
+set lane [dict create DA 63.5 DB 64.3 TA 65.1 TB 65.9 VREFI 66.7 PDB 67.5 \
+                      VSS 68.3 VDD 69.1 VB1 69.9 VB2 70.7 VA 71.5 ND 72.3]
+
+# columns in the gap beside the converter part
+set post [dict create VB1 71.1 VB2 71.9 ND 72.7 VA 73.5 PDB 74.3 VSS 75.1]
+
+# comparator and discharge nets
+foreach net {DA DB TA TB VREFI} {
+    channel [dict get $lane $net] [list [at $timing $net] [at $logic $net]]
+}
+
+# supplies and power-down
+channel [dict get $lane VSS] [list [at $timing VSS] [at $logic VSS]] [dict get $post VSS]
+column  [dict get $lane VSS] [dict get $post VSS] [list [at $v2i VSS]]
+channel [dict get $lane PDB] [list [at $timing PDB] [at $logic PDB]] [dict get $post PDB]
+column  [dict get $lane PDB] [dict get $post PDB] [list [at $v2i PDB]]
+
+# VDD comes down from the logic part's upper rail
+channel [dict get $lane VDD] [list [at $timing VDD] [at $logic VDD 1]]
+
+# bias nets, shared by all three parts
+foreach net {VB1 VB2 VA ND} {
+    set y [dict get $lane $net]
+    set x [dict get $post $net]
+    channel $y [list [at $logic $net]] $x
+    set side [list [lindex [dict get $timing pins $net] end]]
+    if {[dict exists $v2i pins $net]} { lappend side [at $v2i $net] }
+    column $y $x $side
+}
+
+# ----------------------------------------------------------------------------
+# Labels
+# ----------------------------------------------------------------------------
+
+proc tag {name point {port 0}} {
+    lassign $point x y
+    box [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    label $name c metal2
+    if {$port} { port make }
+}
+
+# macro pins
+tag VDD   [at $logic VDD 0] 1
+tag VREF  [at $logic VREF]  1
+tag PD    [at $logic PD]    1
+tag OSC   [at $logic OSC]   1
+tag VSS   [at $timing VSS]  1
+foreach bit {0 1 2 3} { tag TRIM$bit [at $v2i TRIM$bit] 1 }
+
+# inner nets that benches probe
+foreach net {CA CB TA TB} { tag $net [at $timing $net] }
+foreach net {VA ND VB1 VB2} { tag $net [lindex [dict get $timing pins $net] end] }
+
+select top cell
+gds write $env(TICK_GDS)
+quit -noprompt

@@ -41,7 +41,7 @@ The blocks are listed in this table.
 | tick_timing | spice/tick_timing.spice | cap_cmim branches CA and CB, discharge switches, comparators N4 and N7 |
 | tick_ring | spice/tick_ring.spice | NAND toggle latch, discharge drivers, two-stage OSC driver |
 | tick_pd | spice/tick_pd.spice | PD buffer, VREF pass gate and parking of every bias node |
-| tick_osc | spice/tick_osc.spice | the macro, five blocks joined with estimated wire loads |
+| tick_osc | spice/tick_osc.spice | the macro, five blocks joined; the schematic that LVS compares with the layout |
 | tick_ready | rtl/tick_ready.sv | clock gate and clock-ready counter, built as kit standard cells |
 
 The macro's pins are given in this table.
@@ -59,7 +59,32 @@ osc_pd. It holds the macro running until the second falling OSC edge after pd
 rises, so the last CLK pulse is whole and CLK_OK falls one period before it.
 Reset parks the macro through osc_pd as power-down does.
 
-## 2 Results
+## 2 Layout
+
+The whole macro is drawn by one Magic script, layout/tick_osc.tcl, from the
+kit's device generators. It places three parts, each drawn by a procedure in
+its own file, and joins them in Metal3 and Metal4 over a routing channel.
+`make layout` writes build/layout/tick_osc.gds and the picture below
+(doc/img/layout.png, made by layout/picture.py).
+
+![tick_osc layout](doc/img/layout.png)
+
+The parts are listed in this table with their drawn areas.
+
+| Part | File | Devices | Size (um) | Area (um2) |
+|---|---|---|---|---|
+| timing | layout/timing.tcl | CA and CB as eight 13 x 13 um cap_cmim units in a common-centroid array (B A A B over A B B A) inside a ring of dummy strips; N4, N0 and N7 in one row between dummies, with their footers in the same order; P5, P0, P1, P8 and P6, P3, P4, P7 in two matched rows with dummies; N5, N6 | 71.4 x 62.7 | 4477 |
+| v2i | layout/v2i.tcl | 35 rppd segments of 32.5 um in one serpentine of two banks with a dummy at each end; the nulling resistor as five 40 um segments; the 26 x 26 um Miller capacitor; N1, N2, their footers, the trim switches and the string footer | 45.2 x 83.3 | 3765 |
+| logic | layout/logic.tcl | tick_ring and tick_pd in one NMOS row and one PMOS row, with the long VREF pass gate at the right end | 46.1 x 12.7 | 585 |
+| tick_osc | layout/tick_osc.tcl | the three parts and the top-level wiring | 117.7 x 85.7 | 10085 |
+
+Substrate and N-well ties surround every row. The pins VDD, VSS, VREF, PD,
+TRIM0 to TRIM3 and OSC, and the inner nets that benches probe (CA, CB, TA,
+TB, VA, ND, VB1, VB2), are labelled on metal in the top cell. Magic leaves
+the EXTBlock layer out of rppd, so layout/finish.py adds it over each
+resistor body before any check reads the GDS.
+
+## 3 Results
 
 The table below is spec/table.md of one whole `signoff run signoff/tick.toml`
 in `.ci/run` on a clean clone of revision 3caa881. Every figure comes from the
@@ -96,23 +121,24 @@ The shortest CLK pulse is the project's own row and misses at tt and fast
 the whole of `.ci/run` 11 min 34 s on 8 cores. One osc run at tt took 26 s
 of wall time on one thread.
 
-## 3 Use
+## 4 Use
 
 The project needs these tools on the machine: the sign-off command `signoff`,
-ngspice, Yosys with read_slang, Icarus Verilog, the IHP SG13G2 kit under
-PDK_ROOT, GNU make and Python 3 with numpy, scipy and pytest. `signoff` is the
+ngspice, Yosys with read_slang, Icarus Verilog, Magic, the IHP SG13G2 kit
+under PDK_ROOT, GNU make, Python 3 with numpy, scipy and pytest, and a Python
+with the klayout module (PYTHON_EXE, /opt/eda/bin/python3 by default). `signoff` is the
 project's sign-off: its last line is the verdict, and only SIGNOFF PASS is
 signed off.
 
 Two commands set up and run everything on a fresh machine:
 
-    make typical    # the osc bench at tt: frequency, duty cycle and current
+    make typical    # the osc bench at tt on the extracted layout: frequency, duty cycle and current
     make check      # builds from source, runs the tests and signoff, prints signoff/pending
 
 `.ci/run` installs the packages and runs `make check`. While designing, one
 bench is run at one corner with `signoff sim signoff/tick.toml BENCH --corner tt`.
 
-## 4 Benches
+## 5 Benches
 
 The benches are listed in this table.
 
@@ -120,15 +146,34 @@ The benches are listed in this table.
 |---|---|---|
 | osc | deck | frequency, duty cycle, supply current, oscillation over mismatch |
 | trim | command, tools/trim.py | trim code per process corner, frequency over 3 supplies and 5 temperatures, drift |
-| wake | deck with tools/wake_measure.py | first edge, CLK_OK time, period at CLK_OK, ND and VB1 settling, shortest CLK pulse |
+| wake | deck with tools/wake_measure.py | first edge, CLK_OK time, period at CLK_OK, ND and VB1 settling, shortest CLK pulse, excursions beyond the rails on VB1, VB2, TA and TB |
 | pd | deck | power-down current from a transient, and the counter's leakage beside it |
 | v2i_loop | deck with tools/loop_margin.py | phase margin at codes 0000, 1000 and 1111, bias line capacitance |
 
 The loop bench uses Blackman's impedance formula at VA, because the loop is
 closed inside tick_v2i. Z(VA) is taken once as built and once with a 1 F
-capacitor on VB2, which holds P4's gate still, and T = Zol/Zcl − 1.
+capacitor on VB2, which holds P4's gate still, and T = Zol/Zcl − 1. It runs
+on the whole macro with PD low, and the timing capacitors and comparator
+outputs are held at mid-ramp levels so that the operating point has every
+mirror copy saturated.
 
-## 5 Documents
+Every bench instantiates tick_osc from the netlist that signoff supplies,
+which is the extracted layout. The wake bench counts a release as a
+wake-up only after it has seen the macro parked (osc_pd high and OSC quiet
+for 100 ns), so a sleep shorter than the entry latency fails the bench.
 
-doc/design_review.rst holds the review findings and their status, and
-doc/design_notes.rst each design failure met, with cause and fix.
+signoff/tick_osc.toml signs off the drawn macro on its own: DRC in the
+kit's deck, LVS against spice/tick_osc.spice, the row freq_drawn at the
+three corners and the project goal of 12,000 um2 or less. Its planted fault
+crosses DA and DB between two parts and must fail LVS.
+
+`make crossings` runs the osc, v2i_loop, wake and pd benches once at the
+crossings of crossings/tick_crossings.toml, outside CI. doc/crossings.rst
+records the figures.
+
+## 6 Documents
+
+doc/design_review.rst holds the review findings and their status,
+doc/design_notes.rst each design failure met, with cause and fix, and
+doc/crossings.rst the runs at the crossings of process, passives, supply
+and temperature.
