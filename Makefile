@@ -78,19 +78,21 @@ CROSS_PD     := ff_hot_low ff_wcs_hot_high ss_bcs_cold_low sf_cold_low fs_hot_hi
 CROSS_RUNS   := $(foreach corner,$(CROSS_LOW),$(foreach bench,osc v2i_loop wake,$(corner)/$(bench))) \
                 $(foreach corner,$(CROSS_PD),$(corner)/pd)
 
-# One signoff sim a run, each in its own folder. A failed run is kept in its
-# log and listed at the end, so every crossing is recorded.
+# One signoff sim a run, each in its own folder. A run whose rows miss, or
+# that fails, keeps its exit status in its log and is listed at the end, so
+# every crossing is recorded. signoff sim judges every row at every corner,
+# freq_typ too, which holds at 27 C and 1.2 V only.
 crossings: logic layout
 	rm -rf build/crossings
 	$(MAKE) -k -j6 $(addprefix build/crossings/,$(addsuffix .log,$(CROSS_RUNS))) || true
 	@for run in $(CROSS_RUNS); do \
-	  echo "== $$run"; grep -E "^[a-z_0-9]+ [a-z_]+:|^row |FAILED" build/crossings/$$run.log || echo "no figures"; \
+	  echo "== $$run"; grep -E "^[a-z_0-9]+ [a-z_]+:|^row |exited with" build/crossings/$$run.log || echo "no figures"; \
 	done
 
 build/crossings/%.log:
 	mkdir -p $(dir $@)
 	signoff sim $(CROSS_CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --samples 0 \
-	  --out build/crossings/$* > $@ 2>&1 || { echo "FAILED: exit $$?" >> $@; exit 1; }
+	  --out build/crossings/$* > $@ 2>&1 || { echo "signoff sim exited with $$?" >> $@; exit 1; }
 
 clean:
 	rm -rf build

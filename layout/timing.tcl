@@ -250,6 +250,38 @@ proc timing_comparators {} {
 # the right of the 4/3 row so that its drain drops pass between the 4/3
 # row's own vias.
 
+# One PMOS row of six on a 4.5 um pitch: a dummy at each end, one gate bar
+# over the four inner devices and the diode (the third) joined to it. Sources
+# and the dummies' drains drop to the N-well tie strip at tap.
+proc timing_pmos_row {names x y w l tap} {
+    set result [dict create]
+    for {set i 0} {$i < 6} {incr i} {
+        set m [timing_mos pmos timing_[lindex $names $i] [expr {$x + $i * 4.5}] $y $w $l]
+        dict set result [lindex $names $i] $m
+        lassign [dict get $m S] sx sy
+        timing_via 1 $sx $sy
+        timing_wire metal2 0.3 $sx $sy $sx $tap
+        timing_via 1 $sx $tap
+        lassign [dict get $m D] dx dy
+        timing_via 1 $dx $dy
+    }
+    foreach name [list [lindex $names 0] [lindex $names end]] {
+        lassign [dict get $result $name D] dx dy
+        timing_wire metal2 0.3 $dx $dy $dx $tap
+        timing_via 1 $dx $tap
+        lassign [dict get $result $name S] sx sy
+        lassign [dict get $result $name G] gx gy
+        timing_rect metal1 [expr {$sx - 0.34}] [expr {$gy - 0.41}] [expr {$sx + 0.13}] [expr {$gy + 0.08}]
+    }
+    set reach [expr {$l / 2.0 - 0.02}]
+    set gy [lindex [dict get $result [lindex $names 1] G] 1]
+    timing_rect metal1 [expr {[lindex [dict get $result [lindex $names 1] G] 0] - $reach}] [expr {$gy - 0.08}] \
+                       [expr {[lindex [dict get $result [lindex $names 4] G] 0] + $reach}] [expr {$gy + 0.08}]
+    lassign [dict get $result [lindex $names 2] D] dx dy
+    timing_rect metal1 [expr {$dx - 0.13}] [expr {$dy + $w / 2.0 - 0.2}] [expr {$dx + 0.13}] [expr {$gy + 0.08}]
+    return $result
+}
+
 proc timing_mirrors {} {
     set px 22.5
     set py 51.32
@@ -263,60 +295,11 @@ proc timing_mirrors {} {
     set high_tap [expr {$py + 10.53}]
 
     # 4/3 row: XPD1 P6 P3 P4 P7 XPD2, copies of P3 symmetric about its centre
-    set big {pd1 p6 p3 p4 p7 pd2}
-    set y2 [expr {$py + 1.6}]
-    set result [dict create]
-    for {set i 0} {$i < 6} {incr i} {
-        set m [timing_mos pmos timing_[lindex $big $i] [expr {$px + 1.6 + $i * 4.5}] $y2 4 3]
-        dict set result [lindex $big $i] $m
-        lassign [dict get $m S] sx sy
-        timing_via 1 $sx $sy
-        timing_wire metal2 0.3 $sx $sy $sx $low_tap
-        timing_via 1 $sx $low_tap
-        lassign [dict get $m D] dx dy
-        timing_via 1 $dx $dy
-    }
-    foreach name {pd1 pd2} {
-        lassign [dict get $result $name D] dx dy
-        timing_wire metal2 0.3 $dx $dy $dx $low_tap
-        timing_via 1 $dx $low_tap
-        lassign [dict get $result $name S] sx sy
-        lassign [dict get $result $name G] gx gy
-        timing_rect metal1 [expr {$sx - 0.34}] [expr {$gy - 0.41}] [expr {$sx + 0.13}] [expr {$gy + 0.08}]
-    }
-    set gy [lindex [dict get $result p6 G] 1]
-    timing_rect metal1 [expr {[lindex [dict get $result p6 G] 0] - 1.48}] [expr {$gy - 0.08}] \
-                       [expr {[lindex [dict get $result p7 G] 0] + 1.48}] [expr {$gy + 0.08}]
-    lassign [dict get $result p3 D] dx dy
-    timing_rect metal1 [expr {$dx - 0.13}] [expr {$dy + 1.8}] [expr {$dx + 0.13}] [expr {$gy + 0.08}]
+    set result [timing_pmos_row {pd1 p6 p3 p4 p7 pd2} [expr {$px + 1.6}] [expr {$py + 1.6}] 4 3 $low_tap]
 
     # 2/2 row: dummy P5 P0 P1 P8 dummy, P0 central between its copies
-    set small {pu1 p5 p0 p1 p8 pu2}
-    set y1 [expr {$py + 6.74}]
-    for {set i 0} {$i < 6} {incr i} {
-        set m [timing_mos pmos timing_[lindex $small $i] [expr {$px + 1.6 + $i * 4.5 + 0.8}] $y1 2 2]
-        dict set result [lindex $small $i] $m
-        lassign [dict get $m S] sx sy
-        timing_via 1 $sx $sy
-        timing_wire metal2 0.3 $sx $sy $sx $high_tap
-        timing_via 1 $sx $high_tap
-        lassign [dict get $m D] dx dy
-        timing_via 1 $dx $dy
-    }
-    foreach name {pu1 pu2} {
-        lassign [dict get $result $name D] dx dy
-        timing_wire metal2 0.3 $dx $dy $dx $high_tap
-        timing_via 1 $dx $high_tap
-        lassign [dict get $result $name S] sx sy
-        lassign [dict get $result $name G] gx gy
-        timing_rect metal1 [expr {$sx - 0.34}] [expr {$gy - 0.41}] [expr {$sx + 0.13}] [expr {$gy + 0.08}]
-    }
-    set gy [lindex [dict get $result p5 G] 1]
-    timing_rect metal1 [expr {[lindex [dict get $result p5 G] 0] - 0.98}] [expr {$gy - 0.08}] \
-                       [expr {[lindex [dict get $result p8 G] 0] + 0.98}] [expr {$gy + 0.08}]
-    lassign [dict get $result p0 D] dx dy
-    timing_rect metal1 [expr {$dx - 0.13}] [expr {$dy + 0.8}] [expr {$dx + 0.13}] [expr {$gy + 0.08}]
-    return $result
+    set small [timing_pmos_row {pu1 p5 p0 p1 p8 pu2} [expr {$px + 2.4}] [expr {$py + 6.74}] 2 2 $high_tap]
+    return [dict merge $result $small]
 }
 
 # ----------------------------------------------------------------------------
