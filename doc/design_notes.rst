@@ -6,10 +6,10 @@
 tick design notes
 ====================
 
-Each entry is a failure seen in a simulation of the schematic, with its cause
-and the change that cleared it. Figures come from ``signoff sim`` runs of the
-named bench on the schematic, or from scratch copies of those decks with one
-device changed, as stated.
+Each entry is a failure seen in a simulation of the schematic or of the
+extracted layout, with its cause and the change that cleared it. Figures
+come from ``signoff sim`` runs of the named bench, or from scratch copies of
+those decks with one device changed, and each names its netlist.
 
 1. Temperature drift of the first cut
 =====================================
@@ -178,9 +178,10 @@ pulled down by N4 in the same way when N5 collapses CA in under a
 nanosecond, since N4's channel charge then leaves through TA, which only
 the 4 uA of P5 holds.
 
-Both edges were slowed in scratch copies of the osc deck (release at
-100 ns, run to 3 us, fast corner unless stated). The figures are the worst
-excursion and the frequency from the second to the fourth OSC edge.
+Both edges were slowed in scratch copies of the osc deck on the schematic
+without wire loads (release at 100 ns, fast corner unless stated). The
+figures are the worst excursion after release and the frequency against the
+unchanged deck, from the OSC edges after start-up.
 
 .. list-table::
    :header-rows: 1

@@ -11,9 +11,12 @@ tick design review
 
 The plan was reviewed before design work by reading and hand calculation,
 and again in a second reading of the plan and the specification. S2 came
-from the wake bench. Each finding that held is listed below with its failing case, severity, fix, the
-test or run that covers it and its status in this revision. The status names
-the run that gave each figure. All figures are from the schematic.
+from the wake bench. Each finding that held is listed below with its
+failing case, severity, fix, the test or run that covers it and its status
+in this revision. Unless a row says otherwise, the figures come from the
+whole ``signoff run signoff/tick.toml`` in ``.ci/run`` on a clean clone of
+revision 885e9fc, where every bench simulates the extracted layout of
+tick_osc.
 
 .. list-table::
    :header-rows: 1
@@ -34,9 +37,9 @@ the run that gave each figure. All figures are from the schematic.
      - wake bench (TA and TB discharged before release, PD during a trip),
        row wake_clk_pulse of 45 % or more
      - partly met: no OSC edge in the first 100 ns and the first ramp on
-       CA at every corner, but the first CLK pulse is 43.2 % of the period
-       at tt and 33.8 % at fast (``signoff sim`` of wake), so
-       wake_clk_pulse is pending (design notes, note 9)
+       CA at every corner, but the first CLK pulse is 42.9 % of the period
+       at tt, 44.5 % at slow and 32.7 % at fast, so wake_clk_pulse is
+       pending (design notes, note 9)
    * - R2
      - A supply ramp with PD low leaves the counter anywhere, so CLK_OK can
        rise before any edge.
@@ -53,9 +56,9 @@ the run that gave each figure. All figures are from the schematic.
      - Miller capacitor across N1 with a nulling resistor, sized at codes
        0000, 1000 and 1111 at every corner.
      - v2i_loop bench at every corner
-     - met: 70 to 71 degrees at tt and 79 to 85 at slow (``signoff sim``
-       of v2i_loop), 50.8 degrees at worst at fast (``signoff run``); the
-       plan's 60 degrees is missed at fast
+     - met: 47.9 degrees at worst, at fast (65 to 67 at tt and 70 to 79
+       at slow in ``signoff sim`` of v2i_loop); the plan's 60 degrees is
+       missed at fast
    * - R4
      - The wake-up timeline did not close at slow (first edge 490 to
        750 ns).
@@ -64,26 +67,27 @@ the run that gave each figure. All figures are from the schematic.
        also parked at VREF with the trim string opened, because a grounded
        VA made Ir overshoot at release.
      - wake bench at every corner, with ND and VB1 settling times
-     - met: first edge 165 to 424 ns, CLK_OK 1.78 to 2.82 us, period at
-       CLK_OK within 0.0001 % of settled; ND settles in 412 to 527 ns and
-       VB1 in 230 to 341 ns (``signoff sim`` of wake, three corners)
+     - met: first edge 224 to 333 ns, CLK_OK 1.86 to 2.69 us, period at
+       CLK_OK within 0.0002 % of settled; ND settles in 482 to 693 ns and
+       VB1 in 299 to 483 ns
    * - R5
      - CI took about 29 minutes of simulation before faults.
      - medium
      - OSC loaded by the counter's cells only, trim code from one mid-code
        run with three runs at once, faults on one-run rows.
      - wall time of one ``signoff run`` and one osc run in the README
-     - built; times are in the README
+     - met: the spec check took 1040 s and the whole of ``.ci/run``
+       19 min 0 s on 8 cores; one osc run at tt on the extracted netlist
+       takes 33 s on one thread (README)
    * - R6
      - Mirrors sized for the old mismatch targets loaded VB2 with 0.57 pF.
      - medium
      - sigma target of 1.4 %, PMOS mirrors at low overdrive, NMOS units
        2 um wide or more.
      - osc mismatch run, 30 samples at slow, 1.08 V, -40 and 125 C
-     - met: mc_sigma 0.69 % at -40 C and 0.61 % at 125 C (``signoff run``).
-       v2i_loop prints 130 fF on VB1 and 450 fF on VB2 at tt; VB2 is over
-       the plan's 0.3 pF because P3, P4, P6 and P7 were widened for P4's
-       headroom
+     - met: mc_sigma 0.89 % at -40 C and 0.77 % at 125 C. v2i_loop prints
+       160 fF on VB1 and 498 fF on VB2 at tt; VB2 is over the plan's 0.3 pF
+       because P3, P4, P6 and P7 were widened for P4's headroom
    * - S1
      - PD rises 0.3 ns after OSC rises, so CLK gives a 0.3 ns pulse while
        CLK_OK is still high.
@@ -108,9 +112,8 @@ the run that gave each figure. All figures are from the schematic.
 
 The first build was read again as a design review, with one clean-clone CI
 run and crossings of the loop and osc benches. Its five findings are listed
-below. The figures come from ``signoff sim`` runs of the named bench at tt,
-slow and fast on the extracted layout of this revision, unless a row says
-otherwise.
+below. Their figures come from the same clean-clone CI run, on the extracted
+layout, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -167,9 +170,9 @@ otherwise.
      - The pd bench prints both figures. The counter's leakage is cut and
        the sum is stated in the datasheet with the logic work.
      - pd bench at three corners
-     - open: macro 52.4 nA and counter 716 nA at fast, 1.56 and 3.83 nA at
-       tt, 0.14 and 0.23 nA at slow; the cut and the datasheet are listed
-       in signoff/pending
+     - open: macro 52.4 nA and counter 716 nA at fast; 1.56 and 3.83 nA at
+       tt and 0.14 and 0.23 nA at slow (``signoff sim`` of pd); the cut and
+       the datasheet are listed in signoff/pending
    * - B5
      - The comparator delay is about a tenth of the half period and
        depends on the capacitance of TA and TB, which the layout changes.
@@ -178,9 +181,9 @@ otherwise.
        layout. The model carries td as its own term.
      - trim bench on the extracted layout (drift row), model_agreement
      - partly met: segments shortened to 32.5 um for 2.012 MHz at tt;
-       drift at most 3.40 % at fast (trim bench, extracted); k0/k1 = 2.4
-       was tried and not kept (design notes, notes 13 and 14). The model
-       is listed in signoff/pending
+       drift at most 3.40 % at fast against 5 %; k0/k1 = 2.4 was tried and
+       not kept (design notes, notes 13 and 14). The model is listed in
+       signoff/pending
 
 3. Port change from S1
 ======================

@@ -86,40 +86,52 @@ resistor body before any check reads the GDS.
 
 ## 3 Results
 
-The table below is spec/table.md of one whole `signoff run signoff/tick.toml`
-in `.ci/run` on a clean clone of revision 3caa881. Every figure comes from the
-schematic with junction areas and estimated wire loads; no block is drawn
-yet. "Worst" is the figure nearest its limit over the corners and samples.
+The table below is spec/table.md of the whole `signoff run signoff/tick.toml`
+in `.ci/run` on a clean clone of revision 885e9fc. In every row tick_osc is
+the extracted layout (Magic, capacitance only). signoff writes "on the
+schematic" where a run also holds kit cells from their SPICE netlists: the
+OSC load of the osc bench, the PD inverters and the counter of the wake and
+pd benches. "Worst" is the figure nearest its limit over the corners and
+samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency at 1.2 V and 27 C, untrimmed at mid-code | at least 1.94, at most 2.06 | 2.0057 | MHz | tt | 2.0057 | 2.0057 | met on the schematic |
-| Whole circuit oscillates untrimmed, inside the trim's reach | at least 1.5, at most 2.7 | 1.6713 | MHz | slow | 1.6713 | 2.3794 | met on the schematic |
-| Frequency over supply and temperature, one trim code per process corner | at least 1.8, at most 2.2 | 2.0598 | MHz | fast | 1.959 | 2.0598 | met on the schematic |
-| Peak-to-peak drift from -40 to 125 C at each supply, code fixed, share of 27 C value | at most 5 | 2.8512 | % | tt | 1.7925 | 2.8512 | met on the schematic |
+| Frequency at 1.2 V and 27 C, untrimmed at mid-code | at least 1.94, at most 2.06 | 2.0118 | MHz | tt | 2.0118 | 2.0118 | met on the schematic |
+| Whole circuit oscillates untrimmed, inside the trim's reach | at least 1.5, at most 2.7 | 1.684 | MHz | slow | 1.684 | 2.3508 | met on the schematic |
+| Frequency over supply and temperature, one trim code per process corner | at least 1.8, at most 2.2 | 1.9064 | MHz | slow | 1.9064 | 2.0516 | met |
+| Peak-to-peak drift from -40 to 125 C at each supply, code fixed, share of 27 C value | at most 5 | 3.4012 | % | fast | 0.7967 | 3.4012 | met |
 | Every mismatch sample oscillates at 1.08 V, slow corner, both temperature ends | at least 1 | 1 |  | slow temp=-40 vdd=1.08 sample 1 | 1 | 1 | met on the schematic |
-| Frequency sigma over mismatch at 1.08 V, slow corner, both temperature ends | at most 0.02 | 0.0068918 |  | slow temp=-40 vdd=1.08, sigma/mean of 30 samples | 0.0061177 | 0.0068918 | met on the schematic |
-| First CLK edge after release of power-down | at most 500 | 423.87 | ns | slow | 165.26 | 423.87 | met on the schematic |
-| CLK_OK after release of power-down | at most 3.5 | 2.8174 | us | slow | 1.781 | 2.8174 | met on the schematic |
-| Period at CLK_OK against the settled period | at most 2 | 8.8377e-05 | % | fast | 1.0667e-07 | 8.8377e-05 | met on the schematic |
-| Active supply current of the macro | at most 40 | 22.03 | uA | tt | 22.03 | 22.03 | met on the schematic |
-| Power-down current of the macro at 125 C, fast, 1.32 V | at most 100 | 41.22 | nA | fast | 41.22 | 41.22 | met on the schematic |
-| Phase margin of the Vref-to-current loop | at least 45 | 50.83 | deg | fast | 50.83 | 84.07 | met on the schematic |
+| Frequency sigma over mismatch at 1.08 V, slow corner, both temperature ends | at most 0.02 | 0.0089354 |  | slow temp=-40 vdd=1.08, sigma/mean of 30 samples | 0.0077423 | 0.0089354 | met on the schematic |
+| First CLK edge after release of power-down | at most 500 | 333.25 | ns | slow | 223.96 | 333.25 | met on the schematic |
+| CLK_OK after release of power-down | at most 3.5 | 2.6869 | us | slow | 1.8577 | 2.6869 | met on the schematic |
+| Period at CLK_OK against the settled period | at most 2 | 0.00012754 | % | fast | 9.0003e-06 | 0.00012754 | met on the schematic |
+| Active supply current of the macro | at most 40 | 23.196 | uA | tt | 23.196 | 23.196 | met on the schematic |
+| Power-down current of the macro at 125 C, fast, 1.32 V | at most 100 | 52.419 | nA | fast | 52.419 | 52.419 | met on the schematic |
+| Phase margin of the Vref-to-current loop | at least 45 | 47.91 | deg | fast | 47.91 | 78.71 | met |
 | Model frequency against transistors at the same trim code | at most 1 |  | % |  |  |  | not measured |
-| Duty cycle of OSC | at least 45, at most 55 | 50.039 | % | fast | 50.014 | 50.039 | met on the schematic (stretch) |
+| Duty cycle of OSC | at least 45, at most 55 | 50.236 | % | fast | 50.177 | 50.236 | met on the schematic (stretch) |
 | Period jitter, rms, estimated from .noise | at most 0.1 |  | % |  |  |  | not measured (stretch) |
 | Failures in the self-checking bench of the clock-ready counter | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after power-down in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
 | Routing and DRC violations of the counter after the OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the counter at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the counter at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Shortest CLK pulse over every wake-up and sleep entry, share of the period | at least 45 | 33.812 | % | fast | 33.812 | 46.115 | missed on the schematic |
+| Shortest CLK pulse over every wake-up and sleep entry, share of the period | at least 45 | 32.673 | % | fast | 32.673 | 44.484 | missed on the schematic |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after each release | at most 200 | 116.61 | mV | tt | 105.1 | 116.61 | met on the schematic |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation | at most 200 | 40.777 | mV | slow | 25.693 | 40.777 | met on the schematic |
+
+The drawn macro's own run, `signoff run signoff/tick_osc.toml` in the same
+CI run, passed DRC (no violation in the kit's deck), LVS (109 devices and
+9 ports match), freq_drawn (1.684 to 2.351 MHz over the three corners,
+extracted), the area goal (10,085 um2 against 12,000) and its planted
+fault.
 
 Rows not met or not built yet stand in signoff/pending with their reasons.
-The shortest CLK pulse is the project's own row and misses at tt and fast
-(doc/design_notes.rst, note 9). In that run the spec check took 659 s and
-the whole of `.ci/run` 11 min 34 s on 8 cores. One osc run at tt took 26 s
-of wall time on one thread.
+The shortest CLK pulse is the project's own row and misses at every corner
+(doc/design_notes.rst, note 9). In that CI run the spec check of tick.toml
+took 1040 s and the whole of `.ci/run` 19 min 0 s on 8 cores. One osc run
+at tt on the extracted netlist took 33 s of wall time on one thread, against
+26 s for the schematic before the layout.
 
 ## 4 Use
 
