@@ -135,12 +135,12 @@ at tt on the extracted netlist took 33 s of wall time on one thread, against
 
 ## 4 Use
 
-The project needs these tools on the machine: the sign-off command `signoff`,
-ngspice, Yosys with read_slang, Icarus Verilog, Magic, the IHP SG13G2 kit
-under PDK_ROOT, GNU make, Python 3 with numpy, scipy and pytest, and a Python
-with the klayout module (PYTHON_EXE, /opt/eda/bin/python3 by default). `signoff` is the
-project's sign-off: its last line is the verdict, and only SIGNOFF PASS is
-signed off.
+The project needs these tools on the machine: the sign-off command
+`signoff`, ngspice, Yosys with read_slang, Icarus Verilog, Magic, the IHP
+SG13G2 kit under PDK_ROOT, GNU make, Python 3 with numpy, scipy and pytest,
+and a Python with the klayout module (PYTHON_EXE, /opt/eda/bin/python3 by
+default). `signoff` is the project's sign-off: its last line is the verdict,
+and only SIGNOFF PASS is signed off.
 
 Two commands set up and run everything on a fresh machine:
 
