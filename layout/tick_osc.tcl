@@ -90,23 +90,26 @@ foreach net {DA DB TA TB VREFI} {
     channel [dict get $lane $net] [list [at $timing $net] [at $logic $net]]
 }
 
+# a net on its channel track and down its column to the side pins
+proc joined {net points side} {
+    global lane post
+    channel [dict get $lane $net] $points [dict get $post $net]
+    column  [dict get $lane $net] [dict get $post $net] $side
+}
+
 # supplies and power-down
-channel [dict get $lane VSS] [list [at $timing VSS] [at $logic VSS]] [dict get $post VSS]
-column  [dict get $lane VSS] [dict get $post VSS] [list [at $v2i VSS]]
-channel [dict get $lane PDB] [list [at $timing PDB] [at $logic PDB]] [dict get $post PDB]
-column  [dict get $lane PDB] [dict get $post PDB] [list [at $v2i PDB]]
+foreach net {VSS PDB} {
+    joined $net [list [at $timing $net] [at $logic $net]] [list [at $v2i $net]]
+}
 
 # VDD comes down from the logic part's upper rail
 channel [dict get $lane VDD] [list [at $timing VDD] [at $logic VDD 1]]
 
 # bias nets, shared by all three parts
 foreach net {VB1 VB2 VA ND} {
-    set y [dict get $lane $net]
-    set x [dict get $post $net]
-    channel $y [list [at $logic $net]] $x
     set side [list [lindex [dict get $timing pins $net] end]]
     if {[dict exists $v2i pins $net]} { lappend side [at $v2i $net] }
-    column $y $x $side
+    joined $net [list [at $logic $net]] $side
 }
 
 # ----------------------------------------------------------------------------
