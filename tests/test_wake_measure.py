@@ -398,6 +398,12 @@ def test_steady_excursion_either_net(tmp_path, ta_volts, vb2_volts):
     assert groups[1]["release_excursion_mv"] < 20.0
 
 
+def test_excursion_window_without_samples_fails(tmp_path):
+    data = wake_measure.read_data(base_run(tmp_path))
+    with pytest.raises(wake_measure.WakeError, match="no sample"):
+        wake_measure.rail_excursion(data, 5.000001 * US, 5.000002 * US)
+
+
 def test_wake_without_clk_edge_fails(tmp_path):
     path = base_run(tmp_path)
     set_clk(path, lambda when: when > PD_RELEASE, "0")

@@ -95,6 +95,10 @@ def crossings(time, value, level, rising):
     return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
 
 
+def all_crossings(time, value, level):
+    return np.concatenate([crossings(time, value, level, rising) for rising in (True, False)])
+
+
 def first_after(edges, start, stop=math.inf):
     inside = edges[(edges > start) & (edges < stop)]
     return inside[0] if inside.size else None
@@ -191,7 +195,7 @@ def check_parked(data, level, release, kind):
         raise WakeError(f"the macro was never parked before the {at} (osc_pd low)")
 
     osc = data["v(osc)"]
-    edges = np.concatenate([crossings(time, osc, level, rising) for rising in (True, False)])
+    edges = all_crossings(time, osc, level)
     if np.any((edges > before) & (edges < release)) or np.interp(before, time, osc) >= level:
         raise WakeError(f"OSC was not quiet before the {at}, so the macro was never parked")
 
@@ -201,7 +205,8 @@ def rail_excursion(data, start, stop):
     time = data["time"]
     inside = (time >= start) & (time <= stop)
     if not np.any(inside):
-        return 0.0
+        raise WakeError(f"no sample from {1e6 * start:.3f} to {1e6 * stop:.3f} us "
+                        f"to take the rail excursion from")
     vdd = data["v(vdd)"][inside]
     worst = 0.0
     for column in RAIL_NETS:
@@ -261,8 +266,7 @@ class Wake:
             result[f"{name}_settle_ns"] = 1e9 * lapse
 
         if self.kind == "pd":
-            osc_edges = np.concatenate([crossings(time, data["v(osc)"], level, rising)
-                                        for rising in (True, False)])
+            osc_edges = all_crossings(time, data["v(osc)"], level)
             result["early_osc_edges"] = int(np.sum((osc_edges > self.release)
                                                    & (osc_edges < self.release + QUIET_S)))
             ramp = RAMP_LEVEL * 2 * level
