@@ -9,7 +9,7 @@ MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout typical test check crossings clean
+.PHONY: all logic layout flow typical test check datasheet model-records crossings clean
 
 all: logic layout
 
@@ -47,6 +47,22 @@ doc/img/layout.png: build/layout/tick_osc.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< tick_osc $@
 
 # ----------------------------------------------------------------------------
+# OpenROAD flow of the clock-ready counter
+# ----------------------------------------------------------------------------
+
+FLOW_RESULTS := build/flow/orfs/results/ihp-sg13g2/tick_ready/base
+
+flow: doc/img/tick_ready_flow.png
+
+$(FLOW_RESULTS)/6_final.gds: rtl/tick_ready.sv $(wildcard flow/*)
+	mkdir -p build/flow
+	flow/run_flow.sh build/flow/orfs > build/flow/flow.log 2>&1 || { tail -20 build/flow/flow.log; exit 1; }
+
+# doc/img/tick_ready_flow.png is committed; this rule is its generator
+doc/img/tick_ready_flow.png: $(FLOW_RESULTS)/6_final.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< tick_ready $@
+
+# ----------------------------------------------------------------------------
 # Typical bench
 # ----------------------------------------------------------------------------
 
@@ -67,6 +83,32 @@ check: logic layout test
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Model records, outside CI
+# ----------------------------------------------------------------------------
+
+MODEL_CORNERS := tt slow fast
+
+# One named model bench run a corner, then the records from its parameters
+model-records: logic layout
+	rm -rf build/model-records
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/tick.toml model --corner $$corner --samples 0 \
+	    --out build/model-records/$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.records $(foreach corner,$(MODEL_CORNERS),build/model-records/$(corner)/spec/model/$(corner))
+
+# ----------------------------------------------------------------------------
+# Datasheet plots from a named run
+# ----------------------------------------------------------------------------
+
+RUN ?= build/signoff/tick
+
+# doc/img/freq_temp.png, wake.png and trim.png are committed; this rule is
+# their generator
+datasheet:
+	$(PYTHON) tools/datasheet_plots.py $(RUN) doc/records doc/img
 
 # ----------------------------------------------------------------------------
 # Crossings, outside CI

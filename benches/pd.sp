@@ -1,9 +1,9 @@
-* pd: tick_osc held in power-down, VDD current after 2 us
+* pd: tick_osc parked by its counter, VDD current over the last 2 us
 
 .param trim3=1 trim2=0 trim1=0 trim0=0
 .include ../build/logic/tick_ready.spice
 
-* supplies ramp from 0 V with PD high, so the start needs no operating point
+* supplies ramp from 0 V with pd high, so the start needs no operating point
 VDD   VDD  0    PWL(0 0 200n {vdd})
 VREFS VREFS 0   PWL(0 0 200n 0.6)
 RREF  VREFS VREF 10k
@@ -13,30 +13,42 @@ VT1   TRIM1 0   PWL(0 0 200n {trim1*vdd})
 VT2   TRIM2 0   PWL(0 0 200n {trim2*vdd})
 VT3   TRIM3 0   PWL(0 0 200n {trim3*vdd})
 
-* PD high from the start, through two kit inverters on their own supply
+* pd high from the start and rst_n released at 300 ns, through kit inverters
+* on the counter's supply
 VLOG  VLOG 0    PWL(0 0 200n {vdd})
 VPDS  PDS  0    PWL(0 0 200n {vdd})
 XPDI1 PDN  PDS  VLOG 0 sg13g2_inv_1
-XPDI2 PD   PDN  VLOG 0 sg13g2_inv_1
+XPDI2 PDQ  PDN  VLOG 0 sg13g2_inv_1
+VRSTS RSTS 0    PWL(0 0 300n 0 302n {vdd})
+XRST1 RSTB RSTS VLOG 0 sg13g2_inv_1
+XRST2 RST_N RSTB VLOG 0 sg13g2_inv_1
 
+* The counter runs the macro to its second falling OSC edge after reset and
+* then parks it, so both are in their real sleep state. The counter has its
+* own supply, so VDD's current is the macro's alone.
+VCNT  VCNT 0    PWL(0 0 200n {vdd})
+XCNT  OSC  PDQ  RST_N CLK CLKOK PD VCNT 0 tick_ready
 XDUT  VDD 0 VREF PD TRIM0 TRIM1 TRIM2 TRIM3 OSC tick_osc
 
-* counter on its own supply, asleep, for its leakage alone
-VCNT  VCNT 0    PWL(0 0 200n {vdd})
-XCNT  OSC  PD   VCNT CLK CLKOK OSCPD VCNT 0 tick_ready
+.tran 10n 6u 0 1n
 
-.tran 10n 4u 0 1n
-
-* Idle current comes from the transient, never an operating point, because a
-* failed operating point can leave the latch anywhere.
+* The counter parks the macro by 1.5 us at every corner, so the window
+* starts 2 us or more after the park. Idle current comes from the transient,
+* never an operating point, because a failed operating point can leave the
+* latch anywhere.
 .control
 run
-meas tran idd_avg avg i(vdd) from=2u to=4u
-meas tran osc_max max v(osc) from=2u to=4u
-meas tran counter_avg avg i(vcnt) from=2u to=4u
+meas tran supply avg v(vdd) from=3u to=4u
+let half = supply/2
+meas tran parked when v(pd)=$&half rise=1 from=400n
+let parked_us = parked*1e6
+meas tran idd_avg avg i(vdd) from=4u to=6u
+meas tran osc_max max v(osc) from=4u to=6u
+meas tran counter_avg avg i(vcnt) from=4u to=6u
 let idd_na = -idd_avg*1e9
 let counter_leak_na = -counter_avg*1e9
-print idd_na osc_max counter_leak_na
+let sum_na = idd_na + counter_leak_na
+print parked_us idd_na osc_max counter_leak_na sum_na
 .endc
 
 .end

@@ -133,8 +133,40 @@ with PD raised at 2.1 us and released at 4 us, at the three corners:
      - no, the mid-code period grew 3.5 % at tt and the first edge came
        426 ns after release at slow
 
-The row stays in signoff/pending. A start-up scheme for the converter loop
-is the next step.
+A fourth change was tried on the extracted macro, with N2's size edited in a
+copy of the extracted netlist and the wake bench run at the three corners
+(``signoff sim`` of wake, one corner a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - First pulse (tt, slow, fast)
+     - Other figures
+     - Kept
+   * - none (N2 at 0.7/6 um)
+     - 42.9 %, 44.5 %, 32.7 %
+     - first edge at most 333 ns
+     - yes
+   * - N2 at 0.3/10 um
+     - 49.3 %, 48.9 %, 50.2 %
+     - first edge 413, 492 and 426 ns; 1.904 MHz at tt
+     - no
+   * - N2 at 0.35/9 um
+     - 46.9 %, 47.5 %, 47.3 %
+     - first edge 362, 435 and 373 ns; 1.976 MHz at tt
+     - no
+
+A weaker N2 slews VB2 down more slowly at release, so Ir overshoots less,
+but it also sits at a higher gate voltage. With N2 at 0.35/9 um ND settles
+at 0.861 V at slow and 1.078 V at fast, against 0.619 V and 0.684 V with
+the built N2, so P1 keeps only 0.22 to 0.24 V across it, about its own
+overdrive. P1 then leaves saturation at the supply and temperature ends,
+the copy of I0 into N1 no longer holds, and the frequency falls 1.8 % at tt.
+The headroom rule of P1 (100 mV of margin) and the pulse row cannot both
+be met by sizing N2. The row stays in signoff/pending with its best figure
+of 32.7 % at fast. Meeting it needs a start-up circuit that brings VB2 to
+its working level at release without loading the loop afterwards.
 
 10. Timestep too small in one mismatch sample
 =============================================
@@ -270,3 +302,113 @@ gave the worst first edge (424 ns) and CLK_OK (2.82 us) of the run. The
 short sleep is now 2.0 us, and the measure refuses any release that does
 not follow at least 100 ns with osc_pd high and OSC quiet, so such a case
 fails the bench instead of passing as a wake-up.
+
+16. Charge lost at every toggle
+===============================
+
+The first model built from static parameters (Ic, C, the start level and
+td, each measured on the extracted macro with CA or CB forced) gave
+2.060 MHz at tt against 2.012 MHz in the osc run at the same code, 2.4 %
+fast against the 1 % of the row model_agreement. In the osc run VA swings
+from 0.732 to 0.768 V (0.7555 V when static) and VB2 from 0.606 to 0.634 V
+in every half period. The disturbance starts at each toggle and settles in
+about 150 ns, so the mean charge current over a ramp is about 2.5 % below
+its static value. The extraction shows 3.2 fF from TB to VB1 and 1.2 fF
+from TA to VB1, and TA and TB swing the whole supply at each trip, but the
+path was not isolated.
+
+The model now carries this loss as its own term (kick). The ramp deck holds
+the next ramp node at its start level after a real toggle and integrates
+its current against the static Ic. The term is 6.0 ns a half period at tt,
+7.5 ns at slow and 9.0 to 9.4 ns at fast, and the model's error is 0.15 %
+at tt, 0.21 % at slow and 0.48 % at fast (model bench, extracted).
+
+17. Counter in the pd bench not asleep
+======================================
+
+The pd bench held the macro's PD high from a bench source and tied the
+counter's rst_n to its supply. OSC never ran, so the counter's stop
+flip-flops stayed clear and its count was whatever the supply ramp left,
+which is not its sleep state. The bench now releases rst_n at 300 ns with
+pd high and lets the counter's osc_pd park the macro after two falling OSC
+edges, as in the product. The park comes by 1.5 us at every corner, and
+the current is averaged from 4 to 6 us. The project row pd_park holds the
+park to 2 us, so the window always starts 2 us or more after it.
+
+18. Counter leakage in sleep
+============================
+
+At fast (ff, 1.32 V, 125 C) the counter's kit cells leaked 716 nA in the
+pd bench beside the macro's 52 nA, and 671 nA in the real sleep state of
+note 17. A table of per-cell leakage at that corner (ngspice, each cell in
+each input state) put a dfrbpq_1 flip-flop at 64 to 103 nA, depending on
+its state, against 1 to 54 nA for a gate, so the number of flip-flops sets
+the total. These changes were tried, with the counter in its sleep state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Cells
+     - Leakage at fast (nA)
+     - Kept
+   * - binary count and ready flag (first cut)
+     - 18
+     - 671
+     - no
+   * - 3-bit Johnson count whose state 100 is CLK_OK, decode masked by
+       stop1, osc_pd masked by pd, stop1's input parked low in sleep
+     - 14
+     - 551
+     - replaced
+   * - the same, with ABC kept from and2_1 and and3_1
+     - 14
+     - 573
+     - no, ABC took the larger cells
+   * - the same, with ABC kept from every and/or cell
+     - 17
+     - 561
+     - no, it added inverters
+   * - stop1's input tied high
+     - 15
+     - 554
+     - yes, parking it low saved only 2.5 nA
+   * - stop1 masked by pd at its own edge (S2)
+     - 16
+     - 585
+     - yes, 31 nA buys the mask of finding S2
+
+The counter now leaks 585 nA at fast, 3.0 nA at tt and 0.19 nA at slow
+(pd bench, extracted macro, counter cells from their SPICE netlists), and
+the pd bench prints the sum with the macro. Five flip-flops account for
+about 370 nA. Fewer are not possible with a two-stage entry and four
+counted periods.
+
+19. Short pd pulses and the stop flip-flops
+===========================================
+
+The self-checking bench of tick_ready drives pd pulses of 0.1 to 2.1
+periods at four phases, and pd falling at the clock edges of stop1 and
+stop2. With the first cut, pd falling inside the clock-to-output delay of
+stop2 gave osc_pd a pulse of zero width, since stop2 was set by its clock
+and cleared by pd at the same instant. The same race at stop1 could let a
+partial clear of the count raise CLK_OK early. osc_pd is now stop2 AND pd
+(OR NOT rst_n), and stop1 is masked by pd where it clears the count and
+the CLK_OK decode, so pd low hides both races. A pd fall within a gate
+delay of either flip-flop's output can still pass a runt, as at any
+asynchronous input. A pd pulse that meets no falling OSC edge changes
+nothing, and CLK_OK stays high, since CLK_OK is cleared at the first
+falling edge after pd rises.
+
+20. Period jitter at fast
+=========================
+
+The jitter bench (``signoff sim`` of jitter, extracted) estimates 0.076 %
+rms at tt, 0.068 % at slow and 0.103 % at fast, each at the model's trim
+code, against the 0.1 % of the stretch row. At fast the ramp's share is
+371 ps a half period and the comparator's 89 ps. At tt the charge
+current's noise density rises from 1.7 to 2.6 pA/rtHz between 100 kHz and
+10 MHz, near the converter loop's crossover, and the band from 1 to 10 MHz
+carries about 80 % of the ramp's variance. The row is a stretch row and gates nothing. A lower
+loop crossover, or more current in the mirror at the same ramp time, would
+cut it.

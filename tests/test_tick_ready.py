@@ -1,6 +1,6 @@
 # ============================================================================
 # test_tick_ready.py
-# Icarus runs of the tick_ready RTL bench
+# Icarus runs of the tick_ready RTL testbenches
 # ============================================================================
 
 import re
@@ -12,11 +12,20 @@ import pytest
 
 ROOT        = Path(__file__).resolve().parent.parent
 RTL         = ROOT / "rtl" / "tick_ready.sv"
-BENCH       = ROOT / "tests" / "cases" / "tick_ready_entry_tb.sv"
-RUN_TIMEOUT = 60
-SUMMARY     = re.compile(r"^(\d+) passed, (\d+) failed$")
-CASES       = ["entry_after_rise", "entry_while_low", "reset", "pd_at_release"]
+BENCH       = ROOT / "benches" / "tick_ready_tb.sv"
+RESET_BENCH = ROOT / "benches" / "tick_ready_reset_tb.sv"
+EARLY_FAULT = ROOT / "tests" / "faults" / "clk_ok_one_period_early.patch"
+RUN_TIMEOUT = 120
+TIMINGS     = [(425.4, 224.0), (593.8, 333.3), (500.0, 600.0)]
 
+BENCH_SUMMARY = re.compile(r"^tick_ready_tb: (\d+) checks, (\d+) failures$", re.MULTILINE)
+RESET_SUMMARY = re.compile(r"^tick_ready_reset_tb: (\d+) cases, (\d+) samples, (\d+) unknown outputs$",
+                           re.MULTILINE)
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
 
 def require_tool(name):
     path = shutil.which(name)
@@ -25,42 +34,84 @@ def require_tool(name):
     return path
 
 
-@pytest.fixture(scope="module")
-def bench_image(tmp_path_factory):
-    iverilog = require_tool("iverilog")
-    image = tmp_path_factory.mktemp("tick_ready") / "tick_ready_entry_tb.vvp"
+def compile_image(folder, name, sources):
+    image = folder / f"{name}.vvp"
     result = subprocess.run(
-        [iverilog, "-g2012", "-o", str(image), str(RTL), str(BENCH)],
+        [require_tool("iverilog"), "-g2012", "-o", str(image), *map(str, sources)],
         capture_output=True, text=True, timeout=RUN_TIMEOUT)
     assert result.returncode == 0, f"iverilog failed:\n{result.stdout}{result.stderr}"
     return image
 
 
-def run_case(image, case_name):
-    vvp = require_tool("vvp")
-    result = subprocess.run(
-        [vvp, "-n", str(image), f"+case={case_name}"],
-        capture_output=True, text=True, timeout=RUN_TIMEOUT)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, f"vvp exited with {result.returncode}:\n{output}"
-
-    # The simulator reports its own errors without failing the run
-    assert "ERROR" not in output, output
-
-    summaries = [SUMMARY.match(line.strip()) for line in result.stdout.splitlines()]
-    summaries = [match for match in summaries if match]
-    assert summaries, f"no summary line from the bench:\n{output}"
-    return int(summaries[-1].group(1)), int(summaries[-1].group(2)), output
+def simulate(image, *plusargs):
+    result = subprocess.run([require_tool("vvp"), "-n", str(image), *plusargs],
+                            capture_output=True, text=True, timeout=RUN_TIMEOUT)
+    assert result.returncode == 0, f"vvp exited with {result.returncode}:\n{result.stdout}{result.stderr}"
+    return result.stdout
 
 
-@pytest.mark.parametrize("case_name", CASES)
-def test_bench_case(bench_image, case_name):
-    passed, failed, output = run_case(bench_image, case_name)
-    assert failed == 0, output
-    assert passed > 0, output
+def bench_counts(output):
+    matches = BENCH_SUMMARY.findall(output)
+    assert len(matches) == 1, output
+    return int(matches[0][0]), int(matches[0][1])
 
 
-def test_unknown_case_fails(bench_image):
-    passed, failed, _ = run_case(bench_image, "nocase")
-    assert failed == 1
-    assert passed == 0
+def timing_args(period, first_edge):
+    return [f"+period_ns={period}", f"+first_edge_ns={first_edge}"]
+
+
+@pytest.fixture(scope="module")
+def images(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tick_ready")
+    return {
+        "bench": compile_image(folder, "bench", [RTL, BENCH]),
+        "reset": compile_image(folder, "reset", [RTL, RESET_BENCH]),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("period, first_edge", TIMINGS)
+def test_bench_passes(images, period, first_edge):
+    output = simulate(images["bench"], *timing_args(period, first_edge))
+    checks, failures = bench_counts(output)
+    assert failures == 0, output
+    assert checks > 5000, output
+
+
+@pytest.mark.parametrize("period, first_edge", TIMINGS[:2])
+def test_reset_has_no_unknown_output(images, period, first_edge):
+    output = simulate(images["reset"], *timing_args(period, first_edge))
+    matches = RESET_SUMMARY.findall(output)
+    assert len(matches) == 1, output
+    cases, samples, unknowns = map(int, matches[0])
+    assert (cases, unknowns) == (9, 0), output
+    assert samples > 10000, output
+
+
+# ----------------------------------------------------------------------------
+# Bench set-up and a planted fault
+# ----------------------------------------------------------------------------
+
+def test_missing_timing_fails(images):
+    output = simulate(images["bench"], "+period_ns=500")
+    checks, failures = bench_counts(output)
+    assert failures == 1 and checks == 0, output
+    assert "FAIL: +period_ns and +first_edge_ns" in output
+
+
+def test_early_clk_ok_is_caught(tmp_path):
+    copy = tmp_path / "rtl" / "tick_ready.sv"
+    copy.parent.mkdir()
+    shutil.copy(RTL, copy)
+    result = subprocess.run([require_tool("patch"), "-p1", "-i", str(EARLY_FAULT)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=RUN_TIMEOUT)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    image = compile_image(tmp_path, "early", [copy, BENCH])
+    output = simulate(image, *timing_args(500.0, 250.0))
+    _, failures = bench_counts(output)
+    assert failures > 0, output
+    assert "clk_ok is 1 after rising edge 4, expected 0" in output

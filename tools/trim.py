@@ -241,17 +241,22 @@ class Bench:
         (folder / "deck.sp").write_text(write_deck(self.header, self.netlist, self.cells,
                                                    self.measures, code, vdd, temp))
 
-        try:
-            with open(folder / "run.log", "w") as log:
-                done = subprocess.run([self.ngspice, "-b", "deck.sp"], cwd=folder, env=self.env,
-                                      stdout=log, stderr=subprocess.STDOUT,
-                                      stdin=subprocess.DEVNULL, timeout=RUN_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise TrimError(f"{label}: no result within {RUN_TIMEOUT_S} s") from None
+        return read_frequency(run_ngspice(self.ngspice, folder, self.env, label), label)
 
-        if done.returncode != 0:
-            raise TrimError(f"{label}: ngspice exited with {done.returncode}, see {folder}/run.log")
-        return read_frequency((folder / "run.log").read_text(errors="replace"), label)
+
+def run_ngspice(ngspice, folder, env, label, deck="deck.sp", log="run.log",
+                timeout=RUN_TIMEOUT_S):
+    try:
+        with open(folder / log, "w") as handle:
+            done = subprocess.run([ngspice, "-b", deck], cwd=folder, env=env, stdout=handle,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                  timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise TrimError(f"{label}: no result within {timeout} s") from None
+
+    if done.returncode != 0:
+        raise TrimError(f"{label}: ngspice exited with {done.returncode}, see {folder}/{log}")
+    return (folder / log).read_text(errors="replace")
 
 
 def emit(line):

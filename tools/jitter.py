@@ -1,0 +1,357 @@
+# ============================================================================
+# jitter.py : period jitter of tick estimated from .noise
+# ============================================================================
+
+import math
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.dont_write_bytecode = True
+
+from model import bench, measure, predict, runner  # noqa: E402
+from model.parameters import ParameterError  # noqa: E402
+
+trim = runner.trim
+
+# ----------------------------------------------------------------------------
+# Analysis settings
+# ----------------------------------------------------------------------------
+
+MID_CODE      = 8
+F_LOW_HZ      = 1e3
+F_HIGH_HZ     = 10e9
+POINTS_DECADE = 20
+RAMP_POINT    = 0.5
+RUN_TIMEOUT_S = 600
+MACRO         = "tick_osc"
+
+RPPD_BIAS_A   = 3e-6
+RPPD_F_HZ     = (1e5, 1e7)
+BOLTZMANN     = 1.380649e-23
+RPPD_RATIO    = (0.5, 2.0)
+
+
+class JitterError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+# The ring is held in its CA state by forcing TB low, which keeps DA low
+# whatever TA reads, so each .noise point has one operating point. CA is
+# forced at its trip point for the comparator and at mid-ramp for the
+# charge current, which HSENSE turns into a voltage for .noise.
+DECK = """\
+* jitter: .noise of the CA comparator and charge current, code {code}
+.include {header}
+.include {netlist}
+{cells}
+.param trim3={trim3} trim2={trim2} trim1={trim1} trim0={trim0}
+
+VDD    VDD   0     {{vdd}}
+VREFS  VREFS 0     0.6
+RREF   VREFS VREF  10k
+CREF   VREF  0     1p
+VT0    TRIM0 0     {{trim0*vdd}}
+VT1    TRIM1 0     {{trim1*vdd}}
+VT2    TRIM2 0     {{trim2*vdd}}
+VT3    TRIM3 0     {{trim3*vdd}}
+VLOG   VLOG  0     {{vdd}}
+VPDS   PDS   0     0
+XPDI1  PDN   PDS   VLOG 0 sg13g2_inv_1
+XPDI2  PD    PDN   VLOG 0 sg13g2_inv_1
+XDUT   VDD 0 VREF PD TRIM0 TRIM1 TRIM2 TRIM3 OSC {macro}
+
+VCA    xdut.ca 0   dc 0.3 ac 1
+VCB    xdut.cb 0   0
+VTB    xdut.tb 0   0
+HSENSE SENSE 0     VCA 1
+
+* one string segment alone, biased near Ir, for its thermal noise
+XRCHK  RTOP  RMID  0 rppd w={segment_w} l={segment_l}
+VRT    RTOP  0     0.6
+IRB    RMID  0     dc {rppd_bias} ac 1
+
+.option itl1=1000 gminsteps=20
+
+.control
+let half = {vdd_value}/2
+dc VCA 0.2 0.9 0.001
+meas dc ca_trip when v(xdut.ta)=$&half fall=1
+let ca_ramp = ca_trip*{ramp_point}
+set trip_value = "$&ca_trip"
+set ramp_value = "$&ca_ramp"
+
+alter VCA dc = $trip_value
+noise v(xdut.ta) VCA dec {points} {f_low} {f_high}
+setplot noise2
+print onoise_total
+setplot noise1
+wrdata comparator.dat onoise_spectrum inoise_spectrum
+
+alter VCA dc = $ramp_value
+op
+let charge_current = i(vca)
+let rppd_resistance = (0.6 - v(rmid))/{rppd_bias}
+print charge_current rppd_resistance
+
+noise v(sense) VCA dec {points} {f_low} {f_high}
+setplot noise3
+wrdata charge.dat onoise_spectrum
+
+noise v(rmid) IRB dec {points} {rppd_f_low} {rppd_f_high}
+setplot noise5
+let rppd_density = onoise_spectrum[{points}]
+print rppd_density
+.endc
+
+.end
+"""
+
+
+def write_deck(header, netlist, cells, vdd, segment, code):
+    bits = {f"trim{bit}": (code >> bit) & 1 for bit in range(4)}
+    return DECK.format(code=code, header=header, netlist=netlist, cells="\n".join(cells),
+                       macro=MACRO, vdd_value=vdd, points=POINTS_DECADE, f_low=F_LOW_HZ,
+                       f_high=F_HIGH_HZ, ramp_point=RAMP_POINT,
+                       segment_w=segment[0], segment_l=segment[1], rppd_bias=RPPD_BIAS_A,
+                       rppd_f_low=RPPD_F_HZ[0], rppd_f_high=RPPD_F_HZ[1], **bits)
+
+
+# ----------------------------------------------------------------------------
+# Simulator output
+# ----------------------------------------------------------------------------
+
+def read_spectrum(path, columns):
+    # wrdata writes a frequency column before every vector
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise JitterError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 2 * columns or data.shape[0] < 2 * POINTS_DECADE:
+        raise JitterError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
+                          f"expected {2 * columns} columns")
+    if not np.all(np.isfinite(data)):
+        raise JitterError(f"{path}: values that are not numbers")
+    freq = data[:, 0]
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise JitterError(f"{path}: frequencies do not rise")
+    return freq, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def string_segment(netlist_text):
+    # The most common rppd size is the trim string's segment
+    sizes = {}
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) >= 5 and words[0][0] in "xX" and words[4].lower() == "rppd":
+            params = dict(w.lower().split("=", 1) for w in words[5:] if "=" in w)
+            if "w" in params and "l" in params:
+                key = (params["w"], params["l"])
+                sizes[key] = sizes.get(key, 0) + 1
+    if not sizes:
+        raise JitterError("the netlist has no rppd instance with w and l")
+    return max(sizes, key=sizes.get)
+
+
+def thermal_ratio(density, resistance, temp_c):
+    # Measured noise voltage density of a resistor against sqrt(4kTR)
+    if resistance <= 0 or density < 0:
+        raise JitterError(f"resistor of {resistance} ohm with noise {density} V/rtHz")
+    return density / math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * resistance)
+
+
+# ----------------------------------------------------------------------------
+# Scaling to period jitter
+# ----------------------------------------------------------------------------
+
+def ramp_window(freq, ramp_s):
+    # |H(f)|^2 from current to charge over the ramp time. Above f = 1/ramp_s
+    # sin^2 is replaced by its mean of 1/2, because the logarithmic grid
+    # cannot follow its ripple.
+    x = np.pi * freq * ramp_s
+    sine2 = np.where(freq * ramp_s < 1, np.sin(x) ** 2, 0.5)
+    return sine2 / (np.pi * freq) ** 2
+
+
+def ramp_sigma_s(freq, current_density, ramp_s, current):
+    # Timing error of one ramp: charge noise at the trip over the current
+    variance = np.trapezoid(current_density ** 2 * ramp_window(freq, ramp_s), freq)
+    return math.sqrt(variance) / current
+
+
+def comparator_sigma_s(output_rms, gain, slope):
+    return output_rms / gain / slope
+
+
+def period_jitter_pct(ramp_sigma, comparator_sigma, half_period):
+    # Two half periods a period, each with its own ramp and decision. Their
+    # errors are taken as uncorrelated.
+    if half_period <= 0:
+        raise JitterError(f"half period {half_period} s is not positive")
+    sigma = math.sqrt(2 * (ramp_sigma ** 2 + comparator_sigma ** 2))
+    return 100 * sigma / (2 * half_period)
+
+
+# ----------------------------------------------------------------------------
+# Run at one corner
+# ----------------------------------------------------------------------------
+
+def read_figures(log_text):
+    errors = [line.strip() for line in log_text.splitlines() if trim.SIM_ERROR.search(line)]
+    if errors:
+        raise JitterError(f"simulator error: {errors[0]}")
+    found = trim.figures(log_text)
+    names = ("ca_trip", "charge_current", "rppd_density", "rppd_resistance")
+    values = {}
+    try:
+        for name in names:
+            values[name] = trim.single_value(found, name, "jitter")
+        comparator = found.get("onoise_total", [])
+        if len(comparator) != 1:
+            raise JitterError(f"{len(comparator)} lines of onoise_total, expected one")
+        values["comparator_rms"] = float(comparator[0])
+    except (trim.TrimError, ValueError) as error:
+        raise JitterError(str(error)) from None
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise JitterError(f"figures that are not numbers: {', '.join(bad)}")
+    return values
+
+
+def simulate(environ, code):
+    missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                           "SIGNOFF_TEMP", "PDK_ROOT") if not environ.get(k)]
+    if missing:
+        raise JitterError(f"environment lacks {', '.join(missing)}")
+    ngspice = shutil.which("ngspice", path=environ.get("PATH", os.defpath))
+    if ngspice is None:
+        raise JitterError("ngspice is not on PATH")
+
+    work    = Path(environ["SIGNOFF_DIR"])
+    netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
+    try:
+        netlist_text = netlist.read_text()
+        kit_text     = (Path(environ["PDK_ROOT"]) / trim.KIT_CELLS).read_text()
+        vdd          = float(environ["SIGNOFF_VDD"])
+    except OSError as error:
+        raise JitterError(f"cannot read {error.filename}: {error.strerror}") from None
+    except ValueError:
+        raise JitterError(f"SIGNOFF_VDD = {environ['SIGNOFF_VDD']} is not a number") from None
+    if MACRO not in trim.subckt_names(netlist_text):
+        raise JitterError(f"{netlist} has no .subckt {MACRO}")
+
+    header = Path(environ["SIGNOFF_HEADER"]).resolve()
+    body = write_deck(header, netlist, [], vdd, string_segment(netlist_text), code)
+    try:
+        cells = trim.kit_cells([body], netlist_text, kit_text)
+    except trim.TrimError as error:
+        raise JitterError(str(error)) from None
+    deck = write_deck(header, netlist, cells, vdd, string_segment(netlist_text), code)
+
+    work.mkdir(parents=True, exist_ok=True)
+    for name in ("comparator.dat", "charge.dat"):
+        (work / name).unlink(missing_ok=True)
+    (work / "jitter.sp").write_text(deck)
+    try:
+        log_text = trim.run_ngspice(ngspice, work, dict(environ, PDK=trim.KIT), "jitter",
+                                    deck="jitter.sp", log="jitter.log", timeout=RUN_TIMEOUT_S)
+    except trim.TrimError as error:
+        raise JitterError(str(error)) from None
+    return work, read_figures(log_text)
+
+
+# ----------------------------------------------------------------------------
+# Estimate
+# ----------------------------------------------------------------------------
+
+def estimate(work, values, ramp_s, slope, period_s, temp_c):
+    # ramp_s, slope (V/s at the trip point) and period_s come from the model
+    current = values["charge_current"]
+    if current <= 0:
+        raise JitterError(f"charge current {current} A does not charge CA")
+    if ramp_s <= 0 or slope <= 0 or period_s <= 2 * ramp_s:
+        raise JitterError(f"ramp {ramp_s} s, slope {slope} V/s and period {period_s} s "
+                          f"do not make a clock")
+
+    freq, (charge,) = read_spectrum(work / "charge.dat", 1)
+    ramp_sigma = ramp_sigma_s(freq, charge, ramp_s, current)
+
+    freq, (output, referred) = read_spectrum(work / "comparator.dat", 2)
+    if referred[0] <= 0:
+        raise JitterError("comparator input noise is zero at the lowest frequency")
+    gain = output[0] / referred[0]
+    comparator_sigma = comparator_sigma_s(values["comparator_rms"], gain, slope)
+
+    return {
+        "charge_current_ua":     current * 1e6,
+        "comparator_gain":       gain,
+        "ramp_jitter_ps":        ramp_sigma * 1e12,
+        "comparator_jitter_ps":  comparator_sigma * 1e12,
+        "period_jitter_pct":     period_jitter_pct(ramp_sigma, comparator_sigma, period_s / 2),
+        "rppd_noise_ratio":      thermal_ratio(values["rppd_density"], values["rppd_resistance"],
+                                               temp_c),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Corner flow
+# ----------------------------------------------------------------------------
+
+def model_timing(environ, vdd, temp):
+    # The code that the model picks for 2.00 MHz at 1.2 V and 27 C, as the
+    # model bench does, then the ramp, slope and period of the CA branch at
+    # that code from the model's own decks
+    try:
+        corner = bench.Corner(environ)
+        pick = bench.single(corner.point(MID_CODE, bench.PICK_VDD, bench.PICK_TEMP), corner.name,
+                            f"{corner.setup.work}", bench.PICK_VDD, bench.PICK_TEMP, MID_CODE)
+        code = predict.best_code(pick)
+        point = corner.point(code, vdd, temp)
+        parameters = bench.single(point, corner.name, f"{corner.setup.work}", vdd, temp, code)
+        period = sum(predict.half_periods(parameters, code))
+    except (bench.BenchError, runner.RunError, measure.MeasureError, ParameterError,
+            trim.TrimError) as error:
+        raise JitterError(f"model parameters: {error}") from None
+    return code, point["ramp_a"], point["slope_a"], period
+
+
+def run(environ):
+    try:
+        vdd, temp = float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise JitterError("SIGNOFF_VDD or SIGNOFF_TEMP is missing or not a number") from None
+    code, ramp_s, slope, period_s = model_timing(environ, vdd,
+                                                 int(temp) if temp.is_integer() else temp)
+    work, values = simulate(environ, code)
+    figures = estimate(work, values, ramp_s, slope, period_s, temp)
+
+    trim.emit(f"# estimate from .noise at code {code:04b}, ramps and period from the model")
+    trim.emit(f"trim_code = {code}")
+    for name, number in figures.items():
+        trim.emit(f"{name} = {number:.6g}")
+    low, high = RPPD_RATIO
+    if not low <= figures["rppd_noise_ratio"] <= high:
+        raise JitterError(f"an rppd segment gives {figures['rppd_noise_ratio']:.3g} of its "
+                          f"thermal noise, so the string's noise is not in the estimate")
+
+
+def main(environ=None):
+    try:
+        run(os.environ if environ is None else environ)
+    except JitterError as error:
+        print(f"jitter: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -137,8 +137,9 @@ at tt on the extracted netlist took 33 s of wall time on one thread, against
 
 The project needs these tools on the machine: the sign-off command
 `signoff`, ngspice, Yosys with read_slang, Icarus Verilog, Magic, the IHP
-SG13G2 kit under PDK_ROOT, GNU make, Python 3 with numpy, scipy and pytest,
-and a Python with the klayout module (PYTHON_EXE, /opt/eda/bin/python3 by
+SG13G2 kit under PDK_ROOT, OpenROAD with the OpenROAD flow scripts under
+FLOW_HOME, GNU make, Python 3 with numpy, scipy, matplotlib and pytest, and
+a Python with the klayout module (PYTHON_EXE, /opt/eda/bin/python3 by
 default). `signoff` is the project's sign-off: its last line is the verdict,
 and only SIGNOFF PASS is signed off.
 
@@ -150,6 +151,12 @@ Two commands set up and run everything on a fresh machine:
 `.ci/run` installs the packages and runs `make check`. While designing, one
 bench is run at one corner with `signoff sim signoff/tick.toml BENCH --corner tt`.
 
+Three more targets make the records and pictures that are committed:
+`make model-records` (the model's trim table, drift and supply records in
+doc/records/), `make flow` (the routed counter) and `make datasheet
+RUN=FOLDER` (the datasheet's plots from the folder of a whole signoff run,
+build/signoff/tick by default).
+
 ## 5 Benches
 
 The benches are listed in this table.
@@ -159,8 +166,12 @@ The benches are listed in this table.
 | osc | deck | frequency, duty cycle, supply current, oscillation over mismatch |
 | trim | command, tools/trim.py | trim code per process corner, frequency over 3 supplies and 5 temperatures, drift |
 | wake | deck with tools/wake_measure.py | first edge, CLK_OK time, period at CLK_OK, ND and VB1 settling, shortest CLK pulse, excursions beyond the rails on VB1, VB2, TA and TB |
-| pd | deck | power-down current from a transient, and the counter's leakage beside it |
+| pd | deck | power-down current from a transient after the counter parks the macro, the counter's leakage and the sum |
 | v2i_loop | deck with tools/loop_margin.py | phase margin at codes 0000, 1000 and 1111, bias line capacitance |
+| model | command, python3 -m model.bench | the model's parameters from short decks on the macro, the model's frequency and one transistor run at the same code, their difference |
+| jitter | command, tools/jitter.py | .noise of the charge current and the CA comparator, scaled to period jitter with the model's ramp and period, and a check that an rppd segment makes its thermal noise |
+| logic | command, tools/logic_bench.py | Icarus runs of the self-checking bench and the reset test of tick_ready, on the RTL and on the kit-cell netlist, with the model's period and first edge |
+| flow | command, tools/flow_bench.py | routing and antenna violations of tick_ready after the stock OpenROAD flow, worst setup slack at the slow corner and worst hold slack at the fast corner, 5 % derate |
 
 The loop bench uses Blackman's impedance formula at VA, because the loop is
 closed inside tick_v2i. Z(VA) is taken once as built and once with a 1 F
@@ -168,6 +179,25 @@ capacitor on VB2, which holds P4's gate still, and T = Zol/Zcl − 1. It runs
 on the whole macro with PD low, and the timing capacitors and comparator
 outputs are held at mid-ramp levels so that the operating point has every
 mirror copy saturated.
+
+The model (model/) reads like the design's equations: Vgs1 from VREF and
+the threshold, Ir from the string with its switches, Ic from the mirror
+ratio, and each half period as the ramp from the discharged level to VREF
+with the mirror's output resistance, the charge lost at each toggle and the
+comparator delay td. Its parameters are measured on the extracted macro by
+the model bench at each corner, with CA or CB forced, and carry quadratic
+temperature laws. `make model-records` runs the model bench at the three
+corners and writes the trim table, the drift on a 5 C grid and the supply
+sensitivity to doc/records/, with the parameter sets that fed them.
+
+The flow bench runs flow/run_flow.sh, the stock OpenROAD flow with the
+settings in flow/config.mk and the constraints in flow/tick_ready.sdc. The
+clock is constrained at 250 ns, below the 413 ns of the untrimmed macro at
+its fastest crossing. pd and rst_n are false paths, because a rising pd is
+taken by the two stop flip-flops on OSC's falling edge, and a falling pd and
+the release of rst_n find OSC parked low. The timing is read from the
+routed database with its extracted parasitics, one Liberty corner at a
+time. `make flow` draws doc/img/tick_ready_flow.png from the same flow.
 
 Every bench instantiates tick_osc from the netlist that signoff supplies,
 which is the extracted layout. The wake bench counts a release as a
@@ -185,6 +215,7 @@ records the figures.
 
 ## 6 Documents
 
+doc/datasheet.rst is the datasheet of the macro and its counter.
 doc/design_review.rst holds the review findings and their status,
 doc/design_notes.rst each design failure met, with cause and fix, and
 doc/crossings.rst the runs at the crossings of process, passives, supply
