@@ -103,12 +103,13 @@ model-records: logic layout
 # Datasheet plots from a named run
 # ----------------------------------------------------------------------------
 
-RUN ?= build/signoff/tick
+RUN      ?= build/signoff/tick
+RUN_NAME ?= $(RUN)
 
 # doc/img/freq_temp.png, wake.png and trim.png are committed; this rule is
 # their generator
 datasheet:
-	$(PYTHON) tools/datasheet_plots.py $(RUN) doc/records doc/img
+	$(PYTHON) tools/datasheet_plots.py $(RUN) doc/records doc/img "$(RUN_NAME)"
 
 # ----------------------------------------------------------------------------
 # Crossings, outside CI

@@ -265,10 +265,14 @@ module tick_ready_tb;
     stop_edges = 0;
   end
 
-  always @(negedge rst_n) begin
+  task automatic clear_reference();
     seen       = 1'b0;
     count      = 0;
     stop_edges = 0;
+  endtask
+
+  always @(negedge rst_n) begin
+    clear_reference();
     #(SETTLE);
     if (running) begin
       check(clk === 1'b0,    $sformatf("clk is %b in reset", clk));
@@ -278,9 +282,7 @@ module tick_ready_tb;
   end
 
   always @(posedge rst_n) begin
-    seen       = 1'b0;
-    count      = 0;
-    stop_edges = 0;
+    clear_reference();
     #(SETTLE);
     if (running) begin
       check(osc_pd === 1'b0, $sformatf("osc_pd is %b after reset release", osc_pd));

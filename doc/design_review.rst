@@ -16,7 +16,9 @@ failing case, severity, fix, the test or run that covers it and its status
 in this revision. Unless a row says otherwise, the figures come from the
 whole ``signoff run signoff/tick.toml`` in ``.ci/run`` on a clean clone of
 revision 885e9fc, where every bench simulates the extracted layout of
-tick_osc.
+tick_osc. The rows S2, B4 and B5 give the figures of the same run on a clean
+clone of revision 1fab6be, which adds the model, the counter's benches and
+flow, and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -103,9 +105,15 @@ tick_osc.
        falling at stop2's clock edge may give osc_pd a glitch, which would
        cut an OSC pulse while CLK_OK is low.
      - medium
-     - none yet
-     - no bench yet
-     - open, listed in signoff/pending
+     - osc_pd is stop2 AND pd (OR NOT rst_n), and stop1 is masked by pd
+       where it clears the count and the CLK_OK decode, so pd low hides a
+       set that races the clear. A pd pulse that meets no falling OSC edge
+       changes nothing.
+     - self-checking testbench with pd pulses of 0.1 to 2.1 periods at four
+       phases and pd falling at both stop edges, Icarus reset test, rows
+       logic_bench and logic_reset, fault clk_ok_one_period_early
+     - fixed: 0 failures and 0 unknown outputs on the RTL and the kit-cell
+       netlist at five model timings (design notes, note 19)
 
 2. Review of the first build
 ============================
@@ -170,9 +178,11 @@ layout, unless a row says otherwise.
      - The pd bench prints both figures. The counter's leakage is cut and
        the sum is stated in the datasheet with the logic work.
      - pd bench at three corners
-     - open: macro 52.4 nA and counter 716 nA at fast; 1.56 and 3.83 nA at
-       tt and 0.14 and 0.23 nA at slow (``signoff sim`` of pd); the cut and
-       the datasheet are listed in signoff/pending
+     - cut: the counter is 16 cells with a Johnson count and leaks 585 nA
+       at fast in its sleep state (671 nA before), beside the macro's
+       52.4 nA, 638 nA in all; 4.6 nA at tt and 0.37 nA at slow. The pd
+       bench prints the sum and the datasheet states all three (design
+       notes, notes 17 and 18)
    * - B5
      - The comparator delay is about a tenth of the half period and
        depends on the capacitance of TA and TB, which the layout changes.
@@ -180,10 +190,12 @@ layout, unless a row says otherwise.
      - The frequency is re-centred and k0/k1 checked on the extracted
        layout. The model carries td as its own term.
      - trim bench on the extracted layout (drift row), model_agreement
-     - partly met: segments shortened to 32.5 um for 2.012 MHz at tt;
-       drift at most 3.40 % at fast against 5 %; k0/k1 = 2.4 was tried and
-       not kept (design notes, notes 13 and 14). The model is listed in
-       signoff/pending
+     - met: segments shortened to 32.5 um for 2.012 MHz at tt; drift at
+       most 3.40 % at fast against 5 %; k0/k1 = 2.4 was tried and not kept
+       (design notes, notes 13 and 14). The model carries td and the charge
+       lost at each toggle as their own terms with quadratic temperature
+       laws, and agrees with the transistors within 0.15, 0.21 and 0.48 %
+       at tt, slow and fast (note 16)
 
 3. Port change from S1
 ======================

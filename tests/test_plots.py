@@ -3,6 +3,7 @@
 # ============================================================================
 
 import importlib.util
+import json
 import struct
 import sys
 from pathlib import Path
@@ -127,19 +128,23 @@ def write_wake(run, sleeps=((3e-6, 5e-6), (5.5e-6, 7e-6)), end=12e-6, drop=None)
     return folder
 
 
-def write_records(folder, grid=plots.GRID_TEMPS):
+def write_records(folder):
+    # The trim record is synthetic. Each parameter set is the hand-written
+    # test set of tests/cases, given the corner and supply of its file name.
     folder.mkdir(parents=True, exist_ok=True)
     trim_lines = ["# Generated for tests/test_plots.py", "corner,code,freq_mhz"]
-    drift_lines = ["# Generated for tests/test_plots.py",
-                   "corner,vdd,code,temp,freq_mhz,drift_pct,spread_pct"]
     for corner in plots.CORNERS:
         trim_lines += [f"{corner},{code},{MID_MHZ[corner] * 27 / (35 - code):.6g}"
                        for code in range(16)]
-        drift_lines += [f"{corner},{vdd:g},{CODES[corner]},{temp},"
-                        f"{sweep_mhz(corner, vdd, temp) + 0.003:.6g},0,0"
-                        for vdd in SUPPLIES for temp in grid]
     (folder / plots.TRIM_RECORD).write_text("\n".join(trim_lines) + "\n")
-    (folder / plots.DRIFT_RECORD).write_text("\n".join(drift_lines) + "\n")
+    base = json.loads((CASES / "model_parameters.json").read_text())
+    for corner in plots.CORNERS:
+        for vdd in SUPPLIES:
+            data = json.loads(json.dumps(base))
+            data["parameters"]["corner"] = corner
+            data["parameters"]["vdd"] = vdd
+            path = folder / plots.PARAMETERS.format(corner=corner, vdd=vdd)
+            path.write_text(json.dumps(data, indent=2))
     return folder
 
 
@@ -365,37 +370,35 @@ def test_model_trim_variants_fail(tmp_path):
         plots.model_trim(tmp_path / "absent.csv")
 
 
-def test_model_drift_known():
-    drifts = plots.model_drift(CASES / "plots_model_drift.csv", SUPPLIES, SMALL_GRID)
-    assert [drifts[c].code for c in plots.CORNERS] == [8, 12, 1]
-    assert drifts["fast"].curves[1.32] == ([-40, 27, 125], pytest.approx([1.93, 1.92, 1.89]))
-    assert drifts["slow"].curves[1.08] == ([-40, 27, 125], pytest.approx([1.96, 1.95, 1.93]))
+def test_model_curves_follow_the_model(tmp_path):
+    records = write_records(tmp_path / "records")
+    curves = plots.model_curves(records, "tt", 8, SUPPLIES, SMALL_GRID)
+    assert sorted(curves) == list(SUPPLIES)
+    temps, freqs = curves[1.2]
+    assert temps == list(SMALL_GRID)
+    # MHz from the model's Hz, at each temperature by the set's own laws
+    parameters = plots.load(records / "model_parameters_tt_1.20V.json")
+    expected = [plots.predict.frequency(parameters, 8, temp) / 1e6 for temp in SMALL_GRID]
+    assert freqs == pytest.approx(expected)
+    assert freqs[0] != pytest.approx(freqs[2])
+    assert 1.0 < freqs[0] < 4.0
+    higher = plots.model_curves(records, "tt", 15, SUPPLIES, SMALL_GRID)[1.2][1]
+    lower = plots.model_curves(records, "tt", 0, SUPPLIES, SMALL_GRID)[1.2][1]
+    assert lower[0] < freqs[0] < higher[0]
 
 
-def test_model_drift_columns_by_name(tmp_path):
-    text = (CASES / "plots_model_drift.csv").read_text().splitlines()
-    swapped = []
-    for line in text:
-        fields = line.split(",")
-        swapped.append(line if line.startswith("#") else
-                       ",".join([fields[3], fields[0], fields[4], fields[1], fields[2]]))
-    path = tmp_path / "swapped.csv"
-    path.write_text("\n".join(swapped) + "\n")
-    drifts = plots.model_drift(path, SUPPLIES, SMALL_GRID)
-    assert drifts["tt"].curves[1.2] == ([-40, 27, 125], pytest.approx([2.02, 2.01, 1.98]))
-
-
-def test_model_drift_bad_inputs_fail(tmp_path):
-    with pytest.raises(plots.PlotError, match="1.08 V lacks 32 of 34 temperatures, first -35 C"):
-        plots.model_drift(CASES / "plots_model_drift.csv", SUPPLIES)
-    with pytest.raises(plots.PlotError, match="6 fields, header has 7"):
-        plots.model_drift(CASES / "plots_model_drift_short_row.csv", SUPPLIES, SMALL_GRID)
-    with pytest.raises(plots.PlotError, match="slow has 2 codes"):
-        path = edited(tmp_path, "plots_model_drift.csv", "slow,1.32,12,", "slow,1.32,11,")
-        plots.model_drift(path, SUPPLIES, SMALL_GRID)
-    with pytest.raises(plots.PlotError, match="tt at 1.32 V lacks 3 of 3"):
-        plots.model_drift(edited(tmp_path, "plots_model_drift.csv", "tt,1.32,", "tt,1.3,", 3),
-                          SUPPLIES, SMALL_GRID)
+def test_model_curves_bad_inputs_fail(tmp_path):
+    records = write_records(tmp_path / "records")
+    (records / "model_parameters_slow_1.20V.json").write_text(
+        (records / "model_parameters_tt_1.20V.json").read_text())
+    with pytest.raises(plots.PlotError, match="holds tt"):
+        plots.model_curves(records, "slow", 8, SUPPLIES, SMALL_GRID)
+    (records / "model_parameters_fast_1.32V.json").unlink()
+    with pytest.raises(plots.PlotError, match="model_parameters_fast_1.32V.json"):
+        plots.model_curves(records, "fast", 8, SUPPLIES, SMALL_GRID)
+    (records / "model_parameters_tt_1.08V.json").write_text("{ not json")
+    with pytest.raises(plots.PlotError, match="model_parameters_tt_1.08V.json"):
+        plots.model_curves(records, "tt", 8, SUPPLIES, SMALL_GRID)
 
 
 # ----------------------------------------------------------------------------
@@ -474,9 +477,10 @@ def test_main_missing_inputs_fail(run, tmp_path, capsys):
     assert plots.main(["plots", str(run), str(tmp_path / "absent"), str(out)]) == 1
     assert "model_trim.csv: no such file" in capsys.readouterr().err
 
-    records = write_records(tmp_path / "records", grid=SMALL_GRID)
+    records = write_records(tmp_path / "records")
+    (records / "model_parameters_slow_1.08V.json").unlink()
     assert plots.main(["plots", str(run), str(records), str(out)]) == 1
-    assert "lacks 32 of 34 temperatures" in capsys.readouterr().err
+    assert "model_parameters_slow_1.08V.json" in capsys.readouterr().err
 
     records = write_records(tmp_path / "records")
     (run / "spec" / "wake" / "tt" / "wake.dat").unlink()
@@ -486,3 +490,11 @@ def test_main_missing_inputs_fail(run, tmp_path, capsys):
 
     assert plots.main(["plots", str(tmp_path), str(records), str(out)]) == 1
     assert plots.main(["plots", str(run)]) == 2
+
+
+def test_main_names_the_run_in_titles(run, tmp_path, capsys):
+    records = write_records(tmp_path / "records")
+    out = tmp_path / "img"
+    assert plots.main(["plots", str(run), str(records), str(out), "CI run of 0000000"]) == 0
+    assert sorted(path.name for path in out.iterdir()) == ["freq_temp.png", "trim.png",
+                                                           "wake.png"]

@@ -22,8 +22,11 @@ from matplotlib.lines import Line2D
 # into the tree.
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
 import trim
 import wake_measure
+from model import predict
+from model.parameters import ParameterError, load
 
 # ----------------------------------------------------------------------------
 # Run layout, limits and picture size
@@ -41,9 +44,8 @@ DPI           = 100
 FONT_PT       = 9
 
 TRIM_RECORD   = "model_trim.csv"
-DRIFT_RECORD  = "model_drift.csv"
 TRIM_COLUMNS  = ("corner", "code", "freq_mhz")
-DRIFT_COLUMNS = ("corner", "vdd", "code", "temp", "freq_mhz")
+PARAMETERS    = "model_parameters_{corner}_{vdd:.2f}V.json"
 
 CORNER_COLOURS = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
 SUPPLY_COLOURS = {1.08: "tab:blue", 1.2: "tab:green", 1.32: "tab:red"}
@@ -296,41 +298,21 @@ def model_trim(path):
     return result
 
 
-class Drift:
-    """Model frequency over the 5 C grid at one corner and its code."""
-
-    def __init__(self, corner, code, curves):
-        self.corner = corner
-        self.code = code
-        self.curves = curves            # {vdd: (temps, MHz)}
-
-
-def model_drift(path, supplies, temps=GRID_TEMPS):
-    """{corner: Drift}; every supply in supplies must have every temperature
-    of temps."""
-    rows = read_record(path, DRIFT_COLUMNS)
-    result = {}
-    for corner in CORNERS:
-        mine = [row for row in rows if row["corner"] == corner]
-        codes = sorted({row["code"] for row in mine})
-        if len(codes) != 1:
-            raise PlotError(f"{path}: {corner} has {len(codes)} codes, expected one")
-        curves = {}
-        for vdd in supplies:
-            table = {}
-            for row in mine:
-                if abs(row["vdd"] - vdd) > 1e-6:
-                    continue
-                if row["temp"] in table:
-                    raise PlotError(f"{path}: two rows for {corner} {vdd:.2f} V {row['temp']:g} C")
-                table[row["temp"]] = row["freq_mhz"]
-            missing = [temp for temp in temps if temp not in table]
-            if missing:
-                raise PlotError(f"{path}: {corner} at {vdd:.2f} V lacks {len(missing)} of "
-                                f"{len(temps)} temperatures, first {missing[0]} C")
-            curves[vdd] = (list(temps), [table[temp] for temp in temps])
-        result[corner] = Drift(corner, int(codes[0]), curves)
-    return result
+def model_curves(records, corner, code, supplies, temps=GRID_TEMPS):
+    """{vdd: (temps, MHz)} of the model at code, from the records' parameter
+    set of each supply."""
+    curves = {}
+    for vdd in supplies:
+        path = Path(records) / PARAMETERS.format(corner=corner, vdd=vdd)
+        try:
+            parameters = load(path)
+            if parameters.corner != corner or abs(parameters.vdd - vdd) > 1e-6:
+                raise PlotError(f"{path}: holds {parameters.corner} at {parameters.vdd} V")
+            freqs = [predict.frequency(parameters, code, temp) / 1e6 for temp in temps]
+        except (ParameterError, ValueError, ZeroDivisionError) as error:
+            raise PlotError(f"{path}: {error}") from None
+        curves[vdd] = (list(temps), freqs)
+    return curves
 
 
 # ----------------------------------------------------------------------------
@@ -406,21 +388,22 @@ def frequency_range(values):
     return low - margin, high + margin
 
 
-def plot_freq_temp(trims, drifts, run_name, records_name, path):
+def plot_freq_temp(trims, records, run_name, records_name, path):
     source = one_source([t.source for t in trims.values()], "trim runs")
     figure, panels = new_figure(1, len(CORNERS), sharey=True)
     values = []
     for axes, corner in zip(panels, CORNERS):
-        measured, drift = trims[corner], drifts[corner]
+        measured = trims[corner]
+        curves = model_curves(records, corner, measured.code, trim.SWEEP_VDDS)
         for vdd in trim.SWEEP_VDDS:
             colour = SUPPLY_COLOURS[vdd]
-            temps, freqs = drift.curves[vdd]
+            temps, freqs = curves[vdd]
             axes.plot(temps, freqs, color=colour, linewidth=1.2)
             temps, freqs = measured.at_supply(vdd)
             axes.plot(temps, freqs, color=colour, marker="o", linestyle="none", markersize=4)
-            values += freqs + drift.curves[vdd][1]
+            values += freqs + curves[vdd][1]
         limit_lines(axes)
-        axes.set_title(f"{corner}, code {measured.code} (model code {drift.code})")
+        axes.set_title(f"{corner}, code {measured.code}")
         axes.set_xlabel("temperature (C)")
         axes.set_xticks(trim.SWEEP_TEMPS)
         axes.grid(alpha=0.3)
@@ -429,7 +412,7 @@ def plot_freq_temp(trims, drifts, run_name, records_name, path):
 
     handles = [Line2D([], [], color=SUPPLY_COLOURS[vdd], marker="o", markersize=4,
                       label=f"{vdd:.2f} V") for vdd in trim.SWEEP_VDDS]
-    handles += [Line2D([], [], color="grey", linewidth=1.2, label="model"),
+    handles += [Line2D([], [], color="grey", linewidth=1.2, label="model at the same code"),
                 Line2D([], [], color="grey", marker="o", linestyle="none", markersize=4,
                        label=f"transistors, {source}"),
                 Line2D([], [], color="black", linestyle="--", linewidth=1,
@@ -528,19 +511,19 @@ def plot_wake(wake, run_name, path):
 # Command line
 # ----------------------------------------------------------------------------
 
-def make_all(run, records, out):
+def make_all(run, records, out, name=None):
     run, records, out = Path(run), Path(records), Path(out)
     if not (run / "spec").is_dir():
         raise PlotError(f"{run}: no spec folder, so it is not a signoff run folder")
-    run_name, records_name = shown_path(run), shown_path(records)
+    run_name = shown_path(run) if name is None else name
+    records_name = shown_path(records)
 
     trims = trim_corners(run)
     models = model_corners(run)
     table = model_trim(records / TRIM_RECORD)
-    drifts = model_drift(records / DRIFT_RECORD, trim.SWEEP_VDDS)
     wake = WakeTrace(run)
 
-    written = [plot_freq_temp(trims, drifts, run_name, records_name, out / "freq_temp.png"),
+    written = [plot_freq_temp(trims, records, run_name, records_name, out / "freq_temp.png"),
                plot_wake(wake, run_name, out / "wake.png"),
                plot_trim(trims, models, table, run_name, records_name, out / "trim.png")]
     notes = [] if models is not None else [f"{run_name} holds no model bench run"]
@@ -548,8 +531,10 @@ def make_all(run, records, out):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: python3 tools/datasheet_plots.py RUN RECORDS OUT_DIR", file=sys.stderr)
+    # NAME, when given, stands for the run folder in the titles
+    if len(argv) not in (4, 5):
+        print("usage: python3 tools/datasheet_plots.py RUN RECORDS OUT_DIR [NAME]",
+              file=sys.stderr)
         return 2
     try:
         written, notes = make_all(*argv[1:])

@@ -18,7 +18,8 @@ The threshold falls with temperature while rppd rises, so with a > 1 the two
 cancel. This is the technique of Xia et al., "A temperature-compensated CMOS
 ring oscillator for DC-DC converters", section 2. Here k0/k1 = 2.0, taken from
 the temperature run of the whole circuit, because the comparator delay adds
-its own coefficient (doc/design_notes.rst, note 1).
+its own coefficient (doc/design_notes.rst, note 1). The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
@@ -43,6 +44,7 @@ The blocks are listed in this table.
 | tick_pd | spice/tick_pd.spice | PD buffer, VREF pass gate and parking of every bias node |
 | tick_osc | spice/tick_osc.spice | the macro, five blocks joined; the schematic that LVS compares with the layout |
 | tick_ready | rtl/tick_ready.sv | clock gate and clock-ready counter, built as kit standard cells |
+| model | model/ | Python model of the frequency, with its parameters measured on the extracted macro |
 
 The macro's pins are given in this table.
 
@@ -86,13 +88,16 @@ resistor body before any check reads the GDS.
 
 ## 3 Results
 
-The table below is spec/table.md of the whole `signoff run signoff/tick.toml`
-in `.ci/run` on a clean clone of revision 885e9fc. In every row tick_osc is
-the extracted layout (Magic, capacitance only). signoff writes "on the
-schematic" where a run also holds kit cells from their SPICE netlists: the
-OSC load of the osc bench, the PD inverters and the counter of the wake and
-pd benches. "Worst" is the figure nearest its limit over the corners and
-samples.
+The datasheet, doc/datasheet.rst, gives the macro's and the counter's
+figures by corner, the trim table, wake-up timing, power-down current,
+jitter and layout. The table below is spec/table.md of the whole `signoff
+run signoff/tick.toml` in `.ci/run` on a clean clone of revision 1fab6be.
+In every row tick_osc is the extracted layout (Magic, capacitance only).
+signoff writes "on the schematic" where a run also holds kit cells from
+their SPICE netlists: the OSC load of the osc bench, the PD inverters and
+the counter of the wake and pd benches. "Worst" is the figure nearest its
+limit over the corners and samples. The rows of the logic and the flow run
+once, and signoff files them under tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -102,36 +107,37 @@ samples.
 | Peak-to-peak drift from -40 to 125 C at each supply, code fixed, share of 27 C value | at most 5 | 3.4012 | % | fast | 0.7967 | 3.4012 | met |
 | Every mismatch sample oscillates at 1.08 V, slow corner, both temperature ends | at least 1 | 1 |  | slow temp=-40 vdd=1.08 sample 1 | 1 | 1 | met on the schematic |
 | Frequency sigma over mismatch at 1.08 V, slow corner, both temperature ends | at most 0.02 | 0.0089354 |  | slow temp=-40 vdd=1.08, sigma/mean of 30 samples | 0.0077423 | 0.0089354 | met on the schematic |
-| First CLK edge after release of power-down | at most 500 | 333.25 | ns | slow | 223.96 | 333.25 | met on the schematic |
-| CLK_OK after release of power-down | at most 3.5 | 2.6869 | us | slow | 1.8577 | 2.6869 | met on the schematic |
-| Period at CLK_OK against the settled period | at most 2 | 0.00012754 | % | fast | 9.0003e-06 | 0.00012754 | met on the schematic |
+| First CLK edge after release of power-down | at most 500 | 332.75 | ns | slow | 223.68 | 332.75 | met on the schematic |
+| CLK_OK after release of power-down | at most 3.5 | 2.6865 | us | slow | 1.8575 | 2.6865 | met on the schematic |
+| Period at CLK_OK against the settled period | at most 2 | 0.00016333 | % | slow | 4.0536e-05 | 0.00016333 | met on the schematic |
 | Active supply current of the macro | at most 40 | 23.196 | uA | tt | 23.196 | 23.196 | met on the schematic |
 | Power-down current of the macro at 125 C, fast, 1.32 V | at most 100 | 52.419 | nA | fast | 52.419 | 52.419 | met on the schematic |
 | Phase margin of the Vref-to-current loop | at least 45 | 47.91 | deg | fast | 47.91 | 78.71 | met |
-| Model frequency against transistors at the same trim code | at most 1 |  | % |  |  |  | not measured |
+| Model frequency against transistors at the same trim code | at most 1 | 0.48358 | % | fast | 0.14919 | 0.48358 | met |
 | Duty cycle of OSC | at least 45, at most 55 | 50.236 | % | fast | 50.177 | 50.236 | met on the schematic (stretch) |
-| Period jitter, rms, estimated from .noise | at most 0.1 |  | % |  |  |  | not measured (stretch) |
-| Failures in the self-checking bench of the clock-ready counter | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after power-down in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the counter after the OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the counter at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the counter at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Shortest CLK pulse over every wake-up and sleep entry, share of the period | at least 45 | 32.673 | % | fast | 32.673 | 44.484 | missed on the schematic |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after each release | at most 200 | 116.61 | mV | tt | 105.1 | 116.61 | met on the schematic |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation | at most 200 | 40.777 | mV | slow | 25.693 | 40.777 | met on the schematic |
+| Period jitter, rms, estimated from .noise | at most 0.1 | 0.10255 | % | fast | 0.068149 | 0.10255 | missed (stretch) |
+| Failures in the self-checking bench of the clock-ready counter | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after power-down in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations of the counter after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the counter at the slow corner, 5% derate | at least 0 | 23.85 | ns | tt | 23.85 | 23.85 | met |
+| Worst hold slack of the counter at the fast corner, 5% derate | at least 0 | 0.1236 | ns | tt | 0.1236 | 0.1236 | met |
+| Shortest CLK pulse over every wake-up and sleep entry, share of the period | at least 45 | 32.664 | % | fast | 32.664 | 44.48 | missed on the schematic |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after each release | at most 200 | 116.64 | mV | tt | 102.75 | 116.64 | met on the schematic |
+| Park of the macro by its counter after reset with pd high, ahead of the 2 us idle window | at most 2 | 1.4502 | us | slow | 1.0941 | 1.4502 | met on the schematic |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation | at most 200 | 40.797 | mV | slow | 25.692 | 40.797 | met on the schematic |
 
 The drawn macro's own run, `signoff run signoff/tick_osc.toml` in the same
 CI run, passed DRC (no violation in the kit's deck), LVS (109 devices and
 9 ports match), freq_drawn (1.684 to 2.351 MHz over the three corners,
 extracted), the area goal (10,085 um2 against 12,000) and its planted
-fault.
+fault. The three planted faults of tick.toml were caught (freq_typ at
+1.621 and 1.755 MHz, logic_bench with 94 failures).
 
-Rows not met or not built yet stand in signoff/pending with their reasons.
-The shortest CLK pulse is the project's own row and misses at every corner
-(doc/design_notes.rst, note 9). In that CI run the spec check of tick.toml
-took 1040 s and the whole of `.ci/run` 19 min 0 s on 8 cores. One osc run
-at tt on the extracted netlist took 33 s of wall time on one thread, against
-26 s for the schematic before the layout.
+The one row not met, the shortest CLK pulse, is the project's own and
+stands in signoff/pending with its reason (doc/design_notes.rst, note 9).
+The jitter row is a stretch row and is missed at fast by 3 %. In that CI
+run the spec check of tick.toml took 896 s and the whole of `.ci/run`
+16 min 41 s on 8 cores.
 
 ## 4 Use
 
@@ -215,7 +221,9 @@ records the figures.
 
 ## 6 Documents
 
-doc/datasheet.rst is the datasheet of the macro and its counter.
+doc/datasheet.rst is the datasheet of the macro and its counter, and
+doc/records/ holds the model's records with the parameter sets that fed
+them.
 doc/design_review.rst holds the review findings and their status,
 doc/design_notes.rst each design failure met, with cause and fix, and
 doc/crossings.rst the runs at the crossings of process, passives, supply
