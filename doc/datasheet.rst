@@ -613,7 +613,9 @@ its own it holds 346.6 um2 of cells.
 
 The whole ``signoff run`` of each configuration in signoff/ ran in
 ``.ci/run`` on a clean clone of revision 1fab6be in 16 min 41 s on 8 cores.
-The verdicts are given in this table.
+The same CI on revision a855d42, which changed only the plot script, its
+tests, one testbench task and documents, gave the same spec table in
+16 min 53 s. The verdicts are given in this table.
 
 .. list-table::
    :header-rows: 1

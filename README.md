@@ -137,7 +137,9 @@ The one row not met, the shortest CLK pulse, is the project's own and
 stands in signoff/pending with its reason (doc/design_notes.rst, note 9).
 The jitter row is a stretch row and is missed at fast by 3 %. In that CI
 run the spec check of tick.toml took 896 s and the whole of `.ci/run`
-16 min 41 s on 8 cores.
+16 min 41 s on 8 cores. The same CI on revision a855d42 (plot script, its
+tests, one testbench task and documents changed) gave the same table in
+16 min 53 s.
 
 ## 4 Use
 
