@@ -587,9 +587,11 @@ The clock is constrained at 250 ns, below the 413 ns of the untrimmed macro
 at its fastest crossing. pd and rst_n are false paths, because a rising pd
 is taken by the stop flip-flops on OSC's falling edge, and a falling pd and
 the release of rst_n find OSC parked low. CLK_OK is given 100 ns of output
-delay to the chip's logic. The gate of CLK at the output is not timed,
-because OpenSTA finds no clock gating check where the gated clock leaves
-through a port.
+delay to the chip's logic. The slacks are read from the routed database
+with the one SPEF that the flow extracts, at each Liberty corner in turn, so
+the wires carry nominal RC at both corners. The gate of CLK at the output
+is not timed, because OpenSTA finds no clock gating check where the gated
+clock leaves through a port.
 
 .. image:: img/tick_ready_flow.png
    :alt: routed tick_ready from the OpenROAD flow
