@@ -7,7 +7,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -165,14 +164,9 @@ def read_report(path, label):
 
 def run_tool(command, log_path, env, timeout_s, label):
     try:
-        with open(log_path, "w") as log:
-            done = subprocess.run(command, cwd=ROOT, env=env, stdout=log,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                  timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"{label}: no result within {timeout_s} s, see {log_path}") from None
-    if done.returncode != 0:
-        raise FlowError(f"{label}: exited with {done.returncode}, see {log_path}")
+        trim.run_logged(command, ROOT, env, log_path, label, timeout_s)
+    except trim.TrimError as error:
+        raise FlowError(str(error)) from None
     return read_report(log_path, label)
 
 

@@ -6,9 +6,13 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+# trim.py beside this file holds the logged tool run; no bytecode is written
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Files, timing sets and limits
@@ -170,18 +174,11 @@ class Runner:
         self.work.mkdir(parents=True, exist_ok=True)
 
     def command(self, arguments, label, log_name):
-        log = self.work / log_name
         try:
-            with open(log, "w") as handle:
-                done = subprocess.run(arguments, cwd=ROOT, env=self.env, stdout=handle,
-                                      stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                      timeout=RUN_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise LogicError(f"{label}: no result within {RUN_TIMEOUT} s") from None
-        text = log.read_text(errors="replace")
-        if done.returncode != 0:
-            raise LogicError(f"{label}: exited with {done.returncode}, see {log}")
-        return text
+            return trim.run_logged(arguments, ROOT, self.env, self.work / log_name, label,
+                                   RUN_TIMEOUT)
+        except trim.TrimError as error:
+            raise LogicError(str(error)) from None
 
     def synthesise(self):
         synth_dir = self.work / "synth"

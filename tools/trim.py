@@ -244,19 +244,25 @@ class Bench:
         return read_frequency(run_ngspice(self.ngspice, folder, self.env, label), label)
 
 
-def run_ngspice(ngspice, folder, env, label, deck="deck.sp", log="run.log",
-                timeout=RUN_TIMEOUT_S):
+def run_logged(arguments, cwd, env, log_path, label, timeout):
+    # stdout and stderr go to log_path; a time-out or a non-zero exit raises
     try:
-        with open(folder / log, "w") as handle:
-            done = subprocess.run([ngspice, "-b", deck], cwd=folder, env=env, stdout=handle,
+        with open(log_path, "w") as handle:
+            done = subprocess.run(arguments, cwd=cwd, env=env, stdout=handle,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                   timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise TrimError(f"{label}: no result within {timeout} s") from None
+        raise TrimError(f"{label}: no result within {timeout} s, see {log_path}") from None
 
     if done.returncode != 0:
-        raise TrimError(f"{label}: ngspice exited with {done.returncode}, see {folder}/{log}")
-    return (folder / log).read_text(errors="replace")
+        raise TrimError(f"{label}: {Path(arguments[0]).name} exited with {done.returncode}, "
+                        f"see {log_path}")
+    return Path(log_path).read_text(errors="replace")
+
+
+def run_ngspice(ngspice, folder, env, label, deck="deck.sp", log="run.log",
+                timeout=RUN_TIMEOUT_S):
+    return run_logged([ngspice, "-b", deck], folder, env, Path(folder) / log, label, timeout)
 
 
 def emit(line):
