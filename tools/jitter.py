@@ -4,7 +4,6 @@
 
 import math
 import os
-import shutil
 import sys
 from pathlib import Path
 
@@ -30,6 +29,8 @@ POINTS_DECADE = 20
 RAMP_POINT    = 0.5
 RUN_TIMEOUT_S = 600
 MACRO         = "tick_osc"
+FIGURES       = ("ca_trip", "onoise_total", "charge_current", "rppd_density",
+                 "rppd_resistance")
 
 RPPD_BIAS_A   = 3e-6
 RPPD_F_HZ     = (1e5, 1e7)
@@ -206,63 +207,30 @@ def period_jitter_pct(ramp_sigma, comparator_sigma, half_period):
 # ----------------------------------------------------------------------------
 
 def read_figures(log_text):
-    errors = [line.strip() for line in log_text.splitlines() if trim.SIM_ERROR.search(line)]
-    if errors:
-        raise JitterError(f"simulator error: {errors[0]}")
-    found = trim.figures(log_text)
-    names = ("ca_trip", "charge_current", "rppd_density", "rppd_resistance")
-    values = {}
     try:
-        for name in names:
-            values[name] = trim.single_value(found, name, "jitter")
-        comparator = found.get("onoise_total", [])
-        if len(comparator) != 1:
-            raise JitterError(f"{len(comparator)} lines of onoise_total, expected one")
-        values["comparator_rms"] = float(comparator[0])
-    except (trim.TrimError, ValueError) as error:
+        values = runner.read_figures(log_text, FIGURES, "jitter")
+    except runner.RunError as error:
         raise JitterError(str(error)) from None
-    bad = [name for name, value in values.items() if not math.isfinite(value)]
-    if bad:
-        raise JitterError(f"figures that are not numbers: {', '.join(bad)}")
+    values["comparator_rms"] = values.pop("onoise_total")
     return values
 
 
-def simulate(environ, code):
-    missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-                           "SIGNOFF_TEMP", "PDK_ROOT") if not environ.get(k)]
-    if missing:
-        raise JitterError(f"environment lacks {', '.join(missing)}")
-    ngspice = shutil.which("ngspice", path=environ.get("PATH", os.defpath))
-    if ngspice is None:
-        raise JitterError("ngspice is not on PATH")
-
-    work    = Path(environ["SIGNOFF_DIR"])
-    netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
+def simulate(setup, header, vdd, code):
+    # setup is the model's trim.Bench of this corner: its netlist, kit cells,
+    # simulator and work folder
     try:
-        netlist_text = netlist.read_text()
-        kit_text     = (Path(environ["PDK_ROOT"]) / trim.KIT_CELLS).read_text()
-        vdd          = float(environ["SIGNOFF_VDD"])
+        segment = string_segment(setup.netlist.read_text())
     except OSError as error:
         raise JitterError(f"cannot read {error.filename}: {error.strerror}") from None
-    except ValueError:
-        raise JitterError(f"SIGNOFF_VDD = {environ['SIGNOFF_VDD']} is not a number") from None
-    if MACRO not in trim.subckt_names(netlist_text):
-        raise JitterError(f"{netlist} has no .subckt {MACRO}")
+    deck = write_deck(header, setup.netlist, setup.cells, vdd, segment, code)
 
-    header = Path(environ["SIGNOFF_HEADER"]).resolve()
-    body = write_deck(header, netlist, [], vdd, string_segment(netlist_text), code)
-    try:
-        cells = trim.kit_cells([body], netlist_text, kit_text)
-    except trim.TrimError as error:
-        raise JitterError(str(error)) from None
-    deck = write_deck(header, netlist, cells, vdd, string_segment(netlist_text), code)
-
+    work = setup.work
     work.mkdir(parents=True, exist_ok=True)
     for name in ("comparator.dat", "charge.dat"):
         (work / name).unlink(missing_ok=True)
     (work / "jitter.sp").write_text(deck)
     try:
-        log_text = trim.run_ngspice(ngspice, work, dict(environ, PDK=trim.KIT), "jitter",
+        log_text = trim.run_ngspice(setup.ngspice, work, setup.env, "jitter",
                                     deck="jitter.sp", log="jitter.log", timeout=RUN_TIMEOUT_S)
     except trim.TrimError as error:
         raise JitterError(str(error)) from None
@@ -306,17 +274,17 @@ def estimate(work, values, ramp_s, slope, period_s, temp_c):
 # Corner flow
 # ----------------------------------------------------------------------------
 
-def model_timing(environ, vdd, temp):
+def model_timing(corner, vdd, temp):
     # The code that the model picks for 2.00 MHz at 1.2 V and 27 C, as the
     # model bench does, then the ramp, slope and period of the CA branch at
     # that code from the model's own decks
+    source = f"{corner.setup.work}"
     try:
-        corner = bench.Corner(environ)
         pick = bench.single(corner.point(MID_CODE, bench.PICK_VDD, bench.PICK_TEMP), corner.name,
-                            f"{corner.setup.work}", bench.PICK_VDD, bench.PICK_TEMP, MID_CODE)
+                            source, bench.PICK_VDD, bench.PICK_TEMP, MID_CODE)
         code = predict.best_code(pick)
         point = corner.point(code, vdd, temp)
-        parameters = bench.single(point, corner.name, f"{corner.setup.work}", vdd, temp, code)
+        parameters = bench.single(point, corner.name, source, vdd, temp, code)
         period = sum(predict.half_periods(parameters, code))
     except (bench.BenchError, runner.RunError, measure.MeasureError, ParameterError,
             trim.TrimError) as error:
@@ -329,9 +297,14 @@ def run(environ):
         vdd, temp = float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError):
         raise JitterError("SIGNOFF_VDD or SIGNOFF_TEMP is missing or not a number") from None
-    code, ramp_s, slope, period_s = model_timing(environ, vdd,
+    try:
+        corner = bench.Corner(environ)
+    except trim.TrimError as error:
+        raise JitterError(str(error)) from None
+
+    code, ramp_s, slope, period_s = model_timing(corner, vdd,
                                                  int(temp) if temp.is_integer() else temp)
-    work, values = simulate(environ, code)
+    work, values = simulate(corner.setup, Path(environ["SIGNOFF_HEADER"]).resolve(), vdd, code)
     figures = estimate(work, values, ramp_s, slope, period_s, temp)
 
     trim.emit(f"# estimate from .noise at code {code:04b}, ramps and period from the model")
