@@ -5,9 +5,13 @@
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT   ?= /opt/pdk
+FLOW_HOME  ?= /opt/orfs/flow
 MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+# Yosys, Magic, the flow and signoff's decks read these from the environment
+export PDK_ROOT PYTHON_EXE FLOW_HOME
 
 .PHONY: all logic layout flow typical test check datasheet model-records crossings clean
 
