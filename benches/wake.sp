@@ -18,7 +18,9 @@
 .param long_sleep  = 19.4u
 .param long_wake   = 22.4u
 .param hold_start  = {long_wake - 20n}
-.param run_end     = 32u
+.param kick_start  = 31u
+.param kick_step   = 1.4u
+.param run_end     = 40u
 .param edge        = 2n
 
 * ---------------------------------------------------------------------------
@@ -72,23 +74,72 @@ SHTB  xdut.tb 0  HOLD 0 SHOLD
 .model SHOLD sw vt={vdd/2} vh=0 ron=10 roff=1e12
 
 * ---------------------------------------------------------------------------
+* Short osc_pd pulses in an OSC low phase
+* ---------------------------------------------------------------------------
+
+* Once the last wake-up has settled, bench one-shots lay pulses of 1 to 30 ns
+* over the counter's osc_pd, as the counter gives when pd falls just after
+* its second falling edge. Each arm window lets exactly one falling OSC edge
+* through a flip-flop; the early one-shot fires about 2 ns after that edge,
+* the late one 120 ns after it. WIDE and WIDL set the widths in ns.
+VARME ARME  0    PWL(0 0 {kick_start} 0 {kick_start + edge} {vdd}
++                  {kick_start + 0.5*kick_step} {vdd} {kick_start + 0.5*kick_step + edge} 0
++                  {kick_start + kick_step} 0 {kick_start + kick_step + edge} {vdd}
++                  {kick_start + 1.5*kick_step} {vdd} {kick_start + 1.5*kick_step + edge} 0
++                  {kick_start + 2*kick_step} 0 {kick_start + 2*kick_step + edge} {vdd}
++                  {kick_start + 2.5*kick_step} {vdd} {kick_start + 2.5*kick_step + edge} 0
++                  {kick_start + 3*kick_step} 0 {kick_start + 3*kick_step + edge} {vdd}
++                  {kick_start + 3.5*kick_step} {vdd} {kick_start + 3.5*kick_step + edge} 0)
+VWIDE WIDE  0    PWL(0 1 {kick_start + 0.9*kick_step} 1 {kick_start + 0.9*kick_step + edge} 3
++                  {kick_start + 1.9*kick_step} 3 {kick_start + 1.9*kick_step + edge} 10
++                  {kick_start + 2.9*kick_step} 10 {kick_start + 2.9*kick_step + edge} 30)
+VARML ARML  0    PWL(0 0 {kick_start + 4*kick_step} 0 {kick_start + 4*kick_step + edge} {vdd}
++                  {kick_start + 4.5*kick_step} {vdd} {kick_start + 4.5*kick_step + edge} 0
++                  {kick_start + 5*kick_step} 0 {kick_start + 5*kick_step + edge} {vdd}
++                  {kick_start + 5.5*kick_step} {vdd} {kick_start + 5.5*kick_step + edge} 0)
+VWIDL WIDL  0    PWL(0 3 {kick_start + 4.9*kick_step} 3 {kick_start + 4.9*kick_step + edge} 30)
+
+AKIN  [OSC ARME ARML] [OSCD ARMED ARMLD] KBRIN
+AKNV  OSCD OSCND KINV
+AKFE  ARMED OSCND NULL NULL FIRED NULL KDFF
+AKFL  ARMLD OSCND NULL NULL FIRLD NULL KDFF
+AKOUT [FIRED FIRLD] [FIRE FIRL] KBROUT
+AKOE  FIRE WIDE 0 KICKE KONEE
+AKOL  FIRL WIDL 0 KICKL KONEL
+.model KBRIN  adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model KINV   d_inverter(rise_delay=1p fall_delay=1p)
+.model KDFF   d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+.model KBROUT dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.model KONEE  oneshot(cntl_array=[0 100] pw_array=[0 100n] clk_trig={vdd/2}
++                     pos_edge_trig=TRUE out_low=0 out_high={vdd} rise_time=100p
++                     fall_time=100p rise_delay=1p fall_delay=1p retrig=FALSE)
+.model KONEL  oneshot(cntl_array=[0 100] pw_array=[0 100n] clk_trig={vdd/2}
++                     pos_edge_trig=TRUE out_low=0 out_high={vdd} rise_time=100p
++                     fall_time=100p rise_delay=120n fall_delay=1p retrig=FALSE)
+
+* ---------------------------------------------------------------------------
 * Macro, counter and CLK load
 * ---------------------------------------------------------------------------
 
-XDUT  VDD 0 VREF OSC_PD TRIM0 TRIM1 TRIM2 TRIM3 OSC tick_osc
+* The macro's PD is the counter's osc_pd with the bench pulses laid over it.
+XDUT  VDD 0 VREF PDM TRIM0 TRIM1 TRIM2 TRIM3 OSC tick_osc
 XCNT  OSC PD RST_N CLK CLK_OK OSC_PD VDD 0 tick_ready
+XKOR  PDMN  OSC_PD KICKE KICKL VDD 0 sg13g2_nor3_1
+XKDR  PDM   PDMN VDD 0 sg13g2_inv_1
 XLC1  CLKN1 CLK    VDD 0 sg13g2_inv_1
 XLC2  CLKN2 CLK    VDD 0 sg13g2_inv_1
 XLK1  OKN   CLK_OK VDD 0 sg13g2_inv_1
 
 * Keep reltol at 1e-5 and chgtol at 1e-15. With the counter's flops on OSC,
-* the defaults stop with timestep too small at a comparator trip.
-.option reltol=1e-5 chgtol=1e-15
+* the defaults stop with timestep too small at a comparator trip. The
+* one-shots would cut trtol to 1, which stopped the run at the trip sleep,
+* so xtrtol keeps the default of 7.
+.option reltol=1e-5 chgtol=1e-15 xtrtol=7
 
 .tran 5n {run_end}
 
 .control
-save v(vdd) v(pd) v(rst_n) v(osc) v(clk) v(clk_ok) v(osc_pd)
+save v(vdd) v(pd) v(rst_n) v(osc) v(clk) v(clk_ok) v(osc_pd) v(pdm)
 +    v(xdut.ta) v(xdut.tb) v(xdut.ca) v(xdut.cb) v(xdut.nd) v(xdut.vb1)
 +    v(xdut.vb2)
 run
@@ -96,7 +147,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata wake.dat v(vdd) v(pd) v(rst_n) v(osc) v(clk) v(clk_ok) v(osc_pd)
-+    v(xdut.ta) v(xdut.tb) v(xdut.ca) v(xdut.cb) v(xdut.nd) v(xdut.vb1)
++    v(pdm) v(xdut.ta) v(xdut.tb) v(xdut.ca) v(xdut.cb) v(xdut.nd) v(xdut.vb1)
 +    v(xdut.vb2)
 .endc
 

@@ -124,7 +124,7 @@ FIRST_RISE   = 1.3 * US
 PD_ENTRY     = 8.0 * US
 PD_RELEASE   = 9.0 * US
 PD_FIRST     = 9.25 * US
-RUN_STOP     = 16.0 * US
+RUN_STOP     = 20.0 * US
 OK_INDEX     = 4
 SLOW_PERIOD  = 10 * NS
 ND_TAU       = 200 * NS
@@ -133,9 +133,15 @@ VB1_TAU      = 80 * NS
 
 PARK_AT      = PD_ENTRY + 0.3 * US
 
+# Short parks laid over osc_pd once the second wake-up has settled, each 40 ns
+# after a falling OSC edge
+SHORT_PARKS  = ((16.5 * US, 10 * NS), (17.5 * US, 30 * NS))
+SECOND_RISES = 21
+
 
 def base_run(tmp_path, clk_highs=None, extra_pulses=(), osc_extra=(),
-             cb_first=False, drop=(), supply_ramp=False, osc_pd=None, bumps=()):
+             cb_first=False, drop=(), supply_ramp=False, osc_pd=None, bumps=(),
+             parks=SHORT_PARKS, osc_highs=None, ok_delay=0.2 * NS):
     waves = Waves(RUN_STOP)
     waves.logic("v(rst_n)", False, [RST_RELEASE])
     waves.logic("v(pd)", False, [PD_ENTRY, PD_RELEASE])
@@ -145,18 +151,25 @@ def base_run(tmp_path, clk_highs=None, extra_pulses=(), osc_extra=(),
         osc_pd = [RST_RELEASE + 1 * NS, PARK_AT, PD_RELEASE + 1 * NS]
     waves.logic("v(osc_pd)", True, osc_pd)
 
+    # the macro's PD is osc_pd with the short parks laid over it
+    pdm = [toggle for toggle in osc_pd]
+    for start, width in parks:
+        pdm += [start, start + width]
+    waves.logic("v(pdm)", True, pdm)
+
     # the period that starts at the CLK_OK edge is 10 ns long
     first = clock_train(FIRST_RISE, 14, stretch_at=OK_INDEX, stretch=SLOW_PERIOD)
-    second = clock_train(PD_FIRST, 14, stretch_at=OK_INDEX, stretch=SLOW_PERIOD)
+    second = clock_train(PD_FIRST, SECOND_RISES, stretch_at=OK_INDEX, stretch=SLOW_PERIOD)
     rises = first + second
     highs = list(clk_highs) if clk_highs else [HIGH] * len(rises)
     pulses = sorted(list(zip(rises, highs)) + list(extra_pulses))
     waves.pulses("v(clk)", [p[0] for p in pulses], [p[1] for p in pulses])
 
-    osc = sorted(list(zip(rises, [HIGH] * len(rises))) + list(osc_extra))
+    osc_widths = list(osc_highs) if osc_highs else [HIGH] * len(rises)
+    osc = sorted(list(zip(rises, osc_widths)) + list(osc_extra))
     waves.pulses("v(osc)", [p[0] for p in osc], [p[1] for p in osc])
 
-    ok_rises = [first[OK_INDEX] + 0.2 * NS, second[OK_INDEX] + 0.2 * NS]
+    ok_rises = [first[OK_INDEX] + ok_delay, second[OK_INDEX] + ok_delay]
     if "clk_ok" not in drop:
         waves.logic("v(clk_ok)", False, [ok_rises[0], PD_ENTRY + 0.3 * US, ok_rises[1]])
 
@@ -210,7 +223,7 @@ def figures(output):
 def test_known_wake_figures(tmp_path):
     result = run_script(base_run(tmp_path))
     assert result.returncode == 0, result.stderr
-    first, second, whole = figures(result.stdout)
+    first, second, *_parks, whole = figures(result.stdout)
 
     assert first["first_edge_ns"] == pytest.approx(300.0, abs=0.01)
     assert first["clk_ok_us"] == pytest.approx(2.3002, abs=1e-5)
@@ -229,7 +242,7 @@ def test_known_wake_figures(tmp_path):
 def test_settling_of_bias_nodes(tmp_path):
     result = run_script(base_run(tmp_path))
     assert result.returncode == 0, result.stderr
-    first, second, _ = figures(result.stdout)
+    first, second, *_rest = figures(result.stdout)
     grid_ns = 1e9 * GRID
     assert first["nd_settle_ns"] == pytest.approx(settle_ns(0.8, 0.65, ND_TAU), abs=grid_ns)
     assert first["vb1_settle_ns"] == pytest.approx(settle_ns(1.2, 0.55, VB1_TAU), abs=grid_ns)
@@ -251,7 +264,7 @@ def test_early_edge_and_ramp_on_cb(tmp_path):
 
 @pytest.mark.parametrize("short_index, long_index", [(3, 20), (20, 3)])
 def test_shortest_pulse_in_either_order(tmp_path, short_index, long_index):
-    highs = [HIGH] * 28
+    highs = [HIGH] * (14 + SECOND_RISES)
     highs[short_index] = 0.15 * US
     highs[long_index] = 0.3 * US
     result = run_script(base_run(tmp_path, clk_highs=highs))
@@ -422,8 +435,106 @@ def test_short_stretch_fails(tmp_path):
     waves_path = base_run(tmp_path)
     lines = waves_path.read_text().splitlines()
     time = lines[0].split().index("time")
-    kept = [line for line in lines[1:] if float(line.split()[time]) < 13.0 * US]
+    kept = [line for line in lines[1:] if float(line.split()[time]) < 15.5 * US]
     waves_path.write_text("\n".join([lines[0]] + kept) + "\n")
     result = run_script(waves_path)
     assert result.returncode != 0
     assert "after the last CLK_OK" in result.stderr
+
+
+def test_clk_ok_on_a_falling_edge_takes_the_period_before(tmp_path):
+    # CLK_OK half a period after the rising edge that starts the long period
+    result = run_script(base_run(tmp_path, ok_delay=0.25 * US))
+    assert result.returncode == 0, result.stderr
+    first, second, *_rest = figures(result.stdout)
+    assert first["period_error_pct"] == pytest.approx(2.0, abs=1e-4)
+    assert second["clk_ok_us"] == pytest.approx(2.5, abs=1e-5)
+
+
+# ----------------------------------------------------------------------------
+# Short parks
+# ----------------------------------------------------------------------------
+
+def park_groups(output):
+    lines = output.splitlines()
+    groups = figures(output)
+    titles = [line for line in lines if line.startswith("#")]
+    return [group for title, group in zip(titles, groups) if title.startswith("# short park")]
+
+
+def osc_rise_index(when):
+    rises = clock_train(PD_FIRST, SECOND_RISES, stretch_at=OK_INDEX, stretch=SLOW_PERIOD)
+    return 14 + int(np.argmin(np.abs(np.array(rises) - when)))
+
+
+def test_known_short_park_figures(tmp_path):
+    result = run_script(base_run(tmp_path))
+    assert result.returncode == 0, result.stderr
+    parks = park_groups(result.stdout)
+    assert len(parks) == 2
+    for park in parks:
+        assert park["park_after_fall_ns"] == pytest.approx(40.0, abs=0.01)
+        assert park["park_high_pct"] == pytest.approx(40.0, abs=1e-3)
+    assert "10.00 ns of PD at 16.500 us" in result.stdout
+
+
+@pytest.mark.parametrize("short_at, long_at", [(16.76, 17.76), (17.76, 16.76)])
+def test_shortest_high_after_a_park_in_either_order(tmp_path, short_at, long_at):
+    highs = [HIGH] * (14 + SECOND_RISES)
+    highs[osc_rise_index(short_at * US)] = 0.1 * US
+    highs[osc_rise_index(long_at * US)] = 0.3 * US
+    result = run_script(base_run(tmp_path, osc_highs=highs))
+    assert result.returncode == 0, result.stderr
+    worst = min(park["park_high_pct"] for park in park_groups(result.stdout))
+    assert worst == pytest.approx(20.0, abs=1e-3)
+
+
+def test_short_high_after_a_park_is_not_a_wake_pulse(tmp_path):
+    highs = [HIGH] * (14 + SECOND_RISES)
+    highs[osc_rise_index(16.76 * US)] = 0.1 * US
+    result = run_script(base_run(tmp_path, osc_highs=highs))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)[-1]["clk_min_pulse_pct"] == pytest.approx(40.0, abs=1e-4)
+
+
+def test_sliver_after_a_park(tmp_path):
+    sliver = [(17.55 * US, 0.5 * NS)]
+    result = run_script(base_run(tmp_path, osc_extra=sliver))
+    assert result.returncode == 0, result.stderr
+    worst = min(park["park_high_pct"] for park in park_groups(result.stdout))
+    assert worst == pytest.approx(0.1, abs=1e-3)
+
+
+def test_osc_runt_below_half_supply_after_a_park(tmp_path):
+    runt = [("v(osc)", 17.55 * US, 5 * NS, 0.4)]
+    result = run_script(base_run(tmp_path, bumps=runt))
+    assert result.returncode == 0, result.stderr
+    worst = min(park["park_high_pct"] for park in park_groups(result.stdout))
+    assert worst == 0.0
+
+
+def test_park_in_a_high_phase_fails(tmp_path):
+    result = run_script(base_run(tmp_path, parks=((16.3 * US, 10 * NS),)))
+    assert result.returncode != 0
+    assert "lands in an OSC high phase" in result.stderr
+
+
+def test_run_without_short_park_fails(tmp_path):
+    result = run_script(base_run(tmp_path, parks=()))
+    assert result.returncode != 0
+    assert "no short osc_pd pulse" in result.stderr
+
+
+def test_osc_that_stops_after_a_park_fails(tmp_path):
+    path = base_run(tmp_path, parks=((16.5 * US, 10 * NS), (19.7 * US, 10 * NS)))
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    osc, time = header.index("v(osc)"), header.index("time")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        if float(row[time]) > 19.7 * US:
+            row[osc] = "0"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    result = run_script(path)
+    assert result.returncode != 0
+    assert "no whole OSC high phase after the osc_pd pulse at 19.700 us" in result.stderr

@@ -15,7 +15,7 @@ import numpy as np
 
 DATA_NAME       = "wake.dat"
 COLUMNS         = ("time", "v(vdd)", "v(pd)", "v(rst_n)", "v(osc)", "v(clk)",
-                   "v(clk_ok)", "v(osc_pd)", "v(xdut.ta)", "v(xdut.tb)",
+                   "v(clk_ok)", "v(osc_pd)", "v(pdm)", "v(xdut.ta)", "v(xdut.tb)",
                    "v(xdut.ca)", "v(xdut.cb)", "v(xdut.nd)", "v(xdut.vb1)",
                    "v(xdut.vb2)")
 RAIL_NETS       = ("v(xdut.vb1)", "v(xdut.vb2)", "v(xdut.ta)", "v(xdut.tb)")
@@ -174,7 +174,8 @@ def releases(data, level):
 def stretch_end(data, level, release):
     time = data["time"]
     entries = np.concatenate((crossings(time, data["v(pd)"], level, True),
-                              crossings(time, data["v(rst_n)"], level, False)))
+                              crossings(time, data["v(rst_n)"], level, False),
+                              [start for start, _width in short_parks(data, level)]))
     end = first_after(entries, release)
     return time[-1] if end is None else end
 
@@ -233,9 +234,12 @@ class Wake:
         if self.clk_ok is None:
             raise WakeError(f"no CLK_OK after the {at}")
 
-        # CLK and CLK_OK leave the counter within a gate delay of each other,
-        # so the edge that raised CLK_OK is the nearest CLK edge on either side.
-        index = int(np.argmin(np.abs(self.rises - self.clk_ok)))
+        # CLK_OK is taken on a falling OSC edge, so the period at CLK_OK is
+        # the one from the last rising CLK edge before it.
+        before = np.nonzero(self.rises < self.clk_ok)[0]
+        if before.size == 0:
+            raise WakeError(f"CLK_OK before the first CLK edge, {at}")
+        index = int(before[-1])
         if index + 1 >= self.rises.size:
             raise WakeError(f"no CLK period after CLK_OK, {at}")
         self.period_at_ok = self.rises[index + 1] - self.rises[index]
@@ -300,16 +304,55 @@ def sleep_note(data, level, release):
 # Shortest CLK pulse
 # ----------------------------------------------------------------------------
 
-def min_pulse_pct(data, level, settled):
+def min_pulse_pct(data, level, settled, stop=math.inf):
     # CLK follows the rising supply before it is up; that is no runt.
     supplied = np.nonzero(data["v(vdd)"] >= SUPPLY_UP * 2 * level)[0][0]
-    time = data["time"][supplied:]
-    clk = data["v(clk)"][supplied:]
+    kept = slice(supplied, int(np.searchsorted(data["time"], stop)))
+    time = data["time"][kept]
+    clk = data["v(clk)"][kept]
     widths = [width for _start, width in high_pulses(time, clk, level)]
     widths += [0.0 for _start in runts(time, clk, RUNT_LEVEL * 2 * level, level)]
     if not widths:
         raise WakeError("no CLK pulse in the run")
     return 100 * min(widths) / settled
+
+
+# ----------------------------------------------------------------------------
+# Short parks laid over osc_pd
+# ----------------------------------------------------------------------------
+
+def short_parks(data, level):
+    # (start, width) of each pulse on the macro's PD while osc_pd is low
+    time = data["time"]
+    osc_pd = data["v(osc_pd)"]
+    return [(start, width) for start, width in high_pulses(time, data["v(pdm)"], level)
+            if np.interp(start, time, osc_pd) < level]
+
+
+def short_park_figures(data, level, settled, start, stop):
+    # OSC must stay low through the park and then run whole high phases.
+    time = data["time"]
+    osc = data["v(osc)"]
+    at = f"osc_pd pulse at {1e6 * start:.3f} us"
+    if np.interp(start, time, osc) >= level:
+        raise WakeError(f"the {at} lands in an OSC high phase")
+    falls = crossings(time, osc, level, False)
+    last_fall = falls[falls < start]
+    if last_fall.size == 0:
+        raise WakeError(f"no falling OSC edge before the {at}")
+
+    widths = [width for rise, width in high_pulses(time, osc, level)
+              if start < rise and rise + width < stop]
+    if not widths:
+        raise WakeError(f"no whole OSC high phase after the {at}")
+    inside = (time > start) & (time < stop)
+    found = runts(time[inside], osc[inside], RUNT_LEVEL * 2 * level, level)
+    shortest = 0.0 if found else min(widths)
+    return {
+        "park_after_fall_ns": 1e9 * (start - last_fall[-1]),
+        "park_high_pct":      100 * shortest / settled,
+        "release_excursion_mv": 1e3 * rail_excursion(data, start, min(start + RELEASE_S, stop)),
+    }
 
 
 # ----------------------------------------------------------------------------
@@ -347,12 +390,22 @@ def report(path):
         for name, value in wake.figures(data, level, settled, finals).items():
             lines.append(f"{name} = {value:.6g}")
 
+    parks = short_parks(data, level)
+    if not parks:
+        raise WakeError("no short osc_pd pulse in the run")
+    ends = [start for start, _width in parks[1:]] + [time[-1]]
+    for number, ((start, width), stop) in enumerate(zip(parks, ends), start=1):
+        lines.append(f"# short park {number}: {1e9 * width:.2f} ns of PD "
+                     f"at {1e6 * start:.3f} us")
+        for name, value in short_park_figures(data, level, settled, start, stop).items():
+            lines.append(f"{name} = {value:.6g}")
+
     steady = [rail_excursion(data, wake.release + RELEASE_S, wake.end)
               for wake in wakes if wake.release + RELEASE_S < wake.end]
     if not steady:
         raise WakeError(f"no stretch runs longer than {1e6 * RELEASE_S:g} us after its release")
-    lines.append(f"# whole run, settled period {1e9 * settled:.2f} ns")
-    lines.append(f"clk_min_pulse_pct = {min_pulse_pct(data, level, settled):.6g}")
+    lines.append(f"# whole run up to the first short park, settled period {1e9 * settled:.2f} ns")
+    lines.append(f"clk_min_pulse_pct = {min_pulse_pct(data, level, settled, parks[0][0]):.6g}")
     lines.append(f"steady_excursion_mv = {1e3 * max(steady):.6g}")
     return lines
 
