@@ -412,3 +412,17 @@ current's noise density rises from 1.7 to 2.6 pA/rtHz between 100 kHz and
 carries about 80 % of the ramp's variance. The row is a stretch row and gates nothing. A lower
 loop crossover, or more current in the mirror at the same ramp time, would
 cut it.
+
+21. Timestep too small with the bench one-shots
+===============================================
+
+The wake bench lays osc_pd pulses of 1 to 30 ns over the counter's output,
+each fired by a bench one-shot at a falling OSC edge. The first run at tt
+stopped with timestep too small at 5.85 us, in the sleep entered at a
+comparator trip, well before the first pulse. An XSPICE device in a deck
+makes ngspice cut the transient truncation tolerance trtol from 7 to 1 for
+the whole circuit, and the trip then needed steps below the minimum. The
+deck sets xtrtol=7, which keeps the default for the whole circuit, and the
+run at tt then completes (``signoff sim`` of wake at tt, extracted macro,
+old counter). The same deck without the one-shots ran through as well, so
+the change of tolerance alone stopped it.

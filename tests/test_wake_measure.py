@@ -513,6 +513,13 @@ def test_osc_runt_below_half_supply_after_a_park(tmp_path):
     assert worst == 0.0
 
 
+def test_pd_glitch_during_the_supply_ramp_is_no_short_park(tmp_path):
+    parks = ((0.2 * US, 10 * NS),) + SHORT_PARKS
+    result = run_script(base_run(tmp_path, parks=parks, supply_ramp=True))
+    assert result.returncode == 0, result.stderr
+    assert len(park_groups(result.stdout)) == 2
+
+
 def test_park_in_a_high_phase_fails(tmp_path):
     result = run_script(base_run(tmp_path, parks=((16.3 * US, 10 * NS),)))
     assert result.returncode != 0

@@ -322,11 +322,13 @@ def min_pulse_pct(data, level, settled, stop=math.inf):
 # ----------------------------------------------------------------------------
 
 def short_parks(data, level):
-    # (start, width) of each pulse on the macro's PD while osc_pd is low
+    # (start, width) of each pulse on the macro's PD while osc_pd is low,
+    # once the supply is up
     time = data["time"]
     osc_pd = data["v(osc_pd)"]
+    supplied = time[np.nonzero(data["v(vdd)"] >= SUPPLY_UP * 2 * level)[0][0]]
     return [(start, width) for start, width in high_pulses(time, data["v(pdm)"], level)
-            if np.interp(start, time, osc_pd) < level]
+            if start > supplied and np.interp(start, time, osc_pd) < level]
 
 
 def short_park_figures(data, level, settled, start, stop):
