@@ -183,6 +183,23 @@ module tick_ready_reset_case #(
         #(PHASE) pd = 1'b0;
         #(PHASE);
       end
+      9: begin                                    // pd low glitch after release under pd high
+        assert_reset(1'b1);
+        #(RESET_HOLD) rst_n = 1'b1;
+        #(PHASE) pd = 1'b0;
+        #(1.0) pd = 1'b1;
+        #(PHASE) pd = 1'b0;
+        #(PHASE);
+      end
+      10: begin                                   // 1 ns reset in a high osc phase
+        assert_reset(1'b0);
+        #(RESET_HOLD) rst_n = 1'b1;
+        #(PHASE);
+        @(posedge osc) #(period_ns / 4.0) rst_n = 1'b0;
+        #(1.0) rst_n = 1'b1;
+        #(PHASE);
+        sleep_and_wake();
+      end
     endcase
   end
 
@@ -194,7 +211,7 @@ endmodule
 
 module tick_ready_reset_tb;
 
-  localparam int      CASES   = 9;
+  localparam int      CASES   = 11;
   localparam realtime RUN_END = 25_000.0;
 
   realtime period_ns;

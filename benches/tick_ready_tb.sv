@@ -17,7 +17,7 @@ module tick_ready_tb;
   localparam realtime TOLERANCE   = 0.0005;
   localparam realtime RESET_HOLD  = 1_000.0;
   localparam realtime SLEEP       = 3_000.0;
-  localparam realtime TIME_LIMIT  = 5_000_000.0;
+  localparam realtime TIME_LIMIT  = 20_000_000.0;
   localparam int      READY_EDGE  = 5;
   localparam int      STOP_EDGE   = 2;
   localparam int      RUN_PERIODS = 8;
@@ -76,7 +76,7 @@ module tick_ready_tb;
   endtask
 
   // --------------------------------------------------------------------------
-  // pd driver
+  // pd and rst_n drivers
   // --------------------------------------------------------------------------
 
   realtime pd_rise_time  = -1.0;
@@ -105,7 +105,7 @@ module tick_ready_tb;
   // the same time step (pd_edge_*). PD_FIRST and OSC_FIRST assign both before
   // any process runs. OSC_THEN_PD lets the flops take the edge first and
   // queues pd behind their nonblocking updates, so gates see both in one
-  // pass. This stands for pd falling inside a flop's clock-to-output delay.
+  // pass. This stands for pd changing inside a flop's clock-to-output delay.
   localparam int PD_FIRST    = 0;
   localparam int OSC_FIRST   = 1;
   localparam int OSC_THEN_PD = 2;
@@ -171,122 +171,114 @@ module tick_ready_tb;
   // Reference model
   // --------------------------------------------------------------------------
 
-  // seen: a falling edge found pd high, so CLK_OK is low and the count is
-  // held at zero until pd falls. stop_edges counts those falling edges since
-  // pd rose. The flags either_fall and either_rise mark an edge that pd
-  // meets in the same time step, where the netlist may order the two events
-  // either way. The model then takes the device's choice.
-  bit seen        = 1'b0;
-  int count       = 0;
-  int stop_edges  = 0;
-  bit either_fall = 1'b0;
-  bit either_rise = 1'b0;
-  bit count_slack = 1'b0;
+  // The counter acts on the level of pd at each falling edge of OSC.
+  // low_falls and high_falls count the last falling edges in a row that
+  // found pd low or high. Reset counts as two edges with pd high, so it
+  // parks. CLK_OK is high after READY_EDGE edges with pd low. A park is
+  // requested by STOP_EDGE edges with pd high, once a falling edge has found
+  // pd high since pd last fell, and by reset, which reaches the park only
+  // while OSC is low. A park ends only when pd falls, outside reset. CLK
+  // passes an OSC pulse when, as OSC rises, reset is not latched and pd is
+  // low or fewer than STOP_EDGE edges in a row found it high.
   bit running     = 1'b0;
+  int low_falls   = 0;
+  int high_falls  = STOP_EDGE;
+  bit held        = 1'b0;
+  bit reset_park  = 1'b1;
+  bit parked      = 1'b1;
+  bit enabled     = 1'b0;
+  bit reset_cut   = 1'b0;
 
   function automatic bit expected_ok();
-    return !seen && count >= READY_EDGE;
+    return low_falls >= READY_EDGE;
   endfunction
 
+  task automatic update_park();
+    if (osc === 1'b0)
+      reset_park = (rst_n !== 1'b1);
+    if (pd === 1'b0 && !reset_park)
+      parked = 1'b0;
+    else if (reset_park || (held && high_falls >= STOP_EDGE))
+      parked = 1'b1;
+  endtask
+
+  task automatic take_sample(input bit high);
+    if (high) begin
+      high_falls = (high_falls < STOP_EDGE) ? high_falls + 1 : STOP_EDGE;
+      low_falls  = 0;
+      held       = 1'b1;
+    end else begin
+      low_falls  = (low_falls < READY_EDGE) ? low_falls + 1 : READY_EDGE;
+      high_falls = 0;
+    end
+  endtask
+
   always @(negedge osc) begin
-    if (running && rst_n === 1'b1) begin
-      logic ok_before;
-      bit   pd_at_edge;
-      bit   seen_before;
-      int   count_before;
-      ok_before    = clk_ok;
-      seen_before  = seen;
-      count_before = count;
-      pd_at_edge   = (pd === 1'b1);
-      if (pd_at_edge) begin
-        stop_edges++;
-        seen  = 1'b1;
-        count = 0;
-      end
-      #(SETTLE);
-
-      // CLK_OK is high before every such edge, so its fall shows the choice
-      if (either_fall) begin
-        either_fall = 1'b0;
-        check(ok_before === 1'b1 && !seen_before, "clk_ok is high before a shared pd and osc edge");
-        stop_edges = 0;
-        seen       = 1'b0;
-        count      = count_before;
-        if (clk_ok === 1'b0) begin
-          count      = 0;
-          seen       = (pd === 1'b1);
-          stop_edges = (pd === 1'b1);
-        end
-      end
-
+    if (running && rst_n === 1'b1)
+      take_sample(pd === 1'b1);
+    update_park();
+    #(SETTLE);
+    if (running && !reset_cut) begin
       check(clk_ok === expected_ok(),
-            $sformatf("clk_ok is %b after falling edge %0d, expected %b (seen %b, count %0d)",
-                      clk_ok, osc_falls, expected_ok(), seen, count));
-      check(osc_pd === (stop_edges >= STOP_EDGE && pd === 1'b1),
-            $sformatf("osc_pd is %b after falling edge %0d, %0d edges with pd high",
-                      osc_pd, osc_falls, stop_edges));
+            $sformatf("clk_ok is %b after falling edge %0d, expected %b (%0d edges with pd low)",
+                      clk_ok, osc_falls, expected_ok(), low_falls));
+      check(osc_pd === parked,
+            $sformatf("osc_pd is %b after falling edge %0d, expected %b (%0d edges with pd high)",
+                      osc_pd, osc_falls, parked, high_falls));
     end
   end
 
   always @(posedge osc) begin
-    if (running && rst_n === 1'b1) begin
-      if (!seen)
-        count++;
+    enabled = !reset_park && (pd !== 1'b1 || high_falls < STOP_EDGE);
+    #(SETTLE);
+    if (running && !reset_cut)
+      check(clk === enabled,
+            $sformatf("clk is %b after rising edge %0d, expected %b (pd %b, %0d edges with pd high)",
+                      clk, osc_rises, enabled, pd, high_falls));
+  end
+
+  always @(pd) begin
+    if (pd !== 1'b1)
+      held = 1'b0;
+    update_park();
+    #(SETTLE);
+    if (running && !reset_cut)
+      check(osc_pd === parked,
+            $sformatf("osc_pd is %b after pd went %b, expected %b", osc_pd, pd, parked));
+  end
+
+  always @(rst_n) begin
+    if (rst_n !== 1'b1) begin
+      low_falls  = 0;
+      high_falls = STOP_EDGE;
+      held       = 1'b0;
+    end
+    update_park();
+    #(SETTLE);
+    if (running && !reset_cut) begin
+      check(clk_ok === expected_ok(), $sformatf("clk_ok is %b after rst_n went %b", clk_ok, rst_n));
+      check(osc_pd === parked,
+            $sformatf("osc_pd is %b after rst_n went %b, expected %b", osc_pd, rst_n, parked));
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Reset at a rising edge
+  // --------------------------------------------------------------------------
+
+  // A reset asserted in the same time step as a rising OSC edge may reach
+  // the latches before or after they close. That OSC pulse and its CLK
+  // pulse may then end at the park, PARK_DELAY later. The model takes the
+  // device's choice once the park latch has settled.
+  always @(posedge osc or negedge rst_n) begin
+    if (running && rst_n === 1'b0 && same_time(rst_fall_time, osc_rise_time)) begin
+      reset_cut = 1'b1;
       #(SETTLE);
-
-      if (either_rise) begin
-        either_rise = 1'b0;
-        count_slack = 1'b1;
-      end
-      if (count_slack && count == READY_EDGE - 1 && clk_ok === 1'b1) begin
-        count       = READY_EDGE;
-        count_slack = 1'b0;
-      end else if (count_slack && count == READY_EDGE && clk_ok === 1'b0) begin
-        count       = READY_EDGE - 1;
-        count_slack = 1'b0;
-      end else if (count >= READY_EDGE) begin
-        count_slack = 1'b0;
-      end
-
-      check(clk_ok === expected_ok(),
-            $sformatf("clk_ok is %b after rising edge %0d, expected %b (seen %b, count %0d)",
-                      clk_ok, osc_rises, expected_ok(), seen, count));
-      check(clk === 1'b1, $sformatf("clk is %b after rising edge %0d", clk, osc_rises));
-    end
-  end
-
-  always @(posedge pd) stop_edges = 0;
-
-  always @(negedge pd) begin
-    if (seen) begin
-      seen  = 1'b0;
-      count = 0;
-    end
-    stop_edges = 0;
-  end
-
-  task automatic clear_reference();
-    seen       = 1'b0;
-    count      = 0;
-    stop_edges = 0;
-  endtask
-
-  always @(negedge rst_n) begin
-    clear_reference();
-    #(SETTLE);
-    if (running) begin
-      check(clk === 1'b0,    $sformatf("clk is %b in reset", clk));
-      check(clk_ok === 1'b0, $sformatf("clk_ok is %b in reset", clk_ok));
-      check(osc_pd === 1'b1, $sformatf("osc_pd is %b in reset", osc_pd));
-    end
-  end
-
-  always @(posedge rst_n) begin
-    clear_reference();
-    #(SETTLE);
-    if (running) begin
-      check(osc_pd === 1'b0, $sformatf("osc_pd is %b after reset release", osc_pd));
-      check(clk_ok === 1'b0, $sformatf("clk_ok is %b after reset release", clk_ok));
+      check(clk === osc || clk === 1'b0, $sformatf("clk is %b with osc %b at a reset", clk, osc));
+      reset_park = osc_pd;
+      parked     = osc_pd;
+      #(PARK_DELAY);
+      reset_cut  = 1'b0;
     end
   end
 
@@ -300,24 +292,30 @@ module tick_ready_tb;
   logic    clk_ok_last   = 1'b0;
   logic    osc_pd_last   = 1'b1;
   realtime clk_rise_time = -1.0;
-  realtime osc_pd_rise   = -1.0;
   int      clk_pulses    = 0;
+  int      clk_pd_high   = 0;
   int      clk_ok_rises  = 0;
   int      clk_ok_falls  = 0;
   int      osc_pd_rises  = 0;
 
+  function automatic bit reset_at_rise();
+    return rst_n === 1'b0 && same_time(rst_fall_time, osc_rise_time);
+  endfunction
+
   always @(clk) begin
     if (running) begin
       check(known(clk), $sformatf("clk is %b", clk));
-      check(clk !== clk_last, "clk pulse of zero width");
+      check(clk !== clk_last || reset_at_rise(), "clk pulse of zero width");
       if (clk === 1'b1 && clk_last !== 1'b1) begin
         clk_rise_time = $realtime;
+        if (pd === 1'b1) clk_pd_high++;
         check(osc === 1'b1 && same_time($realtime, osc_rise_time),
               $sformatf("clk rises at %0.3f ns, last osc rise at %0.3f ns", $realtime, osc_rise_time));
       end
       if (clk === 1'b0 && clk_last === 1'b1) begin
         clk_pulses++;
-        check(same_time($realtime - clk_rise_time, half_ns) || rst_n === 1'b0,
+        check(same_time($realtime - clk_rise_time, half_ns)
+              || (reset_at_rise() && $realtime - clk_rise_time < PARK_DELAY + TOLERANCE),
               $sformatf("clk pulse from %0.3f ns lasts %0.3f ns, half period %0.3f ns",
                         clk_rise_time, $realtime - clk_rise_time, half_ns));
       end
@@ -325,56 +323,43 @@ module tick_ready_tb;
     clk_last = clk;
   end
 
+  // CLK_OK changes half a period away from the rising CLK edge that
+  // samples it, or with reset.
   always @(clk_ok) begin
     if (running) begin
       check(known(clk_ok), $sformatf("clk_ok is %b", clk_ok));
       check(clk_ok !== clk_ok_last, "clk_ok pulse of zero width");
       if (clk_ok === 1'b1 && clk_ok_last !== 1'b1) begin
         clk_ok_rises++;
-        check(same_time($realtime, osc_rise_time),
-              $sformatf("clk_ok rises at %0.3f ns, last osc rise at %0.3f ns", $realtime, osc_rise_time));
+        check(same_time($realtime, osc_fall_time) && osc === 1'b0,
+              $sformatf("clk_ok rises at %0.3f ns, last osc fall at %0.3f ns", $realtime, osc_fall_time));
       end
       if (clk_ok === 1'b0 && clk_ok_last === 1'b1) begin
         clk_ok_falls++;
-        check(same_time($realtime, osc_fall_time) || rst_n === 1'b0,
+        check((same_time($realtime, osc_fall_time) && osc === 1'b0) || rst_n === 1'b0,
               $sformatf("clk_ok falls at %0.3f ns, last osc fall at %0.3f ns", $realtime, osc_fall_time));
       end
     end
     clk_ok_last = clk_ok;
   end
 
+  // osc_pd rises only while OSC is low, but for a reset at a rising edge,
+  // and falls only when pd falls or reset ends.
   always @(osc_pd) begin
     if (running) begin
       check(known(osc_pd), $sformatf("osc_pd is %b", osc_pd));
-      check(osc_pd !== osc_pd_last, "osc_pd pulse of zero width");
+      check(osc_pd !== osc_pd_last || reset_at_rise(), "osc_pd pulse of zero width");
       if (osc_pd === 1'b1 && osc_pd_last !== 1'b1) begin
         osc_pd_rises++;
-        osc_pd_rise = $realtime;
-        check(rst_n === 1'b0 || (osc === 1'b0 && pd === 1'b1 && same_time($realtime, osc_fall_time)),
-              $sformatf("osc_pd rises at %0.3f ns with osc %b and pd %b, last osc fall at %0.3f ns",
-                        $realtime, osc, pd, osc_fall_time));
+        check(osc === 1'b0 || reset_at_rise(),
+              $sformatf("osc_pd rises at %0.3f ns with osc %b", $realtime, osc));
       end
-      if (osc_pd === 1'b0 && osc_pd_last === 1'b1) begin
+      if (osc_pd === 1'b0 && osc_pd_last === 1'b1)
         check(same_time($realtime, pd_fall_time) || same_time($realtime, rst_rise_time),
               $sformatf("osc_pd falls at %0.3f ns, pd fell at %0.3f ns, rst_n rose at %0.3f ns",
                         $realtime, pd_fall_time, rst_rise_time));
-        check($realtime > osc_pd_rise, "osc_pd pulse of zero width");
-      end
     end
     osc_pd_last = osc_pd;
-  end
-
-  // CLK must be low while the macro is asked to park, whatever OSC does
-  always @(posedge osc_pd or negedge rst_n) begin
-    #(SETTLE);
-    if (running)
-      check(clk === 1'b0, $sformatf("clk is %b with osc_pd %b and rst_n %b", clk, osc_pd, rst_n));
-  end
-
-  always @(negedge osc) begin
-    if (running && rst_n === 1'b1 && osc_pd === 1'b0)
-      check(same_time(clk_rise_time, osc_rise_time),
-            $sformatf("osc pulse from %0.3f ns has no clk pulse", osc_rise_time));
   end
 
   // --------------------------------------------------------------------------
@@ -405,6 +390,12 @@ module tick_ready_tb;
     drive_pd(1'b1);
   endtask
 
+  task automatic fall_asleep();
+    raise_pd_at(0.3);
+    #(SLEEP);
+    check(osc_pd === 1'b1 && osc === 1'b0 && clk === 1'b0, "parked before the case");
+  endtask
+
   // --------------------------------------------------------------------------
   // Scenarios
   // --------------------------------------------------------------------------
@@ -415,6 +406,7 @@ module tick_ready_tb;
     expect_ready("reset release with pd low");
   endtask
 
+  // Releasing reset under pd high must start nothing
   task automatic reset_pd_high();
     int pulses;
     int rises;
@@ -423,12 +415,12 @@ module tick_ready_tb;
 
     power_on(1'b1);
     pulses = clk_pulses;
-    rises  = osc_pd_rises;
+    rises  = osc_rises;
     #(first_edge_ns + (STOP_EDGE + 2) * period_ns);
-    check(clk_pulses - pulses == STOP_EDGE,
-          $sformatf("%0d clk pulses after reset release with pd high", clk_pulses - pulses));
-    check(osc_pd_rises - rises == 1 && osc_pd === 1'b1, "macro parked after reset release with pd high");
-    check(clk_ok === 1'b0, "clk_ok stays low after reset release with pd high");
+    check(clk_pulses == pulses && osc_rises == rises,
+          $sformatf("%0d clk pulses and %0d osc pulses after reset release with pd high",
+                    clk_pulses - pulses, osc_rises - rises));
+    check(osc_pd === 1'b1 && clk_ok === 1'b0, "parked and not ready after reset release with pd high");
     drive_pd(1'b0);
     expect_ready("wake-up after reset with pd high");
   endtask
@@ -451,6 +443,29 @@ module tick_ready_tb;
     check(clk_pulses == pulses, "no clk pulse while parked");
     drive_pd(1'b0);
     expect_ready("wake-up");
+  endtask
+
+  // pd drops while the macro sleeps and rises again. No clk pulse may start
+  // while pd is high, and the macro parks again by itself.
+  task automatic pd_glitch_asleep(input realtime width);
+    int pulses;
+    int rises;
+
+    scenario = $sformatf("pd_glitch_asleep %0g", width);
+
+    fall_asleep();
+    pulses = clk_pd_high;
+    rises  = osc_rises;
+    drive_pd(1'b0);
+    #(width);
+    drive_pd(1'b1);
+    #(first_edge_ns + (STOP_EDGE + 2) * period_ns);
+    check(clk_pd_high == pulses,
+          $sformatf("%0d clk pulses with pd high after a pd glitch of %0.1f ns", clk_pd_high - pulses, width));
+    check(osc_pd === 1'b1 && osc === 1'b0 && clk_ok === 1'b0,
+          $sformatf("parked again after a pd glitch of %0.1f ns (%0d osc pulses)", width, osc_rises - rises));
+    drive_pd(1'b0);
+    expect_ready("a pd glitch while asleep");
   endtask
 
   // A pulse seen by no falling edge changes nothing. One falling edge
@@ -497,7 +512,6 @@ module tick_ready_tb;
       pd_edge_level = 1'b0;
       pd_edge_order = order;
       pd_edge_fall  = osc_falls + index;
-      either_fall   = (index == 1);
       wait (pd === 1'b0);
       pd_edge_fall  = 0;
     end else begin
@@ -505,39 +519,56 @@ module tick_ready_tb;
       drive_pd(1'b0);
     end
     #(SETTLE);
-    check(osc_pd_rises - rises == (index >= STOP_EDGE && offset > 0.0),
-          $sformatf("pd falling %0.3f ns from falling edge %0d (order %0d): osc_pd rose %0d times",
-                    offset, index, order, osc_pd_rises - rises));
+
+    // pd falling just after the second stop edge has taken it is a sleep
+    // of zero length, which the device may or may not show in that step
+    if (index >= STOP_EDGE && offset == 0.0 && order == OSC_THEN_PD)
+      check(osc_pd_rises - rises <= 1 && osc_pd === 1'b0,
+            $sformatf("pd falling at falling edge %0d (order %0d): osc_pd rose %0d times",
+                      index, order, osc_pd_rises - rises));
+    else
+      check(osc_pd_rises - rises == (index >= STOP_EDGE && offset > 0.0),
+            $sformatf("pd falling %0.3f ns from falling edge %0d (order %0d): osc_pd rose %0d times",
+                      offset, index, order, osc_pd_rises - rises));
     expect_ready("pd falling at a falling edge");
   endtask
 
-  // pd falls in the time step of the rising edge between stop1 and stop2
-  task automatic pd_falls_at_rise(input int order);
-    scenario = $sformatf("pd_falls_at_rise %0d", order);
+  // pd falls at the rising edge between the two stop edges, in its time
+  // step when the offset is zero
+  task automatic pd_falls_at_rise(input int order, input realtime offset);
+    scenario = $sformatf("pd_falls_at_rise %0d %0g", order, offset);
 
     @(posedge osc);
     #(NEAR);
     drive_pd(1'b1);
-    pd_edge_level = 1'b0;
-    pd_edge_order = order;
-    pd_edge_rise  = osc_rises + 1;
-    either_rise   = 1'b1;
-    wait (pd === 1'b0);
-    pd_edge_rise  = 0;
+    if (offset == 0.0) begin
+      pd_edge_level = 1'b0;
+      pd_edge_order = order;
+      pd_edge_rise  = osc_rises + 1;
+      wait (pd === 1'b0);
+      pd_edge_rise  = 0;
+    end else begin
+      #(period_ns - NEAR + offset);
+      drive_pd(1'b0);
+    end
     expect_ready("pd falling at a rising edge");
   endtask
 
-  // pd rises in the time step of a falling edge
-  task automatic pd_rises_at_fall(input int order);
-    scenario = $sformatf("pd_rises_at_fall %0d", order);
+  // pd rises at a falling edge, in its time step when the offset is zero
+  task automatic pd_rises_at_fall(input int order, input realtime offset);
+    scenario = $sformatf("pd_rises_at_fall %0d %0g", order, offset);
 
     @(posedge osc);
-    pd_edge_level = 1'b1;
-    pd_edge_order = order;
-    pd_edge_fall  = osc_falls + 1;
-    either_fall   = 1'b1;
-    wait (pd === 1'b1);
-    pd_edge_fall  = 0;
+    if (offset == 0.0) begin
+      pd_edge_level = 1'b1;
+      pd_edge_order = order;
+      pd_edge_fall  = osc_falls + 1;
+      wait (pd === 1'b1);
+      pd_edge_fall  = 0;
+    end else begin
+      #(half_ns + offset);
+      drive_pd(1'b1);
+    end
     #(SLEEP);
     check(osc_pd === 1'b1 && clk_ok === 1'b0, "parked after pd rising at a falling edge");
     drive_pd(1'b0);
@@ -546,45 +577,74 @@ module tick_ready_tb;
 
   // pd rises again soon after a wake-up, before and after the first edge
   task automatic pd_soon_after_wake(input realtime delay);
+    int pulses;
+
     scenario = $sformatf("pd_soon_after_wake %0g", delay);
 
-    raise_pd_at(0.3);
-    #(SLEEP);
+    fall_asleep();
     drive_pd(1'b0);
     #(delay);
+    pulses = clk_pd_high;
     drive_pd(1'b1);
     #(SLEEP);
+    check(clk_pd_high == pulses,
+          $sformatf("%0d clk pulses began with pd high after a wake-up of %0.1f ns",
+                    clk_pd_high - pulses, delay));
     check(osc_pd === 1'b1 && clk_ok === 1'b0,
           $sformatf("parked again after pd rose %0.1f ns after a wake-up", delay));
     drive_pd(1'b0);
     expect_ready("wake-up after a second request");
   endtask
 
+  // rst_n pulse of a given width at a phase of the period after a rising
+  // edge, with the macro running
+  task automatic reset_pulse(input realtime width, input real phase, input logic pd_level);
+    scenario = $sformatf("reset_pulse %0g ns at %0g, pd %b", width, phase, pd_level);
+
+    @(posedge osc);
+    if (pd_level)
+      drive_pd(1'b1);
+    #(phase * period_ns);
+    drive_rst_n(1'b0);
+    #(width);
+    drive_rst_n(1'b1);
+    #(SETTLE);
+    check(clk_ok === 1'b0, "clk_ok is low after a reset pulse");
+    if (pd_level) begin
+      #(SLEEP);
+      check(osc_pd === 1'b1 && osc === 1'b0, "parked after a reset pulse with pd high");
+      drive_pd(1'b0);
+    end
+    expect_ready("a reset pulse");
+  endtask
+
+  // Long reset asserted asleep or running, released with pd low or high
   task automatic reset_while(input string when, input real phase, input logic pd_level);
     int pulses;
+    int rises;
 
     scenario = $sformatf("reset_while %s %0g %0d", when, phase, pd_level);
 
     if (when == "asleep") begin
-      raise_pd_at(0.3);
-      #(SLEEP);
+      fall_asleep();
     end else begin
       @(posedge osc);
       #(phase * period_ns);
     end
     drive_rst_n(1'b0);
-    #(PARK_DELAY + SETTLE);
+    #(half_ns + PARK_DELAY + SETTLE);
+    check(osc_pd === 1'b1 && osc === 1'b0 && clk === 1'b0, $sformatf("macro parked in a reset %s", when));
     drive_pd(pd_level);
     pulses = clk_pulses;
     #(RESET_HOLD);
-    check(clk_pulses == pulses && osc === 1'b0, $sformatf("macro parked in a reset %s", when));
+    check(clk_pulses == pulses && osc === 1'b0, $sformatf("no clk pulse in a reset %s", when));
     pulses = clk_pulses;
+    rises  = osc_rises;
     drive_rst_n(1'b1);
     if (pd_level) begin
       #(first_edge_ns + (STOP_EDGE + 2) * period_ns);
-      check(osc_pd === 1'b1 && clk_pulses - pulses == STOP_EDGE,
-            $sformatf("%0d clk pulses before parking after a reset %s with pd high",
-                      clk_pulses - pulses, when));
+      check(osc_pd === 1'b1 && clk_pulses == pulses && osc_rises == rises,
+            $sformatf("%0d clk pulses after a reset %s released with pd high", clk_pulses - pulses, when));
       drive_pd(1'b0);
     end
     expect_ready($sformatf("a reset %s", when));
@@ -596,12 +656,16 @@ module tick_ready_tb;
 
   localparam int LENGTHS = 9;
   localparam int PHASES  = 4;
+  localparam int WIDTHS  = 5;
   real lengths [LENGTHS] = '{0.1, 0.3, 0.4, 0.6, 0.9, 1.1, 1.6, 1.85, 2.1};
   real phases  [PHASES]  = '{0.05, 0.3, 0.55, 0.8};
+  real widths  [WIDTHS]  = '{0.1, 0.4, 0.7, 1.2, 3.0};
+  real offsets [2]       = '{-NEAR, NEAR};
 
   initial begin
-    bit timing_given;
-    int last_order;
+    bit  timing_given;
+    int  last_order;
+    real edge_phases [$];
 
     timing_given = $value$plusargs("period_ns=%f", period_ns);
     timing_given = $value$plusargs("first_edge_ns=%f", first_edge_ns) && timing_given;
@@ -613,12 +677,15 @@ module tick_ready_tb;
     half_ns = period_ns / 2.0;
     $display("tick_ready_tb: period %0.3f ns, first edge %0.3f ns", period_ns, first_edge_ns);
 
-    // The kit's cell models have no delay, so in the netlist pd would fall
-    // after stop2 has reached osc_pd, which is a real sleep of zero length.
+    // The kit's cell models have no delay, so in the netlist a pd change in
+    // the time step of an edge reaches each flop through its own number of
+    // gates, and some flops take the old level and some the new. That is a
+    // setup or hold miss, which the flow's timing of pd against clk rules
+    // out, so the netlist run has pd one NEAR before and after each edge.
     last_order = OSC_THEN_PD;
     if ($test$plusargs("netlist")) begin
-      last_order = OSC_FIRST;
-      $display("tick_ready_tb: netlist run, pd inside the clock-to-output delay is left to the RTL run");
+      last_order = PD_FIRST - 1;
+      $display("tick_ready_tb: netlist run, pd in the time step of an edge is left to the RTL run");
     end
 
     // Reset from unknown levels, late enough that no process misses the edge
@@ -639,6 +706,11 @@ module tick_ready_tb;
     sleep_at(0.5 + NEAR / period_ns);
     sleep_at(1.0 - NEAR / period_ns);
 
+    // pd low glitches while asleep, ending before and after the first edge
+    pd_glitch_asleep(1.0);
+    pd_glitch_asleep(first_edge_ns / 2.0);
+    pd_glitch_asleep(first_edge_ns + 0.3 * period_ns);
+
     // Short pd pulses
     foreach (lengths[length_index])
       foreach (phases[phase_index])
@@ -648,17 +720,33 @@ module tick_ready_tb;
     for (int order = PD_FIRST; order <= last_order; order++) begin
       pd_falls_at_fall(STOP_EDGE, order, 0.0);
       pd_falls_at_fall(1, order, 0.0);
-      pd_falls_at_rise(order);
-      pd_rises_at_fall(order);
+      pd_falls_at_rise(order, 0.0);
+      pd_rises_at_fall(order, 0.0);
     end
-    pd_falls_at_fall(STOP_EDGE, PD_FIRST, -NEAR);
-    pd_falls_at_fall(STOP_EDGE, PD_FIRST, NEAR);
+    foreach (offsets[index]) begin
+      pd_falls_at_fall(STOP_EDGE, PD_FIRST, offsets[index]);
+      pd_falls_at_fall(1, PD_FIRST, offsets[index]);
+      pd_falls_at_rise(PD_FIRST, offsets[index]);
+      pd_rises_at_fall(PD_FIRST, offsets[index]);
+    end
 
     // Requests close to a wake-up
     pd_soon_after_wake(first_edge_ns / 2.0);
     pd_soon_after_wake(first_edge_ns + 0.3 * period_ns);
 
-    // Reset at any time
+    // Reset pulses of every width at every phase, the rising edge included
+    edge_phases = '{0.0, NEAR / period_ns, 0.5 - NEAR / period_ns, 0.5, 1.0 - NEAR / period_ns};
+    foreach (phases[index])
+      edge_phases.push_back(phases[index]);
+    foreach (edge_phases[phase_index]) begin
+      reset_pulse(1.0, edge_phases[phase_index], 1'b0);
+      foreach (widths[width_index])
+        reset_pulse(widths[width_index] * period_ns, edge_phases[phase_index], 1'b0);
+    end
+    foreach (phases[index])
+      reset_pulse(0.3 * period_ns, phases[index], 1'b1);
+
+    // Long reset at any time
     reset_while("in a high phase", 0.25, 1'b0);
     reset_while("in a low phase", 0.75, 1'b0);
     reset_while("in a high phase", 0.25, 1'b1);

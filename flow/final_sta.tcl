@@ -37,3 +37,8 @@ check_setup -verbose
 report_checks -path_delay $check -group_path_count 5 -format full_clock_expanded \
   -fields {slew cap fanout} -digits 4
 report_worst_slack -$check -digits 4
+
+# OpenSTA takes the gating check of the kit's clock gate from its Liberty
+# clock_gating_integrated_cell, with the enable as the checked pin.
+puts "clock gating check $check"
+report_checks -path_delay $check -to [get_pins clock_gate/GATE] -format full_clock_expanded -digits 4

@@ -42,11 +42,16 @@ synth -top $top -flatten
 # ----------------------------------------------------------------------------
 
 # The kit has only rising-edge flops, so dfflibmap puts an inverter on the
-# clock of each falling-edge flop; opt_merge folds them into one.
+# clock of each falling-edge flop; opt_merge folds them into one. The reset
+# latch, open while osc is low, becomes sg13g2_dlhq_1 on that inverter. The
+# clock gate and the park latch are kit cells in the RTL already.
 dfflibmap -liberty $liberty
 opt_merge
 abc -liberty $liberty
 opt_clean -purge
+
+# Every cell must be a kit cell
+select -assert-none t:$*
 
 # ----------------------------------------------------------------------------
 # Reports and netlist

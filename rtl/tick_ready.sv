@@ -16,75 +16,104 @@ module tick_ready (
   // Signals
   // --------------------------------------------------------------------------
 
-  logic       stop1;
-  logic       stop2;
-  logic       stop_reset_n;
-  logic       held;
-  logic       count_reset_n;
-  logic       park_n;
   logic [2:0] ready_count;
-
-  // Timing exception, no synchroniser on pd and rst_n. pd rising releases
-  // the stop reset at any point of the osc cycle, and stop2 samples stop1 a
-  // whole period later, so the pair acts as a synchroniser. pd falling and
-  // rst_n release find the macro parked, or osc running with the counter
-  // held clear. A release of that clear near a rising edge can only move
-  // CLK_OK by one period, because the first step out of 000 changes one bit.
-  assign stop_reset_n = pd & rst_n;
-
-  // pd masks stop1 as it masks stop2 below. A pd pulse that ends at stop1's
-  // own clock edge can set stop1 and clear it again at once. With pd already
-  // low at the mask, that runt reaches neither clk_ok nor the counter's
-  // clear, which could otherwise empty some bits and keep others. Only a pd
-  // fall within one gate delay of stop1's rise can still pass a runt.
-  assign held          = stop1 & pd;
-  assign count_reset_n = rst_n & ~held;
+  logic       run;
+  logic       held;
+  logic       held_reset_n;
+  logic       reset_park;
+  logic       park_set;
+  logic       park_clear_n;
+  logic       clock_enable;
 
   // --------------------------------------------------------------------------
-  // Power-down request, falling edge of osc
+  // pd samples, falling edge of osc
   // --------------------------------------------------------------------------
 
-  always_ff @(negedge osc or negedge stop_reset_n) begin
-    if (!stop_reset_n) begin
-      stop1 <= 1'b0;
-      stop2 <= 1'b0;
+  // The chip launches pd on a rising edge of clk, so every flop here takes
+  // the same settled pd half a period later. rst_n is asynchronous. Its
+  // release finds osc parked, or, after a pulse that met no low phase of
+  // osc, leaves each flop either cleared or one step on, and both end alike.
+
+  // Johnson count of falling edges that found pd low: 000, 001, 011, 111,
+  // then held at 110. The fifth such edge sets clk_ok.
+  always_ff @(negedge osc or negedge rst_n) begin
+    if (!rst_n) begin
+      ready_count <= 3'b000;
+      clk_ok      <= 1'b0;
+    end else if (pd) begin
+      ready_count <= 3'b000;
+      clk_ok      <= 1'b0;
     end else begin
-      stop1 <= 1'b1;
-      stop2 <= stop1;
+      if (ready_count != 3'b110)
+        ready_count <= {ready_count[1:0], ~ready_count[2]};
+      clk_ok <= (ready_count == 3'b110);
     end
   end
 
-  // --------------------------------------------------------------------------
-  // Clock-ready counter, rising edge of osc
-  // --------------------------------------------------------------------------
-
-  // Johnson sequence 000, 001, 011, 111, 110, 100, held at 100 from the fifth
-  // rising edge. Every step changes one bit, so the decode cannot glitch.
-  always_ff @(posedge osc or negedge count_reset_n) begin
-    if (!count_reset_n)
-      ready_count <= 3'b000;
+  // run is cleared by reset and by a falling edge that finds pd high when
+  // the one before did too. pd low alone does not set it, so clk stays
+  // gated when pd returns high before osc has run.
+  always_ff @(negedge osc or negedge rst_n) begin
+    if (!rst_n)
+      run <= 1'b0;
     else
-      ready_count <= {ready_count[2] | ready_count[1], ready_count[0], ~ready_count[2]};
+      run <= !pd || ready_count != 3'b000;
   end
 
-  // held masks the decode while the clear empties two bits at once
-  assign clk_ok = ready_count[2] & ~ready_count[1] & ~held;
+  // held is set by a falling edge that finds pd high and cleared at once
+  // when pd falls.
+  assign held_reset_n = pd && rst_n;
+
+  always_ff @(negedge osc or negedge held_reset_n) begin
+    if (!held_reset_n)
+      held <= 1'b0;
+    else
+      held <= 1'b1;
+  end
 
   // --------------------------------------------------------------------------
-  // Outputs
+  // Park latches
   // --------------------------------------------------------------------------
 
-  // pd masks stop2. When pd falls at stop2's clock edge, stop2 may be set and
-  // cleared again by the reset, but pd is already low at the mask, so osc_pd
-  // stays low. When pd falls after osc_pd has risen, the macro takes a short
-  // sleep that began at a falling edge with CLK_OK already low for a period.
-  // Only a pd fall within one gate delay of stop2's rise can leave a runt.
-  assign park_n = ~(stop2 & pd);
-  assign osc_pd = ~(park_n & rst_n);
+  // The reset's request passes only while osc is low, so it parks at once
+  // with osc parked and waits for the falling edge with osc running. A
+  // reset asserted within this latch's window at a rising edge may still
+  // cut that osc pulse to about 1 ns, with the chip in reset.
+  always_latch begin
+    if (!osc)
+      reset_park = !rst_n;
+  end
 
-  // No glitch: osc_pd rises just after a falling osc edge or with rst_n, and
-  // falls while osc is parked low. rst_n assertion is a power-on reset and
-  // may cut a clk pulse short.
-  assign clk = osc & ~osc_pd;
+  // Parked is the reset state. The set comes from the reset latch, or from
+  // held high with run low, which meet only just after a falling edge, and
+  // only pd low clears it. The clear wins, and set and clear meet only
+  // while pd falls, because pd low clears held as well.
+  assign park_set     = reset_park || (held && !run);
+  assign park_clear_n = pd || reset_park;
+
+  // The kit's latch with reset is placed by name, because Yosys would
+  // otherwise build this as a plain latch with the clear in its data, which
+  // races when pd rises.
+
+  sg13g2_dlhrq_1 park_latch (
+    .D       (1'b1),
+    .GATE    (park_set),
+    .RESET_B (park_clear_n),
+    .Q       (osc_pd)
+  );
+
+  // --------------------------------------------------------------------------
+  // Clock gate
+  // --------------------------------------------------------------------------
+
+  // The kit's integrated clock gate takes its enable while osc is low, so
+  // clk always stops and starts with whole pulses.
+  assign clock_enable = !reset_park && (!pd || run);
+
+  sg13g2_lgcp_1 clock_gate (
+    .CLK  (osc),
+    .GATE (clock_enable),
+    .GCLK (clk)
+  );
 
 endmodule

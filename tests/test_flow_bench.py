@@ -113,6 +113,54 @@ def test_broken_timing_log_fails(name, check):
 
 
 # ----------------------------------------------------------------------------
+# Clock gating check
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, check, slack", [
+    ("flow_sta_gating_setup.log", "max", 124.2591),
+    ("flow_sta_gating_hold.log",  "min", 0.2293),
+])
+def test_gating_slack_known_answer(name, check, slack):
+    text = case(name)
+    assert flow_bench.gating_slack(text, check, name) == pytest.approx(slack, abs=1e-6)
+    # the gating path is one of the report's own, so the worst slack still agrees
+    assert flow_bench.worst_slack(text, check, name) <= slack
+
+
+@pytest.mark.parametrize("name", ["flow_sta_gating_two_first.log",
+                                  "flow_sta_gating_two_last.log"])
+def test_worst_gating_slack_in_either_order(name):
+    # 0.2293 on the rising pd against 0.3120 on the falling one
+    assert flow_bench.gating_slack(case(name), "min", name) == pytest.approx(0.2293, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, check", [
+    ("flow_sta_gating_missing.log",   "min"),
+    ("flow_sta_gating_garbled.log",   "min"),
+    ("flow_sta_gating_other_end.log", "min"),
+    ("flow_sta_gating_hold.log",      "max"),
+    ("flow_sta_hold_violated.log",    "min"),
+    ("flow_sta_crashed.log",          "min"),
+])
+def test_broken_gating_report_fails(name, check):
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.gating_slack(case(name), check, name)
+
+
+def test_gating_marker_twice_fails():
+    text = case("flow_sta_gating_hold.log")
+    with pytest.raises(flow_bench.FlowError, match="expected one"):
+        flow_bench.gating_slack(text + text, "min", "twice")
+
+
+def test_gating_check_names_the_rtl_instance():
+    rtl = (ROOT / "rtl" / "tick_ready.sv").read_text()
+    assert f"sg13g2_lgcp_1 {flow_bench.GATE_INSTANCE} (" in rtl
+    sta = (ROOT / "flow" / "final_sta.tcl").read_text()
+    assert f"[get_pins {flow_bench.GATE_INSTANCE}/GATE]" in sta
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 

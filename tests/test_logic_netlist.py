@@ -28,6 +28,13 @@ KIT_ORDER = {
     "sg13g2_tiehi":    ["L_HI", "VDD", "VSS"],
 }
 
+# Clock gate and latches of tick_ready
+GATE_ORDER = {
+    "sg13g2_lgcp_1":  ["GCLK", "CLK", "GATE", "VDD", "VSS"],
+    "sg13g2_dlhq_1":  ["Q", "D", "GATE", "VDD", "VSS"],
+    "sg13g2_dlhrq_1": ["Q", "D", "GATE", "RESET_B", "VDD", "VSS"],
+}
+
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -89,7 +96,7 @@ def expect_failure(result, *words):
 # ----------------------------------------------------------------------------
 
 def test_kit_orders_are_current(kit_cells_path):
-    for cell, pins in KIT_ORDER.items():
+    for cell, pins in {**KIT_ORDER, **GATE_ORDER}.items():
         assert kit_subckt_pins(kit_cells_path, cell) == pins, cell
 
 
@@ -124,6 +131,36 @@ def test_swapped_pin_changes_line(tmp_path):
     flop = [fields for fields in instance_lines(output.read_text())
             if fields[-1] == "sg13g2_dfrbp_1"][0]
     assert flop[3:6] == ["data", "clock", "reset_n"]
+
+
+def test_clock_gate_and_latches_in_kit_order(tmp_path):
+    # GCLK drives a new port bit, so a swap of GCLK and CLK would put the
+    # clock port first
+    def add_gate_cells(module):
+        module["ports"]["gated"] = {"direction": "output", "bits": [20]}
+        module["cells"]["clock_gate"] = {
+            "type": "sg13g2_lgcp_1",
+            "connections": {"CLK": [3], "GATE": [6], "GCLK": [20]},
+        }
+        module["cells"]["park"] = {
+            "type": "sg13g2_dlhrq_1",
+            "connections": {"D": ["1"], "GATE": [6], "Q": [21], "RESET_B": [5]},
+        }
+        module["cells"]["open"] = {
+            "type": "sg13g2_dlhq_1",
+            "connections": {"D": [21], "GATE": [3], "Q": [22]},
+        }
+
+    output = tmp_path / "gate.spice"
+    result = run_writer(write_variant(tmp_path, add_gate_cells), output, SMALL_PORTS + ",gated")
+    assert result.returncode == 0, result.stderr
+    lines = {fields[-1]: fields[1:-1] for fields in instance_lines(output.read_text())}
+
+    assert lines["sg13g2_lgcp_1"] == ["gated", "clock", "enable", "VDD", "VSS"]
+    park = lines["sg13g2_dlhrq_1"]
+    assert park[1:] == ["tie_hi", "enable", "reset_n", "VDD", "VSS"]
+    assert lines["sg13g2_dlhq_1"][1:] == [park[0], "clock", "VDD", "VSS"]
+    assert park[0] not in ("tie_hi", "enable", "reset_n", "clock")
 
 
 # ----------------------------------------------------------------------------
@@ -207,3 +244,16 @@ def test_tick_ready_flow(tmp_path, kit_cells_path):
         assert len(fields) - 2 == len(pins), fields
         assert fields[-3:-1] == ["VDD", "VSS"], fields
     assert any(fields[-1] == "sg13g2_tiehi" for fields in lines)
+
+    # The clock leaves through the kit's gate, and the park latch has its
+    # clear on RESET_B
+    by_cell = {}
+    for fields in lines:
+        by_cell.setdefault(fields[-1], []).append(fields[1:-1])
+    assert by_cell["sg13g2_lgcp_1"] == [["clk", "osc", "clock_enable", "VDD", "VSS"]]
+    assert by_cell["sg13g2_dlhrq_1"] == [["osc_pd", "tie_hi", "park_set", "park_clear_n", "VDD", "VSS"]]
+    assert len(by_cell["sg13g2_dlhq_1"]) == 1
+    assert by_cell["sg13g2_dlhq_1"][0][0] == "reset_park"
+    # every cell here has its output first
+    drivers = [fields[-1] for fields in lines if fields[1] in ("clk", "osc_pd")]
+    assert sorted(drivers) == ["sg13g2_dlhrq_1", "sg13g2_lgcp_1"]

@@ -104,7 +104,7 @@ def wake_table(sleeps, end=12e-6):
     columns = {
         "time": time, "v(vdd)": np.full_like(time, 1.2), "v(pd)": pd,
         "v(rst_n)": np.where(time >= 0.2e-6, 1.2, 0.0), "v(osc)": osc, "v(clk)": osc,
-        "v(clk_ok)": clk_ok, "v(osc_pd)": pd,
+        "v(clk_ok)": clk_ok, "v(osc_pd)": pd, "v(pdm)": pd,
     }
     for name in ("v(xdut.ta)", "v(xdut.tb)", "v(xdut.ca)", "v(xdut.cb)"):
         columns[name] = np.full_like(time, 0.3)

@@ -3,9 +3,11 @@
 # Icarus runs of the tick_ready RTL testbenches
 # ============================================================================
 
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -17,6 +19,10 @@ RESET_BENCH = ROOT / "benches" / "tick_ready_reset_tb.sv"
 EARLY_FAULT = ROOT / "tests" / "faults" / "clk_ok_one_period_early.patch"
 RUN_TIMEOUT = 120
 TIMINGS     = [(425.4, 224.0), (593.8, 333.3), (500.0, 600.0)]
+RESET_CASES = 11
+
+sys.path.insert(0, str(ROOT / "tools"))
+import logic_bench  # noqa: E402
 
 BENCH_SUMMARY = re.compile(r"^tick_ready_tb: (\d+) checks, (\d+) failures$", re.MULTILINE)
 RESET_SUMMARY = re.compile(r"^tick_ready_reset_tb: (\d+) cases, (\d+) samples, (\d+) unknown outputs$",
@@ -60,12 +66,22 @@ def timing_args(period, first_edge):
     return [f"+period_ns={period}", f"+first_edge_ns={first_edge}"]
 
 
+# The RTL places kit cells by name, so it compiles with the kit's models
 @pytest.fixture(scope="module")
-def images(tmp_path_factory):
+def cells(tmp_path_factory):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set")
+    folder = tmp_path_factory.mktemp("cells")
+    return logic_bench.cell_models(Path(pdk_root) / logic_bench.KIT_MODELS, folder)
+
+
+@pytest.fixture(scope="module")
+def images(tmp_path_factory, cells):
     folder = tmp_path_factory.mktemp("tick_ready")
     return {
-        "bench": compile_image(folder, "bench", [RTL, BENCH]),
-        "reset": compile_image(folder, "reset", [RTL, RESET_BENCH]),
+        "bench": compile_image(folder, "bench", [RTL, *cells, BENCH]),
+        "reset": compile_image(folder, "reset", [RTL, *cells, RESET_BENCH]),
     }
 
 
@@ -87,7 +103,7 @@ def test_reset_has_no_unknown_output(images, period, first_edge):
     matches = RESET_SUMMARY.findall(output)
     assert len(matches) == 1, output
     cases, samples, unknowns = map(int, matches[0])
-    assert (cases, unknowns) == (9, 0), output
+    assert (cases, unknowns) == (RESET_CASES, 0), output
     assert samples > 10000, output
 
 
@@ -102,7 +118,7 @@ def test_missing_timing_fails(images):
     assert "FAIL: +period_ns and +first_edge_ns" in output
 
 
-def test_early_clk_ok_is_caught(tmp_path):
+def test_early_clk_ok_is_caught(tmp_path, cells):
     copy = tmp_path / "rtl" / "tick_ready.sv"
     copy.parent.mkdir()
     shutil.copy(RTL, copy)
@@ -110,8 +126,8 @@ def test_early_clk_ok_is_caught(tmp_path):
                             capture_output=True, text=True, timeout=RUN_TIMEOUT)
     assert result.returncode == 0, result.stdout + result.stderr
 
-    image = compile_image(tmp_path, "early", [copy, BENCH])
+    image = compile_image(tmp_path, "early", [copy, *cells, BENCH])
     output = simulate(image, *timing_args(500.0, 250.0))
     _, failures = bench_counts(output)
     assert failures > 0, output
-    assert "clk_ok is 1 after rising edge 4, expected 0" in output
+    assert "clk_ok is 1 after falling edge 4, expected 0 (4 edges with pd low)" in output

@@ -40,6 +40,12 @@ PATH_TYPE     = re.compile(r"^Path Type:\s*(\S+)\s*$")
 PATH_SLACK    = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$")
 WORST_SLACK   = re.compile(r"^worst slack (\S+) (\S+)\s*$")
 TOOL_ERROR    = re.compile(r"^\s*(\[ERROR\b|Error\b|Signal \d+ received)")
+GATING_MARK   = re.compile(r"^clock gating check (\S+)\s*$")
+ENDPOINT      = re.compile(r"^Endpoint:\s*(\S+)\s*(.*)$")
+GATING_END    = re.compile(r"^\((rising|falling) clock gating-check end-point clocked by \S+\)$")
+
+# The kit's clock gate, by its instance name in rtl/tick_ready.sv
+GATE_INSTANCE = "clock_gate"
 
 # Importing writes no bytecode, so the tree stays as the run found it.
 sys.dont_write_bytecode = True
@@ -151,6 +157,48 @@ def worst_slack(text, check, label):
     return worst
 
 
+def gating_slack(text, check, label):
+    """Worst slack of the gating check on the clock gate's enable, from the
+    section that final_sta.tcl prints after its marker line."""
+    refuse_tool_errors(text, label)
+    lines = text.splitlines()
+    marks = [(number, m.group(1)) for number, m in enumerate(map(GATING_MARK.match, lines)) if m]
+    if len(marks) != 1 or marks[0][1] != check:
+        raise FlowError(f"{label}: expected one 'clock gating check {check}' line, found "
+                        f"{[found for _, found in marks]}")
+    section = lines[marks[0][0] + 1:]
+
+    # An endpoint may carry its description on the next line
+    endpoints = []
+    for number, line in enumerate(section):
+        m = ENDPOINT.match(line)
+        if m:
+            detail = m.group(2).strip() or (section[number + 1].strip() if number + 1 < len(section) else "")
+            if m.group(1) != GATE_INSTANCE or not GATING_END.match(detail):
+                raise FlowError(f"{label}: path to {m.group(1)} {detail} is not the gating check "
+                                f"of {GATE_INSTANCE}")
+            endpoints.append(m.group(1))
+    path_types = [m.group(1) for m in map(PATH_TYPE.match, section) if m]
+    slacks = []
+    for m in map(PATH_SLACK.match, section):
+        if not m:
+            continue
+        try:
+            slack = float(m.group(1))
+        except ValueError:
+            raise FlowError(f"{label}: gating slack {m.group(1)} is not a number") from None
+        if not math.isfinite(slack) or (slack < 0) != (m.group(2) == "VIOLATED"):
+            raise FlowError(f"{label}: gating slack {m.group(1)} marked {m.group(2)}")
+        slacks.append(slack)
+    if not endpoints or not (len(endpoints) == len(path_types) == len(slacks)):
+        raise FlowError(f"{label}: {len(slacks)} gating slacks for {len(endpoints)} endpoints "
+                        f"and {len(path_types)} paths")
+    if set(path_types) != {check}:
+        raise FlowError(f"{label}: gating paths of type {', '.join(sorted(set(path_types)))} "
+                        f"in a {check} report")
+    return min(slacks)
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -210,6 +258,7 @@ def run(environ):
     # One corner a session
     final_log = logs / "6_report.log"
     libraries = corner_libraries(read_report(final_log, "flow log"), str(final_log))
+    gating = []
     for corner, check, figure in CHECKS:
         log_path = work / f"sta_{corner}.log"
         corner_env = dict(env, FINAL_ODB=str(final_odb), FINAL_SPEF=str(final_spef),
@@ -222,6 +271,13 @@ def run(environ):
         emit(f"# {figure}: {corner} corner alone ({names}), extracted layout "
              f"6_final.odb with 6_final.spef, {SDC.relative_to(ROOT)} with 5 % derate")
         emit(f"{figure} = {slack:.4f}")
+        gating.append((corner, check, gating_slack(text, check, str(log_path))))
+
+    # Setup of the gate's enable at slow, hold at fast
+    for corner, check, slack in gating:
+        kind = "setup" if check == "max" else "hold"
+        emit(f"# gating {kind} slack of {GATE_INSTANCE}/GATE at {corner}: {slack:.4f} ns")
+    emit(f"gating_slack_ns = {min(slack for _, _, slack in gating):.4f}")
 
 
 def main(environ=None):

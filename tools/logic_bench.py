@@ -210,8 +210,10 @@ def run(environ, work):
     netlist = runner.synthesise()
     cells = cell_models(runner.kit_folder, runner.work)
 
+    # The RTL places the kit's clock gate and park latch by name, so both
+    # views are compiled with the kit's cell models.
     views = (
-        ("rtl",  [RTL],              []),
+        ("rtl",  [RTL, *cells],     []),
         ("gate", [netlist, *cells], ["+netlist"]),
     )
     for view, design, plusargs in views:
