@@ -37,7 +37,4 @@ XPDI2 PD   PDN  VLOG 0 sg13g2_inv_1
 
 XDUT  VDD 0 VREF PD TRIM0 TRIM1 TRIM2 TRIM3 OSC tick_osc
 XL1   OSCN OSC  VLOG 0 sg13g2_inv_1
-XL2   Q2   OSC  0    VLOG VLOG 0 sg13g2_dfrbpq_1
-XL3   Q3   OSC  0    VLOG VLOG 0 sg13g2_dfrbpq_1
-XL4   Q4   OSC  0    VLOG VLOG 0 sg13g2_dfrbpq_1
-XL5   Q5   OSC  0    VLOG VLOG 0 sg13g2_dfrbpq_1
+XL2   CLK  OSC  VLOG VLOG 0 sg13g2_lgcp_1
