@@ -426,3 +426,35 @@ deck sets xtrtol=7, which keeps the default for the whole circuit, and the
 run at tt then completes (``signoff sim`` of wake at tt, extracted macro,
 old counter). The same deck without the one-shots ran through as well, so
 the change of tolerance alone stopped it.
+
+22. Park latch built as a racing plain latch
+============================================
+
+The park storage of tick_ready was first written as an RTL latch with a
+set and a clear. Yosys built it as sg13g2_dlhq_1 with the set OR the clear
+on its enable and NOT clear on its data. When pd rose while the macro was
+parked, data and enable changed together, and the latch could set the park
+again. The kit's sg13g2_dlhrq_1 is now placed by name, with its data tied
+high, the set on GATE and the clear on RESET_B, so the clear wins.
+
+23. Park request racing at the first rising edge
+================================================
+
+The first park logic of the new counter let pd alone park the macro again
+whenever no falling OSC edge had found pd low since the last park. Reading
+the edge orders showed that, after a wake-up, an asynchronous pd rise could
+then meet the reset latch's closing window at the first rising OSC edge and
+cut that OSC pulse. No simulation had shown it. The flip-flop held, set only
+by a falling edge that finds pd high, now gates the park set, so a park
+after a wake-up always begins just after a falling edge, and pd acts at
+once only when it falls.
+
+24. pd in the same time step as an OSC edge in the netlist testbench
+====================================================================
+
+In the zero-delay kit-cell netlist, a pd change in the time step of a
+falling OSC edge reached each flip-flop through a different number of
+gates. The count was cleared while CLK_OK was not, which stands for a setup
+miss at a port that the chip times against clk. The netlist run therefore
+moves pd 10 ps before and after each edge, the RTL run keeps the same-step
+orders, and the flow times pd against the generated clock clk.
