@@ -175,6 +175,9 @@ KIT_TEXT = textwrap.dedent("""\
     .subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
     XN0 Q CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
     .ends
+    .subckt sg13g2_lgcp_1 GCLK CLK GATE VDD VSS
+    XN0 GCLK CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
+    .ends
 """)
 
 INSTANCES = "XPDI1 PDN PDS VDD 0 sg13g2_inv_1\nXL4 CLKL OSC OSCN1 VDD 0 sg13g2_and2_1\n" \
@@ -202,7 +205,7 @@ def test_fixture_cells_found_in_kit():
     if not kit.is_file():
         pytest.fail(f"kit library {kit} is not on this machine")
     lines = trim.kit_cells([trim.FIXTURE.read_text()], "", kit.read_text())
-    assert {"sg13g2_inv_1", "sg13g2_dfrbpq_1"} <= trim.subckt_names("\n".join(lines))
+    assert {"sg13g2_inv_1", "sg13g2_lgcp_1"} <= trim.subckt_names("\n".join(lines))
 
 
 def test_deck_order_and_point_values():

@@ -1,0 +1,5 @@
+* written by hand for tests/test_counter_bench.py: the clock gate is missing
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends sg13g2_inv_1
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends sg13g2_dfrbpq_1

@@ -57,9 +57,15 @@ The macro's pins are given in this table.
 | OSC | digital out | raw clock, low in power-down |
 
 tick_ready takes osc, the chip's pd and rst_n, and gives clk, clk_ok and
-osc_pd. It holds the macro running until the second falling OSC edge after pd
-rises, so the last CLK pulse is whole and CLK_OK falls one period before it.
-Reset parks the macro through osc_pd as power-down does.
+osc_pd. Every flip-flop acts on OSC's falling edge. CLK leaves through the
+kit's clock gate (sg13g2_lgcp_1), so it starts and stops with whole pulses.
+The macro is parked at the second falling edge that finds pd high, and a
+set-reset latch holds osc_pd until pd falls, so releasing rst_n with pd high
+starts nothing. Parked is the reset state, and the reset's park request
+passes a latch that is open only while OSC is low. CLK_OK is a flip-flop
+output that rises at the falling edge after the fifth rising CLK edge and
+falls at the first falling edge that finds pd high. The chip must launch pd
+from a flip-flop on CLK's rising edge while CLK runs.
 
 ## 2 Layout
 
@@ -173,13 +179,14 @@ The benches are listed in this table.
 |---|---|---|
 | osc | deck | frequency, duty cycle, supply current, oscillation over mismatch |
 | trim | command, tools/trim.py | trim code per process corner, frequency over 3 supplies and 5 temperatures, drift |
-| wake | deck with tools/wake_measure.py | first edge, CLK_OK time, period at CLK_OK, ND and VB1 settling, shortest CLK pulse, excursions beyond the rails on VB1, VB2, TA and TB |
+| wake | deck with tools/wake_measure.py | first edge, CLK_OK time, period at CLK_OK, ND and VB1 settling, shortest CLK pulse, excursions beyond the rails on VB1, VB2, TA and TB; shortest OSC high phase after osc_pd pulses of 1 to 30 ns in an OSC low phase |
 | pd | deck | power-down current from a transient after the counter parks the macro, the counter's leakage and the sum |
+| counter | command, tools/counter_bench.py | the counter's kit cells alone, OSC from a source with real edges at each corner's settled period: shortest pulse on clk, clk_ok and osc_pd over pd falls swept across OSC falls and rst_n pulses at each phase, CLK_OK changes beyond one per event |
 | v2i_loop | deck with tools/loop_margin.py | phase margin at codes 0000, 1000 and 1111, bias line capacitance |
 | model | command, python3 -m model.bench | the model's parameters from short decks on the macro, the model's frequency and one transistor run at the same code, their difference |
 | jitter | command, tools/jitter.py | .noise of the charge current and the CA comparator, scaled to period jitter with the model's ramp and period, and a check that an rppd segment makes its thermal noise |
 | logic | command, tools/logic_bench.py | Icarus runs of the self-checking bench and the reset test of tick_ready, on the RTL and on the kit-cell netlist, with the model's period and first edge |
-| flow | command, tools/flow_bench.py | routing and antenna violations of tick_ready after the stock OpenROAD flow, worst setup slack at the slow corner and worst hold slack at the fast corner, 5 % derate |
+| flow | command, tools/flow_bench.py | routing and antenna violations of tick_ready after the stock OpenROAD flow, worst setup slack at the slow corner and worst hold slack at the fast corner, clock gating slack of the clock gate, 5 % derate |
 
 The loop bench uses Blackman's impedance formula at VA, because the loop is
 closed inside tick_v2i. Z(VA) is taken once as built and once with a 1 F
@@ -201,9 +208,12 @@ sensitivity to doc/records/, with the parameter sets that fed them.
 The flow bench runs flow/run_flow.sh, the stock OpenROAD flow with the
 settings in flow/config.mk and the constraints in flow/tick_ready.sdc. The
 clock is constrained at 250 ns, below the 413 ns of the untrimmed macro at
-its fastest crossing. pd and rst_n are false paths, because a rising pd is
-taken by the two stop flip-flops on OSC's falling edge, and a falling pd and
-the release of rst_n find OSC parked low. The timing is read from the
+its fastest crossing, and clk is a generated clock on the clock gate's
+output. pd comes from the chip's flip-flops on clk's rising edge and
+clk_ok goes to them, so each port is given 40 % of the period against clk.
+osc_pd must follow its launch within 10 ns. rst_n must reach every
+flip-flop and latch within 10 ns and has no hold check, because its
+release finds OSC parked. The timing is read from the
 routed database with its extracted parasitics, one Liberty corner at a
 time. `make flow` draws doc/img/tick_ready_flow.png from the same flow.
 
