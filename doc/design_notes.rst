@@ -458,3 +458,15 @@ gates. The count was cleared while CLK_OK was not, which stands for a setup
 miss at a port that the chip times against clk. The netlist run therefore
 moves pd 10 ps before and after each edge, the RTL run keeps the same-step
 orders, and the flow times pd against the generated clock clk.
+
+25. Timestep too small in the counter bench at slow
+===================================================
+
+The first runs of the counter bench at slow (ss, 1.08 V, −40 C) stopped
+ngspice with timestep too small in two places, both on the first inverter
+of the OSC driver chain. One was in a 200 ns supply ramp near 0.35 V, the
+other at an OSC edge after about 30 us of a PULSE source. tt and fast ran
+through. The same deck ran to its end once OSC was written out edge by edge
+as a PWL source and the supply ramped in 20 ns, so the bench now does both.
+It also refuses source corners of different sources that lie closer than
+1 ps without coinciding.
