@@ -87,21 +87,23 @@ The counter's pins are given in this table.
      - OSC of the macro
    * - pd
      - in
-     - power-down request of the chip, active high, asynchronous
+     - power-down request of the chip, active high; launched by a
+       flip-flop on clk's rising edge while clk runs
    * - rst_n
      - in
      - power-on reset of the chip, active low, asynchronous
    * - clk
      - out
-     - OSC, stopped low from the second falling OSC edge after pd rises,
-       and in reset
+     - OSC through the kit's clock gate, whole pulses only; stopped low
+       from the second falling OSC edge that finds pd high, and in reset
    * - clk_ok
      - out
-     - high from the fifth rising OSC edge after release, which ends four
-       whole periods; cleared at the first falling OSC edge after pd rises
+     - flip-flop output, high from the falling OSC edge after the fifth
+       rising edge after release, which ends four whole periods; cleared at
+       the first falling OSC edge that finds pd high
    * - osc_pd
      - out
-     - PD of the macro, raised with the stop of clk and in reset, cleared
+     - PD of the macro, set in reset and with the stop of clk, cleared only
        when pd falls
 
 3. Operating conditions
