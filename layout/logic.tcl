@@ -319,13 +319,15 @@ proc logic_part {x0 y0} {
         }
     }
 
-    # Metal2 tracks
+    # Metal2 tracks. PD and VREFI run on to the right edge, where the
+    # start-up part continues them.
     foreach {net track} $tracks {
         set xs {}
         dict for {key ys} $points {
             lassign $key n x
             if {$n eq $net && $key ni $stubs} { lappend xs $x }
         }
+        if {$net in {PD VREFI}} { lappend xs [expr {$xright - 0.2}] }
         set y [expr {$ybottom + $track * $ytrack}]
         rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.12}] \
                     [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.12}]

@@ -1,5 +1,5 @@
 # ============================================================================
-# tick_osc.tcl : the tick macro, three parts placed and joined
+# tick_osc.tcl : the tick macro, four parts placed and joined
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
@@ -7,6 +7,7 @@ source [file join $here common.tcl]
 source [file join $here timing.tcl]
 source [file join $here v2i.tcl]
 source [file join $here logic.tcl]
+source [file join $here start.tcl]
 
 if {![info exists env(TICK_GDS)]} {
     puts stderr "tick_osc.tcl: TICK_GDS names no output file"
@@ -22,10 +23,12 @@ load tick_osc
 
 # The timing part sits at the origin with its capacitor array at the bottom.
 # The converter part stands to its right and the logic part above it, with a
-# routing channel between the timing part and the logic part.
+# routing channel between the timing part and the logic part. The start-up
+# part continues the logic part's rails to the right.
 set timing [timing_part 0 0]
 set v2i    [v2i_part 72.5 0]
 set logic  [logic_part 1 73]
+set start  [start_part [lindex [dict get $logic box] 2] 73]
 
 proc at {part net {index 0}} { lindex [dict get $part pins $net] $index }
 
@@ -105,12 +108,23 @@ foreach net {VSS PDB} {
 # VDD comes down from the logic part's upper rail
 channel [dict get $lane VDD] [list [at $timing VDD] [at $logic VDD 1]]
 
-# bias nets, shared by all three parts
+# bias nets; VB1 and VB2 also come down from the start-up part's top edge
 foreach net {VB1 VB2 VA ND} {
     set side [list [lindex [dict get $timing pins $net] end]]
     if {[dict exists $v2i pins $net]} { lappend side [at $v2i $net] }
-    joined $net [list [at $logic $net]] $side
+    set points [list [at $logic $net]]
+    if {[dict exists $start pins $net]} { lappend points [at $start $net] }
+    joined $net $points $side
 }
+
+# N1's footer gate, from the start-up part's VDD pad across the top and
+# down over the converter part
+set from [at $start VDD]
+set to   [at $v2i VDD]
+rise $from
+rise $to
+track [lindex $from 1] [lindex $from 0] [lindex $to 0]
+drop [lindex $to 0] [lindex $to 1] [lindex $from 1]
 
 # ----------------------------------------------------------------------------
 # Labels

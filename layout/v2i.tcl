@@ -317,10 +317,35 @@ proc v2i_part {x0 y0} {
     # ND
     # ------------------------------------------------------------------------
 
-    v2i_wire metal1 0.3 1.7 $nd_y [lindex [dict get $n1 D] 0] $nd_y
+    v2i_wire metal1 0.3 1.7 $nd_y 6.95 $nd_y
     v2i_via1 1.7 $nd_y
     v2i_rect metal2 0.2 [expr {$nd_y - 0.4}] 1.9 [expr {$nd_y + 0.4}]
     dict set pins ND [list [list [v2i_x 0.6] [v2i_y $nd_y]]]
+
+    # ------------------------------------------------------------------------
+    # SN1, between ND and N1's drain
+    # ------------------------------------------------------------------------
+
+    # Between the ND line and the upper dummy's VSS bar, which leave room for
+    # 1 um of width. ND steps up to its drain, its source runs across to N1's
+    # drain, and its lower gate contact takes a via 0.25 um below the row,
+    # with a Metal2 jog to the PDB line.
+    set sn1 [v2i_nmos v2i_xsn1 7.21 46.36 1 0.5]
+    lassign [dict get $sn1 D] sn1_d_x sn1_y
+    set sn1_s_x [lindex [dict get $sn1 S] 0]
+    lassign [dict get $sn1 GB] sn1_gate_x sn1_gate_y
+
+    v2i_rect metal1 6.8 [expr {$nd_y - 0.15}] 7.1 47.1
+    v2i_rect metal1 6.8 46.8 [expr {$sn1_d_x + 0.13}] 47.1
+    v2i_rect metal1 [expr {$sn1_s_x - 0.13}] 46.95 [expr {[lindex [dict get $n1 D] 0] + 0.13}] 47.25
+
+    v2i_rect metal1 [expr {$sn1_gate_x - 0.13}] [expr {$sn1_gate_y - 0.25}] [expr {$sn1_gate_x + 0.13}] [expr {$sn1_gate_y + 0.08}]
+    v2i_via1 $sn1_gate_x [expr {$sn1_gate_y - 0.25}]
+    v2i_wire metal2 0.3 $sn1_gate_x [expr {$sn1_gate_y - 0.25}] 9.0 [expr {$sn1_gate_y - 0.25}]
+
+    # the upper gate contact, lengthened along the row for the Metal1 area
+    set sn1_top_y [lindex [dict get $sn1 G] 1]
+    v2i_rect metal1 [expr {$sn1_gate_x - 0.3}] [expr {$sn1_top_y - 0.08}] [expr {$sn1_gate_x + 0.3}] [expr {$sn1_top_y + 0.08}]
 
     # ------------------------------------------------------------------------
     # N2 and its footer
@@ -361,13 +386,9 @@ proc v2i_part {x0 y0} {
     # PDB
     # ------------------------------------------------------------------------
 
-    # One Metal2 line from NF1's gate along the channel and down the left of
-    # the lower bank to XSF. NF2 joins it by Metal1 above, across VB2.
+    # One Metal2 line down the left of the lower bank to XSF, past SN1's
+    # gate. NF2 joins it by Metal1 above, across VB2.
     set pdb_x 9.0
-    lassign [dict get $nf1 G] nf1_gate_x nf1_gate_y
-    set pdb_y [expr {$nf1_gate_y + 0.26}]
-    v2i_via1 $nf1_gate_x $pdb_y
-    v2i_wire metal2 0.3 $nf1_gate_x $pdb_y $pdb_x $pdb_y
     v2i_wire metal2 0.3 $pdb_x [expr {[lindex [dict get $sw(XSF) GB] 1] - 0.25}] $pdb_x 53.0
 
     lassign [dict get $nf2 G] nf2_gate_x nf2_gate_y
@@ -377,6 +398,18 @@ proc v2i_part {x0 y0} {
     v2i_via1 1.7 53.0
     v2i_rect metal2 0.2 52.6 1.9 53.4
     dict set pins PDB [list [list [v2i_x 0.6] [v2i_y 53.0]]]
+
+    # ------------------------------------------------------------------------
+    # VDD
+    # ------------------------------------------------------------------------
+
+    # NF1 is held on like N0's footer. Its gate takes a pad for the top-level
+    # stack, which comes down over the upper bank from the VDD strip above.
+    lassign [dict get $nf1 G] nf1_gate_x nf1_gate_y
+    set vdd_y [expr {$nf1_gate_y + 0.26}]
+    v2i_via1 $nf1_gate_x $vdd_y
+    v2i_rect metal2 [expr {$nf1_gate_x - 0.3}] [expr {$vdd_y - 0.3}] [expr {$nf1_gate_x + 0.3}] [expr {$vdd_y + 0.3}]
+    dict set pins VDD [list [list [v2i_x $nf1_gate_x] [v2i_y $vdd_y]]]
 
     # ------------------------------------------------------------------------
     # VSS pin

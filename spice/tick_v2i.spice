@@ -24,9 +24,15 @@ XP1   ND   VB1   VDD  VDD sg13_lv_pmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u
 * k0/k1 = 2.0 (a = 1.41): Vgs1 = a VREF - (a - 1) Vth rises with temperature
 * to cancel rppd and the comparator delay. The threshold alone asks for 1.3;
 * the ratio was taken from the whole circuit's drift at tt over -40 to 125 C.
-XN1   ND   VA    NS1  VSS sg13_lv_nmos w=2u   l=28u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* footer as N0's, opened in power-down because VA and ND both sit at VREF
-XNF1  NS1  PDB   VSS  VSS sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN1   ND1  VA    NS1  VSS sg13_lv_nmos w=2u   l=28u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Footer as N0's and held on as N0's. Power-down opens N1's drain instead,
+* because a source footer let NS1 float up in sleep, and its step to ground
+* at release pulled VA down 0.36 V through N1's gate.
+XNF1  NS1  VDD   VSS  VSS sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Drain switch, longer than minimum for its lower threshold. At 1.08 V and
+* -40 C a 0.13 um switch ran near threshold and dropped 0.19 V, which left N1
+* 60 mV above saturation. At 0.5 um it drops 0.09 V.
+XSN1  ND   PDB   ND1  VSS sg13_lv_nmos w=1u   l=0.5u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * N2 narrow and long, so ND sits high enough to keep N1 saturated
 XN2   VB2  ND    NS2  VSS sg13_lv_nmos w=0.7u l=6u    as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XNF2  NS2  PDB   VSS  VSS sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
