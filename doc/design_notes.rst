@@ -164,9 +164,9 @@ the built N2, so P1 keeps only 0.22 to 0.24 V across it, about its own
 overdrive. P1 then leaves saturation at the supply and temperature ends,
 the copy of I0 into N1 no longer holds, and the frequency falls 1.8 % at tt.
 The headroom rule of P1 (100 mV of margin) and the pulse row cannot both
-be met by sizing N2. The row stays in signoff/pending with its best figure
-of 32.7 % at fast. Meeting it needs a start-up circuit that brings VB2 to
-its working level at release without loading the loop afterwards.
+be met by sizing N2. Meeting it needs a start-up circuit that brings VB2
+to its working level at release without loading the loop afterwards,
+which note 26 describes.
 
 10. Timestep too small in one mismatch sample
 =============================================
@@ -470,3 +470,77 @@ through. The same deck ran to its end once OSC was written out edge by edge
 as a PWL source and the supply ramped in 20 ns, so the bench now does both.
 It also refuses source corners of different sources that lie closer than
 1 ps without coinciding.
+
+26. Start-up of the converter at release
+========================================
+
+The first CLK pulse after a wake-up stayed short after the attempts of
+note 9, because Ir overshot while the loop started. A closer look at the
+release showed a second cause. N1's PDB footer let N1's source float to
+about 0.35 V in sleep, and its step to ground at release pulled VA down
+0.36 V through N1's gate. With VB2 still parked at VDD, ND then ran up to
+about 1.1 V and N2 pulled VB2 about 0.2 V below its level. N1's footer is
+now held on as N0's is, and power-down opens N1's drain instead through
+SN1. The new block tick_start joins a replica of P3 to VB2 through a
+transmission gate for a window of 110 to 130 ns after release. The replica
+runs at several times P3's current density, so it holds VB2 a little low
+and the extra current through P4 recharges VA. The window is a NOR of PD
+and a node W, which a copy of I0 from VB1 charges on an NMOS gate of about
+90 fF. The block draws nothing in sleep, where VREFI is 0 V and the
+replica's footer is off, and nothing after the window.
+
+The first figures come from a scratch copy of the osc deck with PD raised
+at 2.1 us and released at 4 us, on the schematic; the attempts come from
+``signoff sim`` of wake at each corner on the extracted macro. The first
+CLK pulse, as a share of the period, is given in this table (tt, slow,
+fast).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Netlist
+     - First pulse (%)
+     - Kept
+   * - none
+     - schematic
+     - 41.4, 45.4, 31.5
+     - no
+   * - replica P 4/3 um, N 1/7 um, window on a 7 x 7 um cap_cmim
+     - schematic
+     - 42.6, 45.6, 31.5
+     - no
+   * - replica P 8/3 um, N 2/3.5 um, no drain switch
+     - schematic
+     - fast 34.7
+     - no
+   * - drain switch SN1 alone
+     - schematic
+     - fast 41.2
+     - no
+   * - SN1 and replica P 4/3 um, N 2/3.5 um, NOR window on an NMOS gate
+     - schematic
+     - 49.1, 48.9, 50.0
+     - yes
+   * - attempt 1, drawn, transmission gate 0.5/0.13 um
+     - extracted
+     - 49.61, 44.95, 49.04
+     - no, the gate runs near its threshold at −40 C
+   * - attempt 2, transmission gate 2/0.13 um, replica N 2.5/3.5 um
+     - extracted
+     - 49.71, 46.54, 50.23
+     - no, SN1 at 1/0.13 um dropped 0.19 V at slow and left N1 60 mV
+       from saturation
+   * - attempt 3, SN1 at 1/0.5 um
+     - extracted
+     - 49.73, 46.88, 50.23
+     - yes
+
+With attempt 3 the first edge comes 216 to 341 ns after release and CLK_OK
+2.13 to 3.00 us, ND settles within 0.4 mV of its level without the block,
+and P1 keeps 0.23 V or more of drain-source voltage above its saturation
+voltage (schematic operating point). N1's own margin at fast is 68 mV, of
+which SN1 takes about 22 mV. The loop's phase margin at fast moved from
+47.9 to 47.2 degrees, and VB2 carries 493 to 513 fF (v2i_loop). idd_pd at
+fast rose from 52.4 to 58.7 nA. A larger replica NMOS (3/3.5 um) lifted
+the first pulse at fast to 54.6 %, so 2.5/3.5 um was kept.
