@@ -505,7 +505,7 @@ fast).
    * - none
      - schematic
      - 41.4, 45.4, 31.5
-     - no
+     - the built macro before this change
    * - replica P 4/3 um, N 1/7 um, window on a 7 x 7 um cap_cmim
      - schematic
      - 42.6, 45.6, 31.5
