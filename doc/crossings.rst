@@ -64,9 +64,11 @@ build/crossings/. The crossings are given in this table.
      - pd
 
 Every figure below comes from one ``make crossings`` run on the extracted
-layout of the revision that added this file, with segments of 32.5 um,
-pass gates of 0.3/8 um and N5 and N6 of 1/1 um. It took 11 minutes on
-8 cores.
+layout of revision 885e9fc, with segments of 32.5 um, pass gates of
+0.3/8 um and N5 and N6 of 1/1 um. It took 11 minutes on 8 cores. That
+revision has neither the counter of the second release, parked at reset
+and gated by the kit's clock gate, nor the start-up block tick_start and
+the drain switch of N1, and the crossings were not run again on them.
 
 2. Results
 ==========
