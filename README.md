@@ -32,6 +32,7 @@ its own coefficient (doc/design_notes.rst, note 1). The datasheet is
                                                          ▲                      │
                                                        DA, DB ◄── tick_ring: latch ─► OSC ─► tick_ready ─► CLK, CLK_OK
     pd, rst_n ─► tick_ready ─► osc_pd = PD ─► tick_pd parks VREFI, VB1, VB2, VA, ND, TA, TB; tick_ring holds state A
+                                              tick_start joins a P3 replica to VB2 for about 120 ns after release
 
 The blocks are listed in this table.
 
@@ -42,7 +43,8 @@ The blocks are listed in this table.
 | tick_timing | spice/tick_timing.spice | cap_cmim branches CA and CB, discharge switches, comparators N4 and N7 |
 | tick_ring | spice/tick_ring.spice | NAND toggle latch, discharge drivers, two-stage OSC driver |
 | tick_pd | spice/tick_pd.spice | PD buffer, VREF pass gate and parking of every bias node |
-| tick_osc | spice/tick_osc.spice | the macro, five blocks joined; the schematic that LVS compares with the layout |
+| tick_start | spice/tick_start.spice | start-up of the converter: a P3 replica fed by a copy of I0, joined to VB2 by a transmission gate for a window of 110 to 130 ns after release |
+| tick_osc | spice/tick_osc.spice | the macro, six blocks joined; the schematic that LVS compares with the layout |
 | tick_ready | rtl/tick_ready.sv | clock gate and clock-ready counter, built as kit standard cells |
 | model | model/ | Python model of the frequency, with its parameters measured on the extracted macro |
 
@@ -70,7 +72,7 @@ from a flip-flop on CLK's rising edge while CLK runs.
 ## 2 Layout
 
 The whole macro is drawn by one Magic script, layout/tick_osc.tcl, from the
-kit's device generators. It places three parts, each drawn by a procedure in
+kit's device generators. It places four parts, each drawn by a procedure in
 its own file, and joins them in Metal3 and Metal4 over a routing channel.
 `make layout` writes build/layout/tick_osc.gds and the picture below
 (doc/img/layout.png, made by layout/picture.py).
@@ -82,9 +84,10 @@ The parts are listed in this table with their drawn areas.
 | Part | File | Devices | Size (um) | Area (um2) |
 |---|---|---|---|---|
 | timing | layout/timing.tcl | CA and CB as eight 13 x 13 um cap_cmim units in a common-centroid array (B A A B over A B B A) inside a ring of dummy strips; N4, N0 and N7 in one row between dummies, with their footers in the same order; P5, P0, P1, P8 and P6, P3, P4, P7 in two matched rows with dummies; N5, N6 | 71.4 x 62.7 | 4477 |
-| v2i | layout/v2i.tcl | 35 rppd segments of 32.5 um in one serpentine of two banks with a dummy at each end; the nulling resistor as five 40 um segments; the 26 x 26 um Miller capacitor; N1, N2, their footers, the trim switches and the string footer | 45.2 x 83.3 | 3765 |
+| v2i | layout/v2i.tcl | 35 rppd segments of 32.5 um in one serpentine of two banks with a dummy at each end; the nulling resistor as five 40 um segments; the 26 x 26 um Miller capacitor; N1, N2, their footers, N1's drain switch SN1, the trim switches and the string footer | 45.2 x 83.3 | 3765 |
 | logic | layout/logic.tcl | tick_ring and tick_pd in one NMOS row and one PMOS row, with the long VREF pass gate at the right end | 46.1 x 12.7 | 585 |
-| tick_osc | layout/tick_osc.tcl | the three parts and the top-level wiring | 117.7 x 85.7 | 10085 |
+| start | layout/start.tcl | tick_start in one NMOS row and one PMOS row beside the logic part, on its rails | 20.9 x 12.7 | 265 |
+| tick_osc | layout/tick_osc.tcl | the four parts and the top-level wiring | 117.7 x 85.7 | 10085 |
 
 Substrate and N-well ties surround every row. The pins VDD, VSS, VREF, PD,
 TRIM0 to TRIM3 and OSC, and the inner nets that benches probe (CA, CB, TA,
