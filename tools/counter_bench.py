@@ -12,10 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-# trim.py beside this file holds the logged tool run; no bytecode is written
+# trim.py beside this file holds the logged tool run and waves.py reads the
+# data; no bytecode is written
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import trim  # noqa: E402
+import waves  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Files and netlist
@@ -347,65 +349,18 @@ def check_cells(counter_text, cells_text):
 # ----------------------------------------------------------------------------
 
 def read_data(path, stop=None):
-    path = Path(path)
-    if not path.is_file():
-        raise CounterError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-
-    # Test cases open with comment lines; ngspice writes none.
-    while lines and lines[0].startswith("#"):
-        lines.pop(0)
-    if not lines:
-        raise CounterError(f"{path}: empty")
-
-    header = lines[0].split()
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise CounterError(f"{path}: no column {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise CounterError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise CounterError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
-    if len(rows) < 2:
-        raise CounterError(f"{path}: fewer than two samples")
-
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise CounterError(f"{path}: nan or inf in the data")
-    time = table[:, header.index("time")]
-    step = np.diff(time)
-    if np.any(step < 0):
-        raise CounterError(f"{path}: time does not increase")
-    if stop is not None and time[-1] < stop - EDGE_S:
-        raise CounterError(f"{path}: ends at {1e6 * time[-1]:.3f} us, "
+    data = waves.read_columns(path, COLUMNS, CounterError)
+    if stop is not None and data["time"][-1] < stop - EDGE_S:
+        raise CounterError(f"{path}: ends at {1e6 * data['time'][-1]:.3f} us, "
                            f"before the run's end at {1e6 * stop:.3f} us")
-
-    # Steps below the printed precision repeat a time; the last sample stands.
-    table = table[np.concatenate((step > 0, [True]))]
-    return {name: table[:, header.index(name)] for name in COLUMNS}
+    return data
 
 
 # ----------------------------------------------------------------------------
 # Edges and pulses
 # ----------------------------------------------------------------------------
 
-def crossings(time, value, level, rising):
-    above = value >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0 = value[index]
-    v1 = value[index + 1]
-    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+crossings = waves.crossings
 
 
 def runs(flags):

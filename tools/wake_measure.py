@@ -9,6 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
+# waves.py beside this file reads the data; no bytecode is written
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waves  # noqa: E402
+
 # ----------------------------------------------------------------------------
 # Data file and limits of the measurement
 # ----------------------------------------------------------------------------
@@ -40,59 +45,14 @@ class WakeError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_data(path):
-    path = Path(path)
-    if not path.is_file():
-        raise WakeError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise WakeError(f"{path}: empty")
-
-    header = lines[0].split()
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise WakeError(f"{path}: no column {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise WakeError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise WakeError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
-    if len(rows) < 2:
-        raise WakeError(f"{path}: fewer than two samples")
-
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise WakeError(f"{path}: nan or inf in the data")
-    step = np.diff(table[:, header.index("time")])
-    if np.any(step < 0):
-        raise WakeError(f"{path}: time does not increase")
-
-    # Steps below the printed precision repeat a time; the last sample stands.
-    table = table[np.concatenate((step > 0, [True]))]
-    if len(table) < 2:
-        raise WakeError(f"{path}: fewer than two distinct times")
-    return {name: table[:, header.index(name)] for name in COLUMNS}
+    return waves.read_columns(path, COLUMNS, WakeError)
 
 
 # ----------------------------------------------------------------------------
 # Edges
 # ----------------------------------------------------------------------------
 
-def crossings(time, value, level, rising):
-    above = value >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0 = value[index]
-    v1 = value[index + 1]
-    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+crossings = waves.crossings
 
 
 def all_crossings(time, value, level):
