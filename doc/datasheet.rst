@@ -46,6 +46,7 @@ The block diagram is given below::
                                            │            ▲
                                 tick_ring: latch ──► DA, DB; OSC ─► tick_ready ─► CLK, CLK_OK
     pd, rst_n ─► tick_ready ─► osc_pd ─► PD of tick_osc
+                                 PD ─► tick_start: P3 replica joined to VB2 for 110 to 130 ns after release
 
 2. Pins
 =======
@@ -134,10 +135,10 @@ sign-off corners combine process, passives, supply and temperature.
 =============================
 
 The figures in this section come from the whole ``signoff run
-signoff/tick.toml`` in ``.ci/run`` on a clean clone of revision 1fab6be,
+signoff/tick.toml`` in ``.ci/run`` on a clean clone of revision 8b0903b,
 unless a row names another source. tick_osc is its extracted layout (Magic,
 capacitance only) in every run, and the kit cells of the counter, the OSC
-load and the PD drivers are simulated from their SPICE netlists. The minimum
+load and the PD drivers are extracted from the kit's own layouts. The minimum
 and maximum are taken over the three corners and, where a bench sweeps them,
 over supply, temperature and mismatch. The specification's limit is given
 in the last column.
@@ -156,50 +157,50 @@ in the last column.
    * - Frequency, untrimmed, mid-code
      - tt, 1.2 V, 27 C
      -
-     - 2.012
+     - 2.013
      -
      - MHz
      - 1.94 to 2.06
    * - Frequency, untrimmed, mid-code
      - slow (−40 C, 1.08 V) and fast (125 C, 1.32 V)
-     - 1.684 (slow)
-     - 2.012
-     - 2.351 (fast)
+     - 1.687 (slow)
+     - 2.013
+     - 2.354 (fast)
      - MHz
      - 1.50 to 2.70
    * - Frequency, trimmed, one code per corner
      - 1.08 to 1.32 V, −40 to 125 C
-     - 1.906 (slow)
+     - 1.908 (slow)
      -
-     - 2.052 (fast)
+     - 2.054 (fast)
      - MHz
      - 1.80 to 2.20
    * - Drift, peak to peak, fixed code
      - −40 to 125 C at each supply
-     - 0.80 (slow, 1.08 V)
-     - 2.38 (tt, 1.2 V)
-     - 3.40 (fast, 1.32 V)
+     - 0.73 (slow, 1.08 V)
+     - 2.29 (tt, 1.2 V)
+     - 3.25 (fast, 1.32 V)
      - %
      - 5 or less
    * - Frequency sigma over mismatch
      - slow, 1.08 V, −40 and 125 C, 30 samples each
-     - 0.77 (125 C)
+     - 0.72 (125 C)
      -
-     - 0.89 (−40 C)
+     - 0.86 (−40 C)
      - %
      - 2 or less
    * - Duty cycle of OSC
      - mid-code
-     - 50.18 (slow)
-     - 50.19
-     - 50.24 (fast)
+     - 50.19 (slow)
+     - 50.20
+     - 50.23 (fast)
      - %
      - 45 to 55 (stretch)
    * - Period jitter, rms, estimate from .noise
      - each corner at the model's trim code
-     - 0.068 (slow)
+     - 0.070 (slow)
      - 0.076
-     - 0.103 (fast)
+     - 0.104 (fast)
      - %
      - 0.1 or less (stretch, missed at fast)
    * - Active supply current of the macro
@@ -211,23 +212,23 @@ in the last column.
      - 40 or less at tt
    * - Power-down current of the macro
      - counter parked it, 2 us or more before
-     - 0.18 (slow)
-     - 1.56
-     - 52.4 (fast)
+     - 0.20 (slow)
+     - 1.63
+     - 58.7 (fast)
      - nA
      - 100 or less at fast
    * - Loop phase margin of the converter
      - codes 0000, 1000 and 1111
-     - 47.9 (fast)
-     - 65.5
-     - 78.7 (slow)
+     - 47.2 (fast)
+     - 64.6 to 65.7 (tt)
+     - 77.3 (slow)
      - deg
      - 45 or more
    * - Model frequency against transistors
      - same code, each corner
-     - 0.15 (tt)
+     - 0.23 (tt)
      -
-     - 0.48 (fast)
+     - 0.65 (fast)
      - %
      - 1 or less
 
@@ -260,28 +261,30 @@ that do not scale with R. The codes of the CI run are given in this table.
      - Model code
      - Transistors at the model code and the corner's own point (MHz)
    * - tt
-     - 2.012
+     - 2.013
      - 1000
-     - 2.012
+     - 2.013
      - 1000
-     - 2.012 (1.2 V, 27 C)
+     - 2.013 (1.2 V, 27 C)
    * - slow
-     - 1.677
+     - 1.679
      - 1100
-     - 1.947
+     - 1.950
      - 1101
-     - 2.029 (1.08 V, −40 C)
+     - 2.033 (1.08 V, −40 C)
    * - fast
-     - 2.439
+     - 2.440
      - 0010
-     - 2.026
+     - 2.028
      - 0001
-     - 1.909 (1.32 V, 125 C)
+     - 1.913 (1.32 V, 125 C)
 
 The whole trim table is a model record (doc/records/model_trim.csv, made by
 ``make model-records`` from the model bench's named runs at the three
-corners on the extracted layout). It is given below at 27 C and 1.2 V, and
-drawn against the transistors' points in the figure that follows.
+corners on the extracted layout of revision 1fab6be, which had neither the
+start-up block nor N1's drain switch). It is given below at 27 C and 1.2 V,
+and drawn against the transistors' points of revision 8b0903b in the
+figure that follows. The records were not made again for this revision.
 
 .. list-table::
    :header-rows: 1
@@ -359,7 +362,7 @@ drawn against the transistors' points in the figure that follows.
    :alt: frequency against trim code, model curves and transistor points
 
 The figure is made by ``make datasheet`` (tools/datasheet_plots.py) from the
-CI run of revision 1fab6be and the model records.
+CI run of revision 8b0903b and the model records.
 
 6. Frequency over temperature and supply
 ========================================
@@ -395,9 +398,10 @@ figure at each corner's model code.
      - −0.54 %
 
 The model's drift on a 5 C grid (doc/records/model_drift.csv, at the model
-code) is 2.3 to 3.5 % peak to peak at tt, 1.5 to 2.7 % at slow and 3.3 to
-4.0 % at fast over the three supplies. It is larger than the transistors'
-1.5 to 2.7 %, 0.8 to 2.1 % and 2.5 to 3.4 %, because the model's quadratic
+code, records of revision 1fab6be) is 2.3 to 3.5 % peak to peak at tt, 1.5
+to 2.7 % at slow and 3.3 to 4.0 % at fast over the three supplies. It is
+larger than the transistors' 1.4 to 2.6 %, 0.7 to 1.9 % and 2.2 to 3.3 %
+(trim bench, CI run of 8b0903b), because the model's quadratic
 temperature laws run through −40, 27 and 125 C only and read up to 0.8 %
 low at 125 C.
 
@@ -406,10 +410,12 @@ low at 125 C.
 
 PD is released by tick_ready when pd falls. The first OSC and CLK edge
 comes one ramp of CA from 0 V after release, with the bias starting during
-that ramp, and CLK_OK rises at the fifth rising edge. The wake bench
-releases the macro four times at each corner (after the reset, after a
-sleep entered during a trip, and after a short and a long sleep), each time
-from a parked macro. Its figures are given in this table.
+that ramp, and CLK_OK rises at the falling edge after the fifth rising
+edge. The wake bench releases the macro four times at each corner (after
+the reset, after a sleep entered during a trip, and after a short and a
+long sleep), each time from a parked macro, and then lays six short pulses
+over osc_pd. Its figures in the CI run of revision 8b0903b are given in
+this table.
 
 .. list-table::
    :header-rows: 1
@@ -420,37 +426,51 @@ from a parked macro. Its figures are given in this table.
      - fast
      - Limit
    * - First CLK edge after release (ns)
-     - 223.7 to 224.0
-     - 305.3 to 332.8
-     - 227.8 to 228.0
+     - 246.2 to 247.0
+     - 289.0 to 341.3
+     - 215.1 to 216.4
      - 500 or less
    * - CLK_OK after release (us)
-     - 2.172
-     - 2.643 to 2.687
-     - 1.858
+     - 2.480 to 2.481
+     - 2.936 to 3.003
+     - 2.133 to 2.134
      - 3.5 or less
    * - Period at CLK_OK against settled (%)
-     - 0.00006
-     - 0.00016
-     - 0.00009
+     - 0.00015
+     - 0.00023
+     - 0.00014
      - 2 or less
    * - Shortest CLK pulse, share of the period (%)
-     - 42.9
-     - 44.5
-     - 32.7
-     - 45 or more (project row, missed)
+     - 49.7
+     - 46.9
+     - 50.2
+     - 45 or more (project row)
+   * - Shortest OSC high phase after a short park, share of the period (%)
+     - 50.2
+     - 48.9
+     - 47.1
+     - 45 or more (project row)
    * - Excursion beyond the rails at release (mV)
-     - 116.6
-     - 116.0
-     - 107.6
+     - 116.3
+     - 116.7
+     - 104.2
      - 200 or less (project row)
 
-The first CLK pulse after a release is short, because Ir overshoots while
-the converter loop starts, so the second ramp (CB) is shorter than the
-settled one. The pulse is whole in logic terms, since it starts at the first
-rising edge and ends at a falling edge, but it is 65 % of a settled high
-phase at fast. Sizing the loop amplifier N2 meets the row only by taking P1
-out of saturation (design notes, note 9), so the row stays open.
+Without help, Ir overshoots while the converter loop starts from VB2 parked
+at VDD, so the first CB ramp, and with it the first CLK pulse, is short.
+The start-up block tick_start joins a replica of P3, fed by a copy of I0,
+to VB2 through a transmission gate for 110 to 130 ns after release, and
+N1 is opened at its drain in power-down so that VA is not pulled down at
+release (design notes, note 26). The block draws no current in sleep or
+after its window.
+
+The bench also lays pulses of 1, 3, 10 and 30 ns over osc_pd about 1 ns
+after a falling OSC edge, and of 3 and 30 ns about 120 ns after one, as the
+counter gives when pd falls just after its second falling edge. The macro
+then parks for the length of the pulse with OSC low, discharges the timing
+capacitor that was charging and starts again. The shortest OSC high phase
+that follows is the figure "after a short park" above. At fast it follows
+the 1 ns pulse, and the longer pulses give 50.2 %.
 
 .. image:: img/wake.png
    :alt: PD, osc_pd, OSC, CLK and CLK_OK after the long sleep at tt
@@ -460,9 +480,10 @@ out of saturation (design notes, note 9), so the row stays open.
 
 In power-down every DC path of the macro crosses a device held off. The
 counter's kit cells are on the same rail in a product, and leak more than
-the macro at the fast corner. The pd bench lets the counter park the macro
-after a reset with pd high, and averages each supply's current over the
-last 2 us of a 6 us transient. Its figures are given in this table.
+the macro at the fast corner. The pd bench releases reset with pd low,
+raises pd at 1 us once OSC runs, lets the counter park the macro, and
+averages each supply's current over the last 2 us of a 7 us transient. Its
+figures are given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -472,23 +493,26 @@ last 2 us of a 6 us transient. Its figures are given in this table.
      - Counter (nA)
      - Sum (nA)
    * - tt, 1.2 V, 27 C
-     - 1.56
-     - 3.02
-     - 4.58
+     - 1.63
+     - 4.48
+     - 6.12
    * - slow, 1.08 V, −40 C
-     - 0.18
-     - 0.19
-     - 0.37
+     - 0.20
+     - 0.26
+     - 0.46
    * - fast, 1.32 V, 125 C
-     - 52.4
-     - 585
-     - 638
+     - 58.7
+     - 908
+     - 967
 
-The specification's row (100 nA at fast) judges the macro alone. The
-counter was cut from 18 to 16 cells, with a Johnson count whose last state
-is CLK_OK, which took its leakage at fast from 671 to 585 nA in the sleep
-state (design notes, note 18). Its five flip-flops carry about 370 nA of
-that.
+The figures come from the CI run of revision 8b0903b. The specification's
+row (100 nA at fast) judges the macro alone. The macro's current at fast
+rose from 52.4 nA with the start-up block and N1's drain switch. The
+counter of this revision has 25 cells, against 16 in the first release,
+because it parks at every edge order with a clock gate, two latches and a
+sixth flip-flop, and its leakage at fast rose from 585 to 908 nA. A later
+release can power-gate the counter, with the park latch and the output
+clamps on the always-on rail.
 
 9. Noise and jitter
 ===================
@@ -517,48 +541,78 @@ estimate. Its figures are given in this table.
    * - tt
      - 1000
      - 256
-     - 72
+     - 71
      - 0.076
    * - slow
      - 1101
-     - 232
-     - 53
-     - 0.068
+     - 240
+     - 52
+     - 0.070
    * - fast
      - 0001
-     - 371
-     - 89
-     - 0.103
+     - 377
+     - 88
+     - 0.104
 
 The charge current's noise near the converter loop's crossover (1 to
 10 MHz) carries most of the ramp's share (design notes, note 20). The
-stretch row of 0.1 % is missed at fast by 3 %.
+stretch row of 0.1 % is missed at fast by 4 %. The figures come from the
+CI run of revision 8b0903b.
 
 10. Clock-ready counter
 =======================
 
-tick_ready (rtl/tick_ready.sv) passes pd through two flip-flops on OSC's
-falling edge. The first clears CLK_OK, the second stops CLK and raises
-osc_pd, so the last CLK pulse before sleep is whole. A 3-bit Johnson count
-on the rising edge steps through 000, 001, 011, 111, 110 and holds 100,
-which is CLK_OK. Every step changes one bit, so the decode cannot glitch.
-rst_n low clears the count and raises osc_pd, so the counter is defined
-after a supply ramp. pd masks both stop flip-flops where they act, so a pd
-pulse that ends at either clock edge gives osc_pd no glitch and cannot
-clear the count in part. A pd pulse that meets no falling OSC edge changes
-nothing.
+tick_ready (rtl/tick_ready.sv) samples pd on every falling OSC edge. A
+3-bit Johnson count of falling edges that found pd low steps through 000,
+001, 011, 111 and holds 110, and the flip-flop CLK_OK rises at the fifth
+such edge, which is the falling edge after the fifth rising edge. The
+count's clear is synchronous, so CLK_OK changes half a period away from
+the rising CLK edge on which chip logic samples it, and once per event.
+CLK leaves through the kit's integrated clock gate sg13g2_lgcp_1, whose
+enable is latched while OSC is low, so CLK starts and stops with whole
+pulses. The second falling edge that finds pd high stops CLK and sets the
+park latch (the kit's sg13g2_dlhrq_1), which drives osc_pd and is cleared
+only by pd low. Parked is the reset state. The reset's park request passes
+a latch that is open only while OSC is low, so it parks at once when OSC is
+already parked and waits for the falling edge when OSC runs. osc_pd
+therefore rises only while OSC is low, and releasing rst_n with pd high
+starts nothing.
+
+The chip must launch pd from a flip-flop on CLK's rising edge while CLK
+runs, so that pd changes half a period away from the falling edge that
+samples it. While CLK is stopped pd is asynchronous. A pd rise within the
+clock gate's window at the first rising edge after a wake-up passes that
+CLK pulse whole or not at all, and OSC is not affected, because the park
+waits for a falling edge. A pd fall just after the second falling edge
+gives osc_pd a pulse of any width, which the macro tolerates (section 7).
+rst_n is asynchronous. A reset asserted within the latch's window at a
+rising OSC edge may cut that OSC pulse to about 1 ns, which is harmless
+because the chip is in reset. A pd pulse that meets no falling OSC edge
+changes nothing.
 
 The self-checking testbench (benches/tick_ready_tb.sv) drives OSC from a
 behavioural oscillator whose period and first edge come from the model's
-parameter sets (python3 -m model.timing): each corner at its model code,
-and the untrimmed extremes at slow 0000 (751 ns) and fast 1111 (343 ns). It
-checks CLK gating, CLK_OK after four whole periods, whole last pulses at
-entry, pd pulses of 0.1 to 2.1 periods at four phases, pd falling at the
-clock edges of both stop flip-flops, and reset with pd high and low. The
-reset test (benches/tick_ready_reset_tb.sv) starts every flip-flop unknown
-and counts unknown outputs. Both run in Icarus on the RTL and on the
-kit-cell netlist. The flow bench runs the stock OpenROAD flow on
-sg13g2_stdcell. The results of the CI run are given in this table.
+parameter sets: each corner at its model code, and the untrimmed extremes
+at slow 0000 and fast 1111. A reference model of the pd samples at falling
+edges checks clk, clk_ok and osc_pd after every edge and every pd or rst_n
+change. The cases are CLK gating, CLK_OK after four whole periods, pd
+pulses at many widths and phases, pd at both clock edges, rst_n released
+under pd high, pd low glitches while asleep, and rst_n pulses of 1 ns and
+0.1 to 3.0 periods at nine phases. The reset test
+(benches/tick_ready_reset_tb.sv) starts every flip-flop unknown and counts
+unknown outputs. Both run in Icarus on the RTL and on the kit-cell netlist.
+
+The counter bench (tools/counter_bench.py) simulates the counter's kit
+cells alone, extracted from the kit's layouts, with OSC from a source with
+real edges at each corner's settled period. It sweeps pd's fall from 0 to
+1 ns after the first and the second falling OSC edge in steps under 50 ps,
+gives rst_n pulses of 2 ns, 20 ns and longer at six phases, and measures
+the shortest pulse of each output and the CLK_OK changes beyond one per
+event. Resets asserted within the latch's window at a rising edge are
+excused as stated above.
+
+The results of the logic and flow benches in the CI run of revision
+8b0903b are given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -566,7 +620,8 @@ sg13g2_stdcell. The results of the CI run are given in this table.
    * - Check
      - Result
      - Limit
-   * - self-checking testbench, failures over 10 runs
+   * - self-checking testbench, failures over 10 runs (RTL and kit-cell
+       netlist at five model timings)
      - 0
      - 0
    * - reset test, unknown outputs over 10 runs
@@ -576,24 +631,84 @@ sg13g2_stdcell. The results of the CI run are given in this table.
      - 0
      - 0
    * - worst setup slack, slow Liberty corner, 5 % derate
-     - 23.85 ns
+     - 9.525 ns
      - 0 or more
    * - worst hold slack, fast Liberty corner, 5 % derate
-     - 0.124 ns
+     - 0.164 ns
      - 0 or more
+   * - clock gating slack of the clock gate, setup at slow and hold at fast
+     - 124.26 ns and 0.229 ns
+     - 0 or more (project row)
    * - cells, area
-     - 16 cells, 346.6 um2
+     - 25 cells, 502.6 um2 (Yosys netlist of the transistor benches)
      -
 
-The clock is constrained at 250 ns, below the 413 ns of the untrimmed macro
-at its fastest crossing. pd and rst_n are false paths, because a rising pd
-is taken by the stop flip-flops on OSC's falling edge, and a falling pd and
-the release of rst_n find OSC parked low. CLK_OK is given 100 ns of output
-delay to the chip's logic. The slacks are read from the routed database
-with the one SPEF that the flow extracts, at each Liberty corner in turn, so
-the wires carry nominal RC at both corners. The gate of CLK at the output
-is not timed, because OpenSTA finds no clock gating check where the gated
-clock leaves through a port.
+The setup slack is set by the 10 ns bound on osc_pd. The counter bench's
+figures in the same run are given in this table, with 54 pd pulses and 19
+resets at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - shortest CLK pulse, share of the period (%)
+     - 50.00
+     - 49.99
+     - 50.00
+     - 45 or more
+   * - shortest CLK_OK pulse, share of the period (%)
+     - 75.01
+     - 75.02
+     - 75.01
+     - 45 or more
+   * - CLK_OK changes beyond one per event
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CLK_OK rises in reset or before the fifth rising edge
+     - 0
+     - 0
+     - 0
+     - 0
+   * - osc_pd rises while OSC is high, outside the reset exception
+     - 0
+     - 0
+     - 0
+     - 0
+   * - shortest osc_pd pulse, share of the period (%)
+     - 0.014
+     - 0 (runt)
+     - 0.004
+     - 45 or more (stretch, missed)
+   * - resets excused by the exception
+     - 3
+     - 0
+     - 3
+     -
+
+In ``signoff sim`` runs of the counter bench on the same netlist, the
+shortest osc_pd pulses came from pd falling 0.31 to 0.67 ns after the
+second falling edge, outside the integration constraint. The counter cannot
+bound them, so the stretch row is printed and the wake bench shows that the
+macro parks cleanly or stays whole for such pulses (section 7).
+
+The flow bench runs the stock OpenROAD flow on sg13g2_stdcell with the
+clock at 250 ns, below the 413 ns of the untrimmed macro at its fastest
+crossing. clk is a generated clock on the clock gate's output. pd and
+clk_ok are each given 40 % of the period against clk for the chip's clock
+tree, wiring and flip-flop. osc_pd must follow its launch within 10 ns.
+rst_n must reach every flip-flop and latch within 10 ns and has no hold
+check, because its release finds OSC parked. The slacks are read from the
+routed database with the one SPEF that the flow extracts, at each Liberty
+corner in turn, so the wires carry nominal RC at both corners. The clock
+gating check of the clock gate is reported by OpenSTA at both corners. The
+flow's own synthesis maps the reset latch to sg13g2_dllrq_1, so the routed
+netlist differs from the transistor benches' netlist in that one cell.
 
 .. image:: img/tick_ready_flow.png
    :alt: routed tick_ready from the OpenROAD flow
@@ -605,9 +720,12 @@ The macro is drawn in Magic by layout/tick_osc.tcl from the kit's device
 generators and measures 117.7 x 85.7 um (10,085 um2). CA and CB are eight
 13 x 13 um cap_cmim units in a common-centroid array with dummies, N4, N0
 and N7 share one row with dummies, as do the two PMOS mirror rows, and the
-rppd string is one serpentine with dummy ends. Pins are labelled on metal
-in the top cell. The counter is placed by the chip's flow, and routed on
-its own it holds 346.6 um2 of cells.
+rppd string is one serpentine with dummy ends. The start-up block stands
+beside the logic part on its rails, inside the same outline. Pins are
+labelled on metal in the top cell. The counter is placed by the chip's
+flow, and routed on its own it holds 543 um2 of cells after the flow's
+synthesis, 699 um2 with the clock tree and repair buffers (CI run of
+revision 8b0903b).
 
 .. image:: img/layout.png
    :alt: tick_osc layout
@@ -616,10 +734,8 @@ its own it holds 346.6 um2 of cells.
 ========================
 
 The whole ``signoff run`` of each configuration in signoff/ ran in
-``.ci/run`` on a clean clone of revision 1fab6be in 16 min 41 s on 8 cores.
-The same CI on revision a855d42, which changed only the plot script, its
-tests, one testbench task and documents, gave the same spec table in
-16 min 53 s. The verdicts are given in this table.
+``.ci/run`` on a clean clone of revision 8b0903b in 21 min 27 s on 8 cores,
+with an empty HOME. The verdicts are given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -628,17 +744,16 @@ tests, one testbench task and documents, gave the same spec table in
      - Verdict
      - Checks
    * - signoff/tick.toml (models)
-     - SIGNOFF OPEN
-     - 21 of 22 spec items met; the open item is listed below
+     - SIGNOFF PASS
+     - 29 of 29 spec items met on the extracted macro with extracted kit
+       cells, three planted faults caught
    * - signoff/tick_osc.toml (analog)
      - SIGNOFF PASS
-     - DRC clean, LVS match, freq_drawn 1.684 to 2.351 MHz, area goal,
-       planted fault
+     - DRC clean, LVS match (125 devices, 9 ports), freq_drawn 1.687 to
+       2.354 MHz, area goal, planted fault
 
 Four planted faults are caught in the same CI run, each a patch applied to
-a copy, as given in this table. The P7 slip also shows in the model bench,
-as mirror_b at 0.77 against mirror_a at 1.01 (``signoff sim`` of model at
-tt on a patched copy, outside CI).
+a copy, as given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -649,37 +764,27 @@ tt on a patched copy, outside CI).
    * - tests/faults/trim_bits_swapped.patch
      - gates of the trim switches S3 and S0 swapped, in the schematic and
        the layout
-     - freq_typ, 1.621 MHz
+     - freq_typ, 1.623 MHz
    * - tests/faults/mirror_p7_narrow.patch
      - mirror copy P7 drawn 3 um wide instead of 4 um, in the schematic and
        the layout
-     - freq_typ, 1.755 MHz
+     - freq_typ, 1.757 MHz
    * - tests/faults/layout_discharge_crossed.patch
      - DA and DB crossed between two layout parts
      - LVS of tick_osc
    * - tests/faults/clk_ok_one_period_early.patch
-     - CLK_OK decoded from state 110 as well, one period early
-     - logic_bench, 94 failures
+     - CLK_OK decoded from count 111 as well, one falling edge early
+     - logic_bench, 107 to 117 failures
 
-The rows still open are listed in signoff/pending with their reasons, as
-given in this table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Best figure
-     - Reason
-   * - wake_clk_pulse (project row)
-     - 32.7 % at fast (42.9 % at tt, 44.5 % at slow), against 45 %
-     - Ir overshoots at release. Four recorded attempts (design notes,
-       note 9) show that sizing N2 meets the row only by taking P1 out of
-       saturation, so it is out of reach without a start-up circuit.
-
-signoff notes that the wake bench's operating point at slow converged only
-through ngspice's transient fallback. That bench starts from 0 V on every
-supply, reset parks the macro before the first release, and the measure
-refuses any release that does not follow a park. The drawn macro's own run
-does not simulate mismatch and runs no antenna rules. The crossings of
-process, passives, supply and temperature are run outside CI
-(doc/crossings.rst), with the macro and counter of revision 885e9fc.
+signoff/pending is empty. Two stretch rows are printed as missed and gate
+nothing: the period jitter at fast (0.104 % against 0.1 %) and the
+shortest osc_pd pulse of the counter alone (section 10). signoff notes that
+the wake bench's operating point converged only through ngspice's transient
+fallback. That bench starts from 0 V on every supply, reset parks the macro
+before the first release, and the measure refuses any release that does
+not follow a park. The drawn macro's own run does not simulate mismatch
+and runs no antenna rules. The model records of sections 5 and 6 are of
+revision 1fab6be and were not made again. The crossings of process,
+passives, supply and temperature are run outside CI (doc/crossings.rst),
+with the macro and counter of revision 885e9fc, and were not run again on
+this revision.

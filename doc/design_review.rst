@@ -38,10 +38,9 @@ flow, and the datasheet.
        PDB footers, N0 an always-on twin.
      - wake bench (TA and TB discharged before release, PD during a trip),
        row wake_clk_pulse of 45 % or more
-     - partly met: no OSC edge in the first 100 ns and the first ramp on
-       CA at every corner, but the first CLK pulse is 42.9 % of the period
-       at tt, 44.5 % at slow and 32.7 % at fast, so wake_clk_pulse is
-       pending (design notes, note 9)
+     - met since the start-up block of section 4 (P1): first CLK pulse 49.7,
+       46.9 and 50.2 % of the period at tt, slow and fast (wake_clk_pulse), no
+       OSC edge in the first 100 ns and the first ramp on CA at every corner
    * - R2
      - A supply ramp with PD low leaves the counter anywhere, so CLK_OK can
        rise before any edge.
@@ -210,10 +209,132 @@ The fix of S1 adds one output to tick_ready, as given in this table.
      - Description
    * - osc_pd
      - out
-     - power-down of the macro, raised at the second falling OSC edge after
-       pd rises and cleared at once when pd falls
+     - power-down of the macro, raised in reset and at the second falling
+       OSC edge that finds pd high, and cleared only when pd falls
 
 The macro's PD pin is driven by osc_pd, so the last CLK pulse before
 power-down is whole. Reset raises osc_pd too, so the macro is parked during
 reset and its first edge after release comes a CA ramp later. At release the clear is asynchronous, because the
 first OSC edge comes a full CA ramp after osc_pd falls.
+
+4. Review of the drawn macro and of the second-release plan
+===========================================================
+
+The whole project at revision a483dc3 was reviewed again, with transistor
+runs of the extracted macro and the counter at edge orders that the benches
+did not try, and the plan of the second release was read against it. The
+findings acted on in this revision are listed below. Their figures come
+from the whole ``signoff run signoff/tick.toml`` in ``.ci/run`` on a clean
+clone of revision 8b0903b, on the extracted layout with the kit cells
+extracted from the kit's own layouts, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 18 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - Releasing rst_n with pd high, or a 1 ns pd low glitch while asleep,
+       cleared the only memory of sleep, so the macro started and two CLK
+       pulses left with pd high.
+     - high
+     - Parked is the reset state. The park latch, set by the reset and by
+       the second falling edge that finds pd high, is cleared only by pd
+       low.
+     - self-checking testbench cases with rst_n released under pd high and
+       pd low glitches while asleep, with corrected expectations; reset test
+     - fixed: logic_bench 0 failures and logic_reset 0 unknown outputs on the
+       RTL and the kit-cell netlist at five model timings; the planted fault
+       (CLK_OK one edge early) gives 107 to 117 failures (design notes, notes
+       22 and 23)
+   * - C2
+     - A 1 ns rst_n pulse in an OSC high phase cut CLK to a runt, and the
+       enable path of the AND gate on CLK was not timed.
+     - high
+     - CLK leaves through the kit's clock gate sg13g2_lgcp_1, and the
+       reset's park request passes a latch that is open only while OSC is
+       low. clk is a generated clock in the SDC.
+     - rst_n pulses of 1 ns and 0.1 to 3.0 periods at nine phases in the
+       self-checking testbench; counter bench; flow_gating row
+     - fixed: no CLK runt in the testbench; counter bench shortest CLK pulse
+       49.99 to 50.00 % of the period at three corners, with 0 to 3 resets
+       excused by the stated exception; clock gating slack 124.26 ns (setup,
+       slow) and 0.229 ns (hold, fast)
+   * - C3
+     - CLK_OK changed 0.13 ns after the CLK edge that samples it at fast,
+       and pd and rst_n had no bound at all.
+     - medium
+     - The count moves on OSC's falling edge with a synchronous clear, and
+       CLK_OK is a flip-flop output. clk_ok and pd are budgeted against
+       clk, osc_pd and rst_n have bounded delays, and rst_n has a written
+       reason for its missing hold check.
+     - flow_setup and flow_hold rows at slow and fast
+     - fixed: setup slack 9.525 ns at slow and hold slack 0.164 ns at fast with
+       clk_ok and pd against clk; CLK_OK changes on falling edges only in the
+       testbench
+   * - C4
+     - A pd fall 0.38 to 0.53 ns after an OSC fall gave CLK_OK a runt.
+     - medium
+     - as C3
+     - counter bench, pd falls swept 0 to 1 ns after the first and the
+       second falling edge in steps under 50 ps at three corners
+     - fixed: 0 CLK_OK changes beyond one per event and 0 early rises at three
+       corners; shortest CLK_OK pulse 75.0 % of the period
+   * - C5
+     - A short pulse on the macro's PD in an OSC high phase cut OSC to a
+       runt, and the counter could give osc_pd pulses of any width.
+     - medium
+     - osc_pd rises only while OSC is low (C2). The wake bench lays osc_pd
+       pulses of 1 to 30 ns in OSC low phases.
+     - project row wake_short_park (45 % or more), counter_osc_pd_in_high
+     - fixed: 0 osc_pd rises while OSC is high at three corners; after osc_pd
+       pulses of 1 to 30 ns the shortest OSC high phase is 50.2 % (tt), 48.9 %
+       (slow) and 47.1 % (fast), wake_short_park met (design notes, note 21 on
+       the bench)
+   * - C11
+     - freq_typ read "met on the schematic" although tick_osc is extracted,
+       because the kit cells were simulated from their SPICE netlists.
+     - low
+     - Every kit cell that a bench uses is a [[cell]] of
+       signoff/tick.toml with parasitics "c" and no schematic or layout of
+       the project's, so signoff extracts the kit's own layout.
+     - the CI table
+     - fixed: every row reads met, not on the schematic; freq_typ 2.013 MHz at
+       tt
+   * - P1
+     - Neither start-up candidate of the plan met its row: a replica that
+       parks VB2 draws about 12 uA in sleep, and a kick from PD cannot fit
+       both supply ends.
+     - high
+     - tick_start joins a P3 replica fed by a copy of I0 to VB2 for 110 to
+       130 ns after release and draws nothing in sleep. N1 is opened at its
+       drain in power-down, so VA is not pulled down at release.
+     - wake_clk_pulse at three corners, idd_pd, P1's headroom on the
+       schematic operating point
+     - fixed: wake_clk_pulse 49.7, 46.9 and 50.2 %, first edge 215 to 341 ns,
+       CLK_OK 2.13 to 3.00 us, idd_pd 58.7 nA at fast, loop margin 47.2 degrees
+       at fast; P1 keeps 0.23 V or more above its saturation voltage on the
+       schematic operating point (design notes, note 26)
+   * - P5
+     - A pd fall 0 to 0.3 ns after stop1's edge made the count's clear a
+       runt, and a reset just before a rising OSC edge parked the macro as
+       OSC rose.
+     - medium
+     - The chip launches pd from a flip-flop on CLK's rising edge (an
+       integration constraint in the datasheet), the clear is synchronous,
+       and the reset exception is stated.
+     - counter bench at three corners, row counter_clk_ok_early
+     - fixed: pd falls swept 0 to 1 ns after the first and the second falling
+       edge give no CLK_OK runt, no extra change and no early rise at three
+       corners; the constraint and the reset exception are in the datasheet,
+       section 10
+
+C6 to C10 (the layout's comparator wires, the coupling of CA and CB, and
+the model's toggle loss, delay law and test fixture) and P2 to P4 (the
+dither DAC, the spread numbers and the re-centring of the string) are not
+acted on in this revision.

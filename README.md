@@ -100,55 +100,62 @@ resistor body before any check reads the GDS.
 The datasheet, doc/datasheet.rst, gives the macro's and the counter's
 figures by corner, the trim table, wake-up timing, power-down current,
 jitter and layout. The table below is spec/table.md of the whole `signoff
-run signoff/tick.toml` in `.ci/run` on a clean clone of revision 1fab6be.
-In every row tick_osc is the extracted layout (Magic, capacitance only).
-signoff writes "on the schematic" where a run also holds kit cells from
-their SPICE netlists: the OSC load of the osc bench, the PD inverters and
-the counter of the wake and pd benches. "Worst" is the figure nearest its
-limit over the corners and samples. The rows of the logic and the flow run
-once, and signoff files them under tt.
+run signoff/tick.toml` in `.ci/run` on a clean clone of revision 8b0903b.
+In every row tick_osc is the extracted layout (Magic, capacitance only),
+and every kit cell that a bench uses is extracted from the kit's own
+layout. "Worst" is the figure nearest its limit over the corners and
+samples. The rows of the logic and the flow run once, and signoff files
+them under tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency at 1.2 V and 27 C, untrimmed at mid-code | at least 1.94, at most 2.06 | 2.0118 | MHz | tt | 2.0118 | 2.0118 | met on the schematic |
-| Whole circuit oscillates untrimmed, inside the trim's reach | at least 1.5, at most 2.7 | 1.684 | MHz | slow | 1.684 | 2.3508 | met on the schematic |
-| Frequency over supply and temperature, one trim code per process corner | at least 1.8, at most 2.2 | 1.9064 | MHz | slow | 1.9064 | 2.0516 | met |
-| Peak-to-peak drift from -40 to 125 C at each supply, code fixed, share of 27 C value | at most 5 | 3.4012 | % | fast | 0.7967 | 3.4012 | met |
-| Every mismatch sample oscillates at 1.08 V, slow corner, both temperature ends | at least 1 | 1 |  | slow temp=-40 vdd=1.08 sample 1 | 1 | 1 | met on the schematic |
-| Frequency sigma over mismatch at 1.08 V, slow corner, both temperature ends | at most 0.02 | 0.0089354 |  | slow temp=-40 vdd=1.08, sigma/mean of 30 samples | 0.0077423 | 0.0089354 | met on the schematic |
-| First CLK edge after release of power-down | at most 500 | 332.75 | ns | slow | 223.68 | 332.75 | met on the schematic |
-| CLK_OK after release of power-down | at most 3.5 | 2.6865 | us | slow | 1.8575 | 2.6865 | met on the schematic |
-| Period at CLK_OK against the settled period | at most 2 | 0.00016333 | % | slow | 4.0536e-05 | 0.00016333 | met on the schematic |
-| Active supply current of the macro | at most 40 | 23.196 | uA | tt | 23.196 | 23.196 | met on the schematic |
-| Power-down current of the macro at 125 C, fast, 1.32 V | at most 100 | 52.419 | nA | fast | 52.419 | 52.419 | met on the schematic |
-| Phase margin of the Vref-to-current loop | at least 45 | 47.91 | deg | fast | 47.91 | 78.71 | met |
-| Model frequency against transistors at the same trim code | at most 1 | 0.48358 | % | fast | 0.14919 | 0.48358 | met |
-| Duty cycle of OSC | at least 45, at most 55 | 50.236 | % | fast | 50.177 | 50.236 | met on the schematic (stretch) |
-| Period jitter, rms, estimated from .noise | at most 0.1 | 0.10255 | % | fast | 0.068149 | 0.10255 | missed (stretch) |
+| Frequency at 1.2 V and 27 C, untrimmed at mid-code | at least 1.94, at most 2.06 | 2.0133 | MHz | tt | 2.0133 | 2.0133 | met |
+| Whole circuit oscillates untrimmed, inside the trim's reach | at least 1.5, at most 2.7 | 1.6872 | MHz | slow | 1.6872 | 2.3538 | met |
+| Frequency over supply and temperature, one trim code per process corner | at least 1.8, at most 2.2 | 1.9076 | MHz | slow | 1.9076 | 2.0538 | met |
+| Peak-to-peak drift from -40 to 125 C at each supply, code fixed, share of 27 C value | at most 5 | 3.254 | % | fast | 0.7328 | 3.254 | met |
+| Every mismatch sample oscillates at 1.08 V, slow corner, both temperature ends | at least 1 | 1 |  | slow temp=-40 vdd=1.08 sample 1 | 1 | 1 | met |
+| Frequency sigma over mismatch at 1.08 V, slow corner, both temperature ends | at most 0.02 | 0.0086146 |  | slow temp=-40 vdd=1.08, sigma/mean of 30 samples | 0.007212 | 0.0086146 | met |
+| First CLK edge after release of power-down | at most 500 | 341.33 | ns | slow | 215.13 | 341.33 | met |
+| CLK_OK after release of power-down | at most 3.5 | 3.0026 | us | slow | 2.1326 | 3.0026 | met |
+| Period at CLK_OK against the settled period | at most 2 | 0.00022628 | % | slow | 2.298e-05 | 0.00022628 | met |
+| Active supply current of the macro | at most 40 | 23.181 | uA | tt | 23.181 | 23.181 | met |
+| Power-down current of the macro at 125 C, fast, 1.32 V | at most 100 | 58.668 | nA | fast | 58.668 | 58.668 | met |
+| Phase margin of the Vref-to-current loop | at least 45 | 47.22 | deg | fast | 47.22 | 77.3 | met |
+| Model frequency against transistors at the same trim code | at most 1 | 0.64923 | % | fast | 0.22698 | 0.64923 | met |
+| Duty cycle of OSC | at least 45, at most 55 | 50.234 | % | fast | 50.189 | 50.234 | met (stretch) |
+| Period jitter, rms, estimated from .noise | at most 0.1 | 0.10396 | % | fast | 0.070296 | 0.10396 | missed (stretch) |
 | Failures in the self-checking bench of the clock-ready counter | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after power-down in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the counter after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the counter at the slow corner, 5% derate | at least 0 | 23.85 | ns | tt | 23.85 | 23.85 | met |
-| Worst hold slack of the counter at the fast corner, 5% derate | at least 0 | 0.1236 | ns | tt | 0.1236 | 0.1236 | met |
-| Shortest CLK pulse over every wake-up and sleep entry, share of the period | at least 45 | 32.664 | % | fast | 32.664 | 44.48 | missed on the schematic |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after each release | at most 200 | 116.64 | mV | tt | 102.75 | 116.64 | met on the schematic |
-| Park of the macro by its counter after reset with pd high, ahead of the 2 us idle window | at most 2 | 1.4502 | us | slow | 1.0941 | 1.4502 | met on the schematic |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation | at most 200 | 40.797 | mV | slow | 25.692 | 40.797 | met on the schematic |
+| Worst setup slack of the counter at the slow corner, 5% derate | at least 0 | 9.525 | ns | tt | 9.525 | 9.525 | met |
+| Worst hold slack of the counter at the fast corner, 5% derate | at least 0 | 0.1637 | ns | tt | 0.1637 | 0.1637 | met |
+| Shortest CLK pulse over every wake-up and sleep entry, share of the period | at least 45 | 46.885 | % | slow | 46.885 | 50.229 | met |
+| Shortest OSC high phase after an osc_pd pulse of 1 to 30 ns in an OSC low phase, share of the period | at least 45 | 47.055 | % | fast | 47.055 | 50.233 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after each release | at most 200 | 116.7 | mV | slow | 45.106 | 116.7 | met |
+| Worst clock gating slack of the counter's clock gate, setup at slow and hold at fast, 5% derate | at least 0 | 0.2293 | ns | tt | 0.2293 | 0.2293 | met |
+| Park of the macro by its counter after pd rises, ahead of the 2 us idle window | at most 2 | 1.0528 | us | slow | 0.57725 | 1.0528 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation | at most 200 | 41.27 | mV | slow | 25.72 | 41.27 | met |
+| Shortest CLK pulse of the counter alone over swept pd falls, resets at every OSC phase and sleeps, share of the period | at least 45 | 49.995 | % | slow | 49.995 | 49.998 | met |
+| Shortest CLK_OK pulse of the counter alone over the same cases, share of the period | at least 45 | 75.008 | % | fast | 75.008 | 75.017 | met |
+| CLK_OK changes beyond one fall and one rise per pd pulse or reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| CLK_OK rises in reset or before the fifth rising OSC edge after a release | at most 0 | 0 |  | tt | 0 | 0 | met |
+| osc_pd rises while OSC is high, outside the reset window at a rising OSC edge | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Shortest osc_pd pulse, share of the period; a pd fall just after the second falling OSC edge or a short reset gives osc_pd a pulse of any width, which the macro must tolerate, so the counter cannot bound it | at least 45 | 0 | % | slow | 0 | 0.014299 | missed (stretch) |
 
 The drawn macro's own run, `signoff run signoff/tick_osc.toml` in the same
-CI run, passed DRC (no violation in the kit's deck), LVS (109 devices and
-9 ports match), freq_drawn (1.684 to 2.351 MHz over the three corners,
+CI run, passed DRC (no violation in the kit's deck), LVS (125 devices and
+9 ports match), freq_drawn (1.687 to 2.354 MHz over the three corners,
 extracted), the area goal (10,085 um2 against 12,000) and its planted
 fault. The three planted faults of tick.toml were caught (freq_typ at
-1.621 and 1.755 MHz, logic_bench with 94 failures).
+1.623 and 1.757 MHz, logic_bench with 107 to 117 failures).
 
-The one row not met, the shortest CLK pulse, is the project's own and
-stands in signoff/pending with its reason (doc/design_notes.rst, note 9).
-The jitter row is a stretch row and is missed at fast by 3 %. In that CI
-run the spec check of tick.toml took 896 s and the whole of `.ci/run`
-16 min 41 s on 8 cores. The same CI on revision a855d42 (plot script, its
-tests, one testbench task and documents changed) gave the same table in
-16 min 53 s.
+Both configurations gave SIGNOFF PASS and signoff/pending is empty. Two
+stretch rows are printed as missed and gate nothing: the jitter estimate
+at fast, by 4 %, and the shortest osc_pd pulse of the counter alone, which
+the counter cannot bound when pd falls just after its second falling edge
+and which the macro tolerates (wake_short_park). In that CI run the spec
+check of tick.toml took 1203 s and the whole of `.ci/run` 21 min 27 s on
+8 cores.
 
 ## 4 Use
 
