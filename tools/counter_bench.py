@@ -324,11 +324,7 @@ def counter_cells(text):
     if tuple(ports) != COUNTER_PORTS:
         raise CounterError(f"{COUNTER_NAME} ports are {' '.join(ports)}, "
                            f"expected {' '.join(COUNTER_PORTS)}")
-    used = set()
-    for line in text.splitlines():
-        words = [word for word in line.split() if "=" not in word]
-        if len(words) > 2 and words[0][0] in "xX":
-            used.add(words[-1].lower())
+    used = trim.instantiated(text)
     if not used:
         raise CounterError(f"{COUNTER_NAME} instantiates no cell")
     return used

@@ -121,6 +121,22 @@ def corner_libraries(text, label):
     return libraries
 
 
+def path_slacks(lines, what):
+    # each path's slack line, its sign checked against MET or VIOLATED
+    slacks = []
+    for m in map(PATH_SLACK.match, lines):
+        if not m:
+            continue
+        try:
+            slack = float(m.group(1))
+        except ValueError:
+            raise FlowError(f"{what} {m.group(1)} is not a number") from None
+        if not math.isfinite(slack) or (slack < 0) != (m.group(2) == "VIOLATED"):
+            raise FlowError(f"{what} {m.group(1)} marked {m.group(2)}")
+        slacks.append(slack)
+    return slacks
+
+
 def worst_slack(text, check, label):
     refuse_tool_errors(text, label)
     path_types = [m.group(1) for m in map(PATH_TYPE.match, text.splitlines()) if m]
@@ -128,18 +144,7 @@ def worst_slack(text, check, label):
     if wrong:
         raise FlowError(f"{label}: paths of type {', '.join(wrong)} in a {check} report")
 
-    slacks = []
-    for line in text.splitlines():
-        m = PATH_SLACK.match(line)
-        if not m:
-            continue
-        try:
-            slack = float(m.group(1))
-        except ValueError:
-            raise FlowError(f"{label}: slack {m.group(1)} is not a number") from None
-        if not math.isfinite(slack) or (slack < 0) != (m.group(2) == "VIOLATED"):
-            raise FlowError(f"{label}: slack {m.group(1)} marked {m.group(2)}")
-        slacks.append(slack)
+    slacks = path_slacks(text.splitlines(), f"{label}: slack")
     if not slacks or len(slacks) != len(path_types):
         raise FlowError(f"{label}: {len(slacks)} path slacks for {len(path_types)} paths")
 
@@ -179,17 +184,7 @@ def gating_slack(text, check, label):
                                 f"of {GATE_INSTANCE}")
             endpoints.append(m.group(1))
     path_types = [m.group(1) for m in map(PATH_TYPE.match, section) if m]
-    slacks = []
-    for m in map(PATH_SLACK.match, section):
-        if not m:
-            continue
-        try:
-            slack = float(m.group(1))
-        except ValueError:
-            raise FlowError(f"{label}: gating slack {m.group(1)} is not a number") from None
-        if not math.isfinite(slack) or (slack < 0) != (m.group(2) == "VIOLATED"):
-            raise FlowError(f"{label}: gating slack {m.group(1)} marked {m.group(2)}")
-        slacks.append(slack)
+    slacks = path_slacks(section, f"{label}: gating slack")
     if not endpoints or not (len(endpoints) == len(path_types) == len(slacks)):
         raise FlowError(f"{label}: {len(slacks)} gating slacks for {len(endpoints)} endpoints "
                         f"and {len(path_types)} paths")

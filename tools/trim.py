@@ -112,15 +112,21 @@ def subckt_names(text):
             for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
 
 
+def instantiated(text):
+    """Subcircuit names of the X instances in a netlist text."""
+    used = set()
+    for line in text.splitlines():
+        words = [w for w in line.split() if "=" not in w]
+        if len(words) > 2 and words[0][0] in "xX":
+            used.add(words[-1].lower())
+    return used
+
+
 def kit_cells(instance_texts, netlist_text, kit_text):
     # The listed netlist holds only the macro, so the kit's logic cells that
     # the fixture instantiates are copied from the kit library.
-    used = set()
-    for text in instance_texts:
-        for line in text.splitlines():
-            words = [w for w in line.split() if "=" not in w]
-            if len(words) > 2 and words[0][0] in "xX" and words[-1].lower().startswith("sg13g2_"):
-                used.add(words[-1].lower())
+    used = {name for text in instance_texts for name in instantiated(text)
+            if name.startswith("sg13g2_")}
     wanted = used - subckt_names(netlist_text)
 
     blocks = {}

@@ -264,10 +264,14 @@ def sleep_note(data, level, release):
 # Shortest CLK pulse
 # ----------------------------------------------------------------------------
 
+def supplied(data, level):
+    # index of the first sample with the supply up
+    return int(np.nonzero(data["v(vdd)"] >= SUPPLY_UP * 2 * level)[0][0])
+
+
 def min_pulse_pct(data, level, settled, stop=math.inf):
     # CLK follows the rising supply before it is up; that is no runt.
-    supplied = np.nonzero(data["v(vdd)"] >= SUPPLY_UP * 2 * level)[0][0]
-    kept = slice(supplied, int(np.searchsorted(data["time"], stop)))
+    kept = slice(supplied(data, level), int(np.searchsorted(data["time"], stop)))
     time = data["time"][kept]
     clk = data["v(clk)"][kept]
     widths = [width for _start, width in high_pulses(time, clk, level)]
@@ -286,9 +290,9 @@ def short_parks(data, level):
     # once the supply is up
     time = data["time"]
     osc_pd = data["v(osc_pd)"]
-    supplied = time[np.nonzero(data["v(vdd)"] >= SUPPLY_UP * 2 * level)[0][0]]
+    up = time[supplied(data, level)]
     return [(start, width) for start, width in high_pulses(time, data["v(pdm)"], level)
-            if start > supplied and np.interp(start, time, osc_pd) < level]
+            if start > up and np.interp(start, time, osc_pd) < level]
 
 
 def short_park_figures(data, level, settled, start, stop):
