@@ -20,13 +20,13 @@
 # one bar.
 #
 # The gates run left to right as GDA, GQ, GQB, GDB, GO1, GO2 and the PD
-# buffer, with the power-down switches after them. XVAP and XHP stand over
-# XVAN and XHN, so that VA, ND and VREF each run as one vertical.
+# buffer, with the power-down switches after them. XIS stands under XUTB,
+# both on PDB, and feeds XTP's source over track 4 beyond the end of TB.
 #
 # The VREF pass gate is 8 um long, so XTP and XTN share a wide column of
-# their own at the right end, VREF on the left and VREFI on the right. Their
-# PD and PDB risers overlap in height and stand 1.8 um either side of the
-# centre. Column 14 stays empty because VREFI crosses it to reach its track:
+# their own at the right end, VREFP and VREF on the left and VREFI on the
+# right. Their PD and PDB risers overlap in height and stand 1.8 um either
+# side of the centre. Column 14 stays empty because VREFI crosses it to reach its track:
 # TA holds that track above the VREFI pin.
 proc logic_columns {} {
     return {
@@ -45,24 +45,24 @@ proc logic_columns {} {
         {{pd_bp   1    0.3  VDD   PDB   PD}  {pd_bn   0.5 0.13 VSS   PDB   PD}}
         {{pd_uta  0.42 0.3  VDD   TA    PDB} {pd_rn   0.3 0.13 VSS   VREFI PD}}
         {{} {}}
-        {{pd_vap  0.42 0.13 VREF  VA    PDB} {pd_van  0.3 0.13 VREF  VA    PD}}
-        {{pd_hp   0.42 0.13 VREF  ND    PDB} {pd_hn   0.3 0.13 VREF  ND    PD}}
-        {{pd_utb  0.42 0.3  TB    VDD   PDB} {}}
+        {{}                                  {pd_van  0.3 0.13 VREF  VA    PD}}
+        {{}                                  {pd_hn   0.3 0.13 VREF  ND    PD}}
+        {{pd_utb  0.42 0.3  TB    VDD   PDB} {pd_is   0.5 0.13 VREF  VREFP PDB}}
         {{pd_ub1  0.42 0.3  VDD   VB1   PDB} {}}
         {{pd_ub2  0.42 0.3  VDD   VB2   PDB} {}}
-        {{pd_tp   0.3  8    VREF  VREFI PD -1.8} {pd_tn 0.3 8    VREF  VREFI PDB 1.8}}
+        {{pd_tp   0.3  8    VREFP VREFI PD -1.8} {pd_tn 0.3 8    VREF  VREFI PDB 1.8}}
     }
 }
 
-# Columns 13, 15 and 16 hold a PDB-gated PMOS over a PD-gated NMOS. Their
-# gate risers share one x, so the PDB track must lie above the PD track.
+# Column 13 holds a PDB-gated PMOS over a PD-gated NMOS. Their gate risers
+# share one x, so the PDB track must lie above the PD track.
 # TA and VREFI share track 3: TA ends at column 13 and VREFI starts at 14.
 proc logic_tracks {} {
     return {
         DA 1  Q 1  OSC 1  VREF 1
         QB 2  DB 2  QN 2  PD 2
         TA 3  VREFI 3
-        TB 4
+        TB 4  VREFP 4
         PDB 5
     }
 }
