@@ -11,16 +11,17 @@ module tick_ready_tb;
   // Timing
   // --------------------------------------------------------------------------
 
-  localparam realtime PARK_DELAY  = 2.0;
-  localparam realtime SETTLE      = 0.001;
-  localparam realtime NEAR        = 0.01;
-  localparam realtime TOLERANCE   = 0.0005;
-  localparam realtime RESET_HOLD  = 1_000.0;
-  localparam realtime SLEEP       = 3_000.0;
-  localparam realtime TIME_LIMIT  = 20_000_000.0;
-  localparam int      READY_EDGE  = 5;
-  localparam int      STOP_EDGE   = 2;
-  localparam int      RUN_PERIODS = 8;
+  localparam realtime PARK_DELAY   = 2.0;
+  localparam realtime SETTLE       = 0.001;
+  localparam realtime NEAR         = 0.01;
+  localparam realtime TOLERANCE    = 0.0005;
+  localparam realtime RESET_HOLD   = 1_000.0;
+  localparam realtime SLEEP        = 3_000.0;
+  localparam realtime TIME_LIMIT   = 20_000_000.0;
+  localparam int      READY_EDGE   = 5;
+  localparam int      STOP_EDGE    = 2;
+  localparam int      RUN_PERIODS  = 8;
+  localparam int      FORCED_EDGES = 6;
 
   realtime period_ns;
   realtime first_edge_ns;
@@ -188,6 +189,7 @@ module tick_ready_tb;
   bit parked      = 1'b1;
   bit enabled     = 1'b0;
   bit reset_cut   = 1'b0;
+  bit forcing     = 1'b0;
 
   function automatic bit expected_ok();
     return low_falls >= READY_EDGE;
@@ -219,9 +221,10 @@ module tick_ready_tb;
     update_park();
     #(SETTLE);
     if (running && !reset_cut) begin
-      check(clk_ok === expected_ok(),
-            $sformatf("clk_ok is %b after falling edge %0d, expected %b (%0d edges with pd low)",
-                      clk_ok, osc_falls, expected_ok(), low_falls));
+      if (!forcing)
+        check(clk_ok === expected_ok(),
+              $sformatf("clk_ok is %b after falling edge %0d, expected %b (%0d edges with pd low)",
+                        clk_ok, osc_falls, expected_ok(), low_falls));
       check(osc_pd === parked,
             $sformatf("osc_pd is %b after falling edge %0d, expected %b (%0d edges with pd high)",
                       osc_pd, osc_falls, parked, high_falls));
@@ -651,6 +654,88 @@ module tick_ready_tb;
   endtask
 
   // --------------------------------------------------------------------------
+  // Forced count states
+  // --------------------------------------------------------------------------
+
+  // The count is set to a state of choice at one falling edge. The netlist
+  // run forces the D pin of each count flop from the high phase before that
+  // edge to just after it, so the kit's flop models take the state on their
+  // own clock edge. The RTL run deposits the state just after the edge.
+  // clk_ok takes that edge from the count's real state in both runs.
+  // Icarus evaluates a forced expression only once, so each pin is forced
+  // to a constant.
+  task automatic set_count(input logic [2:0] state);
+    @(posedge osc);
+    #(half_ns / 2.0);
+`ifdef COUNT_FLOP_0
+    if (state[0]) force `COUNT_FLOP_0.D = 1'b1; else force `COUNT_FLOP_0.D = 1'b0;
+    if (state[1]) force `COUNT_FLOP_1.D = 1'b1; else force `COUNT_FLOP_1.D = 1'b0;
+    if (state[2]) force `COUNT_FLOP_2.D = 1'b1; else force `COUNT_FLOP_2.D = 1'b0;
+    @(negedge osc);
+    #(SETTLE / 2.0);
+    release `COUNT_FLOP_0.D;
+    release `COUNT_FLOP_1.D;
+    release `COUNT_FLOP_2.D;
+`else
+    @(negedge osc);
+    #(SETTLE / 2.0);
+    dut.ready_count = state;
+`endif
+  endtask
+
+  // From a recount, the state is forced at the second falling edge after a
+  // pd pulse that met one falling edge. From the ready state CLK_OK is
+  // high. Either way CLK_OK must be high within FORCED_EDGES falling edges
+  // and stay high, with at most one fall and one rise on the way.
+  task automatic force_count(input logic [2:0] state, input bit ready);
+    int    ok_rises;
+    int    ok_falls;
+    int    high_at;
+    string origin;
+
+    origin   = "a recount";
+    if (ready)
+      origin = "ready";
+    scenario = $sformatf("force_count %03b from %s", state, origin);
+
+    if (ready) begin
+      check(clk_ok === 1'b1, "clk_ok is high before the count is forced");
+    end else begin
+      raise_pd_at(0.3);
+      @(negedge osc);
+      #(half_ns / 2.0);
+      drive_pd(1'b0);
+      @(negedge osc);
+      #(SETTLE);
+      check(clk_ok === 1'b0, "clk_ok is low in the recount before the count is forced");
+    end
+
+    forcing  = 1'b1;
+    ok_rises = clk_ok_rises;
+    ok_falls = clk_ok_falls;
+    high_at  = 0;
+    set_count(state);
+    for (int edge_index = 1; edge_index <= FORCED_EDGES; edge_index++) begin
+      @(negedge osc);
+      #(SETTLE);
+      if (clk_ok === 1'b1 && high_at == 0)
+        high_at = edge_index;
+    end
+    forcing = 1'b0;
+
+    check(clk_ok === 1'b1,
+          $sformatf("clk_ok is %b %0d falling edges after the count was forced to %03b",
+                    clk_ok, FORCED_EDGES, state));
+    check(clk_ok_rises - ok_rises <= 1 && clk_ok_falls - ok_falls <= 1,
+          $sformatf("clk_ok rose %0d and fell %0d times after the count was forced to %03b",
+                    clk_ok_rises - ok_rises, clk_ok_falls - ok_falls, state));
+    if (high_at > 0)
+      $display("tick_ready_tb: count forced to %03b from %s, clk_ok high at falling edge %0d",
+               state, origin, high_at);
+    expect_ready($sformatf("the count was forced to %03b", state));
+  endtask
+
+  // --------------------------------------------------------------------------
   // Sequence
   // --------------------------------------------------------------------------
 
@@ -686,6 +771,11 @@ module tick_ready_tb;
     if ($test$plusargs("netlist")) begin
       last_order = PD_FIRST - 1;
       $display("tick_ready_tb: netlist run, pd in the time step of an edge is left to the RTL run");
+`ifndef COUNT_FLOP_0
+      failures++;
+      $display("FAIL: a netlist run needs the count flops as COUNT_FLOP_0 to COUNT_FLOP_2");
+      finish();
+`endif
     end
 
     // Reset from unknown levels, late enough that no process misses the edge
@@ -752,6 +842,12 @@ module tick_ready_tb;
     reset_while("in a high phase", 0.25, 1'b1);
     reset_while("asleep", 0.0, 1'b0);
     reset_while("asleep", 0.0, 1'b1);
+
+    // Every count state, from a recount and from the ready state
+    for (int state = 0; state < 8; state++) begin
+      force_count(state[2:0], 1'b0);
+      force_count(state[2:0], 1'b1);
+    end
 
     finish();
   end

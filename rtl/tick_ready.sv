@@ -34,8 +34,15 @@ module tick_ready (
   // release finds osc parked, or, after a pulse that met no low phase of
   // osc, leaves each flop either cleared or one step on, and both end alike.
 
-  // Johnson count of falling edges that found pd low: 000, 001, 011, 111,
-  // then held at 110. The fifth such edge sets clk_ok.
+  // Count of falling edges that found pd low: 000, 001, 011, 111, 110.
+  // The fifth such edge sets clk_ok and parks the count at 000, where it
+  // stays while clk_ok holds itself. A pd rise at a falling edge, outside
+  // the integration constraint, may reach some of these flops and not
+  // others. The count is 000 either way, so only clk_ok decides: low gives
+  // a whole recount and high leaves the outputs alone. The states outside
+  // the sequence, reached that way or by an upset, rejoin it at the next
+  // edge that finds pd low, and none goes to 000, which run reads as an
+  // edge with pd high.
   always_ff @(negedge osc or negedge rst_n) begin
     if (!rst_n) begin
       ready_count <= 3'b000;
@@ -43,21 +50,31 @@ module tick_ready (
     end else if (pd) begin
       ready_count <= 3'b000;
       clk_ok      <= 1'b0;
+    end else if (clk_ok) begin
+      ready_count <= 3'b000;
     end else begin
-      if (ready_count != 3'b110)
-        ready_count <= {ready_count[1:0], ~ready_count[2]};
+      case (ready_count)
+        3'b000:  ready_count <= 3'b001;
+        3'b001:  ready_count <= 3'b011;
+        3'b011:  ready_count <= 3'b111;
+        3'b111:  ready_count <= 3'b110;
+        3'b110:  ready_count <= 3'b000;
+        3'b101:  ready_count <= 3'b011;
+        default: ready_count <= 3'b001;
+      endcase
       clk_ok <= (ready_count == 3'b110);
     end
   end
 
   // run is cleared by reset and by a falling edge that finds pd high when
   // the one before did too. pd low alone does not set it, so clk stays
-  // gated when pd returns high before osc has run.
+  // gated when pd returns high before osc has run. Every edge that finds
+  // pd low leaves the count or clk_ok set.
   always_ff @(negedge osc or negedge rst_n) begin
     if (!rst_n)
       run <= 1'b0;
     else
-      run <= !pd || ready_count != 3'b000;
+      run <= !pd || ready_count != 3'b000 || clk_ok;
   end
 
   // held is set by a falling edge that finds pd high and cleared at once

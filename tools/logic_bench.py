@@ -35,6 +35,12 @@ PARAMETER_SETS = ROOT / "doc" / "records"
 CORNERS        = ("tt", "slow", "fast")
 EXTREMES       = (("slow", 0), ("fast", 15))
 
+COUNT_NET     = "ready_count"
+COUNT_BITS    = 3
+COUNT_DEFINE  = "COUNT_FLOP_{bit}"
+INSTANCE      = re.compile(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*?)\);", re.MULTILINE | re.DOTALL)
+PIN           = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
+
 BENCH_SUMMARY = re.compile(r"^tick_ready_tb: (\d+) checks, (\d+) failures$")
 RESET_SUMMARY = re.compile(r"^tick_ready_reset_tb: (\d+) cases, (\d+) samples, (\d+) unknown outputs$")
 BENCH_FAIL    = re.compile(r"^FAIL at ")
@@ -118,6 +124,39 @@ def read_reset(text, label):
 
 
 # ----------------------------------------------------------------------------
+# Count flops of the netlist
+# ----------------------------------------------------------------------------
+
+def count_flops(text):
+    """Instance of the kit flop that drives each bit of the ready count."""
+    drivers = {}
+    for cell, name, pins in INSTANCE.findall(text):
+        connections = dict(PIN.findall(pins))
+        for bit in range(COUNT_BITS):
+            if connections.get("Q") == f"{COUNT_NET}[{bit}]":
+                drivers.setdefault(bit, []).append((cell, name, connections))
+
+    flops = []
+    for bit in range(COUNT_BITS):
+        found = drivers.get(bit, [])
+        if len(found) != 1:
+            raise LogicError(f"netlist: {len(found)} cells drive {COUNT_NET}[{bit}] from Q, "
+                             f"expected one flop")
+        cell, name, connections = found[0]
+        if "D" not in connections or "CLK" not in connections:
+            raise LogicError(f"netlist: {name} ({cell}) drives {COUNT_NET}[{bit}] "
+                             f"but has no D and CLK")
+        if not re.fullmatch(r"[A-Za-z_][\w$]*", name):
+            raise LogicError(f"netlist: flop name {name} of {COUNT_NET}[{bit}] is escaped")
+        flops.append(name)
+    return flops
+
+
+def count_defines(flops):
+    return [f"-D{COUNT_DEFINE.format(bit=bit)}=dut.{name}" for bit, name in enumerate(flops)]
+
+
+# ----------------------------------------------------------------------------
 # Kit cell models
 # ----------------------------------------------------------------------------
 
@@ -190,9 +229,10 @@ class Runner:
             raise LogicError(f"yosys wrote no {netlist}")
         return netlist
 
-    def compile(self, name, sources):
+    def compile(self, name, sources, defines=()):
         image = self.work / f"{name}.vvp"
-        self.command([self.tools["iverilog"], "-g2012", "-o", str(image), *map(str, sources)],
+        self.command([self.tools["iverilog"], "-g2012", *defines, "-o", str(image),
+                      *map(str, sources)],
                      f"iverilog {name}", f"{name}.compile.log")
         return image
 
@@ -211,13 +251,16 @@ def run(environ, work):
     cells = cell_models(runner.kit_folder, runner.work)
 
     # The RTL places the kit's clock gate and park latch by name, so both
-    # views are compiled with the kit's cell models.
+    # views are compiled with the kit's cell models. The netlist's bench
+    # forces the count through the D pins of these flops.
+    flops = count_flops(netlist.read_text())
+    emit(f"# netlist count flops: {' '.join(flops)}")
     views = (
-        ("rtl",  [RTL, *cells],     []),
-        ("gate", [netlist, *cells], ["+netlist"]),
+        ("rtl",  [RTL, *cells],     [],             []),
+        ("gate", [netlist, *cells], ["+netlist"],   count_defines(flops)),
     )
-    for view, design, plusargs in views:
-        bench = runner.compile(f"bench_{view}", [*design, BENCH])
+    for view, design, plusargs, defines in views:
+        bench = runner.compile(f"bench_{view}", [*design, BENCH], defines)
         reset = runner.compile(f"reset_{view}", [*design, RESET_BENCH])
         for name, period, first_edge in timings:
             timing = [f"+period_ns={period}", f"+first_edge_ns={first_edge}"]
