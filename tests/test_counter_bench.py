@@ -78,21 +78,45 @@ def test_sweep_offsets_span_the_window():
     assert steps.min() > 0 and steps.max() <= counter_bench.SWEEP_GAP_S
 
 
+def test_rise_offsets_span_the_window():
+    offsets = counter_bench.rise_offsets()
+    steps = np.diff(offsets)
+    assert len(offsets) >= counter_bench.RISE_MIN_CASES
+    assert offsets[0] == pytest.approx(-195 * PS) and offsets[-1] == pytest.approx(-24 * PS)
+    assert steps.max() <= counter_bench.RISE_GAP_S and steps.min() > 0
+
+
 def test_schedule_places_pd_falls_after_the_edges():
     schedule = counter_bench.build_schedule(PERIOD)
     offsets = counter_bench.sweep_offsets()
+    rise_offsets = counter_bench.rise_offsets()
     rises, falls = schedule.pd[0::2], schedule.pd[1::2]
-    quarter = [(rise - schedule.rise(0)) % PERIOD for rise in rises]
-    assert quarter == pytest.approx([PERIOD / 4] * len(rises), abs=1e-15)
 
-    # a long sleep, the two sweeps, and a long sleep with a reset inside
-    assert len(rises) == 2 * len(offsets) + 2
+    # a long sleep, the one-edge sweep, the pd rises at a falling edge, the
+    # two-edge sweep, and a long sleep with a reset inside
+    count = len(offsets)
+    assert len(rises) == 2 * count + len(rise_offsets) + 2
+    swept = slice(1 + count, 1 + count + len(rise_offsets))
+    plain = rises[:1 + count] + rises[swept.stop:]
+    quarter = [(rise - schedule.rise(0)) % PERIOD for rise in plain]
+    assert quarter == pytest.approx([PERIOD / 4] * len(plain), abs=1e-15)
+
     sweep = [fall - schedule.fall(schedule.cycle_of(fall - offset))
-             for fall, offset in zip(falls[1:-1], offsets + offsets)]
+             for fall, offset in zip(falls[1:1 + count] + falls[swept.stop:-1], offsets + offsets)]
     assert sweep == pytest.approx(offsets + offsets, abs=1e-15)
-    met = [round((fall - rise) / PERIOD - 0.25) + 1 for rise, fall in zip(rises, falls)]
+    met = [round((fall - rise) / PERIOD - 0.25) + 1 for rise, fall in zip(plain, falls[:1 + count]
+                                                                          + falls[swept.stop:])]
     sleep = counter_bench.SLEEP_CYCLES + 1
-    assert met == [sleep] + [1] * len(offsets) + [2] * len(offsets) + [sleep]
+    assert met == [sleep] + [1] * count + [2] * count + [sleep]
+
+    # pd rises before a falling edge and falls a quarter period after it
+    edges = [schedule.fall(schedule.cycle_of(rise + PERIOD / 2)) for rise in rises[swept]]
+    assert [rise - edge for rise, edge in zip(rises[swept], edges)] == pytest.approx(
+        rise_offsets, abs=1e-15)
+    assert [fall - edge for fall, edge in zip(falls[swept], edges)] == pytest.approx(
+        [PERIOD / 4] * len(rise_offsets), abs=1e-15)
+    gaps = np.diff(edges)
+    assert gaps == pytest.approx([counter_bench.RECOVERY_CYCLES * PERIOD] * len(gaps), abs=1e-15)
 
 
 def test_schedule_resets_cover_every_phase():
@@ -127,7 +151,9 @@ def test_deck_drives_the_counter_through_kit_inverters():
     assert ".include /h.spice" in lines and ".include /n.spice" in lines
     assert "XCNT  OSC PD RST_N CLK CLK_OK OSC_PD VDD 0 tick_ready" in lines
     assert "XOSC2 OSC   OSCB VDD 0 sg13g2_inv_1" in lines
-    assert f".tran 5.000000e-08 {schedule.stop():.12e}" in lines
+    assert "VDD   VDD   0    {vdd}" in lines
+    assert ".option reltol=1e-3 chgtol=1e-14" in lines
+    assert f".tran 5.000000e-08 {schedule.stop():.12e} 0 2.000000e-07" in lines
 
     # OSC rises at its first corner pair, a period after the first rise
     start = lines.index(next(line for line in lines if line.startswith("VOSCS")))
@@ -185,13 +211,17 @@ def test_cases_match_their_generator(tmp_path):
 
 # clean: CLK has one 47 ns high pulse, CLK_OK is high 300 ns between the pd
 # pulse and the sleep, and osc_pd parks for 275 ns
+# late: CLK_OK not back after the pd pulse until the sleep ends, or back one
+# falling edge after the deadline of 1625 ns
 KNOWN = {
-    "counter_clean.dat":        dict(clk=47.0, clk_ok=300.0, osc_pd=275.0, extra=0, early=0),
-    "counter_clk_runt.dat":     dict(clk=0.0,  clk_ok=300.0, osc_pd=275.0, extra=0, early=0),
-    "counter_clk_ok_runt.dat":  dict(clk=47.0, clk_ok=0.0,   osc_pd=275.0, extra=0, early=0),
-    "counter_osc_pd_runt.dat":  dict(clk=47.0, clk_ok=300.0, osc_pd=0.0,   extra=0, early=0),
-    "counter_clk_ok_glitch.dat": dict(clk=47.0, clk_ok=0.15, osc_pd=275.0, extra=2, early=0),
-    "counter_clk_ok_early.dat": dict(clk=47.0, clk_ok=100.0, osc_pd=275.0, extra=0, early=1),
+    "counter_clean.dat":          dict(clk=47.0, clk_ok=300.0, osc_pd=275.0, extra=0, early=0, late=0),
+    "counter_clk_runt.dat":       dict(clk=0.0,  clk_ok=300.0, osc_pd=275.0, extra=0, early=0, late=0),
+    "counter_clk_ok_runt.dat":    dict(clk=47.0, clk_ok=0.0,   osc_pd=275.0, extra=0, early=0, late=0),
+    "counter_osc_pd_runt.dat":    dict(clk=47.0, clk_ok=300.0, osc_pd=0.0,   extra=0, early=0, late=0),
+    "counter_clk_ok_glitch.dat":  dict(clk=47.0, clk_ok=0.15,  osc_pd=275.0, extra=2, early=0, late=0),
+    "counter_clk_ok_early.dat":   dict(clk=47.0, clk_ok=100.0, osc_pd=275.0, extra=0, early=1, late=0),
+    "counter_clk_ok_late.dat":    dict(clk=47.0, clk_ok=500.0, osc_pd=275.0, extra=0, early=0, late=1),
+    "counter_clk_ok_one_late.dat": dict(clk=47.0, clk_ok=200.0, osc_pd=275.0, extra=0, early=0, late=1),
 }
 
 
@@ -204,6 +234,7 @@ def test_known_figures(name):
     assert figures["osc_pd_min_pulse_pct"] == pytest.approx(known["osc_pd"], abs=1e-3)
     assert figures["clk_ok_extra_changes"] == known["extra"]
     assert figures["clk_ok_early"] == known["early"]
+    assert figures["clk_ok_late"] == known["late"]
     assert figures["osc_pd_rise_in_high"] == 0
     assert figures["reset_excused"] == 0
 
@@ -230,8 +261,9 @@ def test_events_are_counted():
 
 
 @pytest.mark.parametrize("name, note", [
-    ("counter_clk_ok_glitch.dat", "# extra CLK_OK changes in the events at 1.075000 us"),
-    ("counter_clk_ok_early.dat",  "# early CLK_OK rises at 1.200200 us"),
+    ("counter_clk_ok_glitch.dat",   "# extra CLK_OK changes in the events at 1.075000 us"),
+    ("counter_clk_ok_early.dat",    "# early CLK_OK rises at 1.200200 us"),
+    ("counter_clk_ok_one_late.dat", "# releases with CLK_OK late at 1.100500 us"),
 ])
 def test_findings_are_placed(name, note):
     _figures, notes = measure(name)
@@ -280,8 +312,9 @@ def test_pd_sweeps_known_answer():
     sweeps = counter_bench.pd_sweeps(counter_bench.read_data(CASES / "counter_clean.dat"))
     assert list(sweeps) == [1, 2]
     assert len(sweeps[1]) == 1 and sweeps[2] == []
-    offset, ready = sweeps[1][0]
+    offset, ready, when = sweeps[1][0]
     assert offset == pytest.approx(0.5 * NS, abs=1 * PS)
+    assert when == pytest.approx(1100.5 * NS, abs=1 * PS)
     assert ready
 
 
@@ -290,7 +323,7 @@ def test_pd_sweeps_take_the_second_edge():
     # high as pd rose
     sweeps = counter_bench.pd_sweeps(counter_bench.read_data(CASES / "counter_stop2.dat"))
     assert len(sweeps[1]) == 1 and len(sweeps[2]) == 1
-    offset, ready = sweeps[2][0]
+    offset, ready, _when = sweeps[2][0]
     assert offset == pytest.approx(0.3 * NS, abs=1 * PS)
     assert ready
 
@@ -339,6 +372,109 @@ def test_sweep_without_clk_ok_fails_only_where_needed():
     counter_bench.check_sweep(cases, "sweep", False)
     with pytest.raises(counter_bench.CounterError, match="CLK_OK was low"):
         counter_bench.check_sweep(cases, "sweep", True)
+
+
+def test_late_skips_releases_with_a_later_event():
+    # the deadline of the pd pulse is 1625 ns; another event before it
+    # leaves that release unjudged
+    data = counter_bench.read_data(CASES / "counter_clk_ok_late.dat")
+    vdd, data = counter_bench.supplied(data)
+    releases, events = counter_bench.releases_and_events(data, vdd / 2)
+    assert releases * 1e9 == pytest.approx([125.0, 1100.5, 2275.0], abs=1e-3)
+    assert events * 1e9 == pytest.approx([1075.0, 1875.0], abs=1e-3)
+    time = data["time"]
+    rises = counter_bench.crossings(time, data["v(osc)"], vdd / 2, True)
+    falls = counter_bench.crossings(time, data["v(osc)"], vdd / 2, False)
+    late, judged = counter_bench.late_ready(data, vdd, rises, falls, releases, events, PERIOD)
+    assert np.array(late) * 1e9 == pytest.approx([1100.5], abs=1e-3)
+    assert judged == 3
+    late, judged = counter_bench.late_ready(data, vdd, rises, falls, releases,
+                                            np.append(events, 1.6e-6), PERIOD)
+    assert late == [] and judged == 2
+
+
+def test_run_without_a_whole_recount_fails():
+    # a pd pulse every 400 ns, so no release sees five quiet periods
+    data = counter_bench.read_data(CASES / "counter_clean.dat")
+    phase = (data["time"] - 0.2e-6) % 0.4e-6
+    data["v(pd)"] = np.where((data["time"] > 0.2e-6) & (phase < 60e-9), 1.2, 0.0)
+    with pytest.raises(counter_bench.CounterError, match="no release is followed"):
+        counter_bench.measure(data, PERIOD)
+
+
+def test_run_must_start_parked():
+    data = counter_bench.read_data(CASES / "counter_clean.dat")
+    data["v(osc_pd)"] = np.zeros_like(data["v(osc_pd)"])
+    with pytest.raises(counter_bench.CounterError, match="does not start in reset and parked"):
+        counter_bench.measure(data, PERIOD)
+
+
+# ----------------------------------------------------------------------------
+# pd rises at a falling edge
+# ----------------------------------------------------------------------------
+
+def test_rise_sweep_known_answer():
+    cases = counter_bench.rise_sweep(counter_bench.read_data(CASES / "counter_rise_near_fall.dat"))
+    assert len(cases) == 1
+    offset, ready, when = cases[0]
+    assert offset == pytest.approx(-60 * PS, abs=0.1 * PS)
+    assert when == pytest.approx(1099.94 * NS, abs=0.1 * PS)
+    assert ready
+
+
+def test_rise_sweep_ignores_rises_far_from_an_edge():
+    assert counter_bench.rise_sweep(counter_bench.read_data(CASES / "counter_clean.dat")) == []
+
+
+def test_sweep_is_placed_by_its_sources():
+    # three cases scheduled at 10, 20 and 30 us with source offsets of 0,
+    # 45 and 90 ps, read at the pins 38, 30 and 40 ps later, and a sleep
+    placed = [(10e-6, 0.0), (20e-6, 45 * PS), (30e-6, 90 * PS)]
+    cases = [(130 * PS, True, 30e-6 + 0.1 * NS), (38 * PS, False, 10e-6 + 0.1 * NS),
+             (75 * PS, True, 20e-6 + 0.1 * NS), (5 * NS, True, 40e-6)]
+    found, spread = counter_bench.aligned(cases, placed, 1e-6, (-50 * PS, 1 * NS))
+    assert [offset for offset, _ready, _when in found] == pytest.approx(
+        [128 * PS, 38 * PS, 83 * PS], abs=1e-3 * PS)
+    assert [ready for _offset, ready, _when in found] == [True, False, True]
+    assert spread == pytest.approx(8 * PS, abs=1e-3 * PS)
+
+
+def test_sweep_case_without_a_source_fails():
+    placed = [(10e-6, 0.0)]
+    with pytest.raises(counter_bench.CounterError, match="has no scheduled case"):
+        counter_bench.aligned([(30 * PS, True, 12e-6)], placed, 1e-6, (-1, 1))
+
+
+def rises(step=9.5 * PS, first=-170 * PS, count=19, ready=True):
+    return [(first + index * step, ready) for index in range(count)]
+
+
+def test_full_rise_sweep_passes_in_any_order():
+    cases = rises()
+    random.Random(2).shuffle(cases)
+    first, last, count = counter_bench.check_rise_sweep(cases, "rises")
+    assert first == pytest.approx(-170 * PS)
+    assert last == pytest.approx(1 * PS)
+    assert count == 15
+
+
+@pytest.mark.parametrize("cases, words", [
+    (rises(first=-140 * PS),                  "span -140.0 to 31.0 ps"),
+    (rises(first=-190 * PS),                  "span -190.0 to -19.0 ps"),
+    (rises(step=10.5 * PS, first=-180 * PS),  "gap of 10.5 ps"),
+    (rises()[:8] + rises()[9:],               "gap of 19.0 ps"),
+    ([],                                      "no pd rise"),
+])
+def test_incomplete_rise_sweep_fails(cases, words):
+    with pytest.raises(counter_bench.CounterError, match=words):
+        counter_bench.check_rise_sweep(cases, "rises")
+
+
+def test_rise_sweep_without_clk_ok_fails():
+    cases = rises()
+    cases[3] = (cases[3][0], False)
+    with pytest.raises(counter_bench.CounterError, match="CLK_OK was low"):
+        counter_bench.check_rise_sweep(cases, "rises")
 
 
 # ----------------------------------------------------------------------------

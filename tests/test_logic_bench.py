@@ -79,6 +79,37 @@ def test_bad_reset_log_fails(name, words):
 
 
 # ----------------------------------------------------------------------------
+# Count flops of the netlist
+# ----------------------------------------------------------------------------
+
+def test_count_flops_known_answer():
+    flops = logic_bench.count_flops(case_text("logic_count_flops.v"))
+    assert flops == ["_23_", "_24_", "_22_"]
+    assert logic_bench.count_defines(flops) == [
+        "-DCOUNT_FLOP_0=dut._23_", "-DCOUNT_FLOP_1=dut._24_", "-DCOUNT_FLOP_2=dut._22_"]
+
+
+def test_count_flops_of_the_synthesised_netlist(tmp_path):
+    runner = logic_bench.Runner(os.environ, tmp_path)
+    netlist = runner.synthesise()
+    flops = logic_bench.count_flops(netlist.read_text())
+    assert len(set(flops)) == logic_bench.COUNT_BITS
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (".Q(ready_count[1])", ".Q(other)",               "0 cells drive ready_count\\[1\\]"),
+    (".Q(clk_ok)",         ".Q(ready_count[2])",      "2 cells drive ready_count\\[2\\]"),
+    ("    .D(_02_),\n",     "",                        "_23_ .* has no D and CLK"),
+    ("_24_ (",             "\\count_reg[1]  (",      "escaped"),
+])
+def test_bad_count_flops_fail(old, new, words):
+    text = case_text("logic_count_flops.v")
+    assert old in text
+    with pytest.raises(logic_bench.LogicError, match=words):
+        logic_bench.count_flops(text.replace(old, new))
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 

@@ -17,6 +17,7 @@ RTL         = ROOT / "rtl" / "tick_ready.sv"
 BENCH       = ROOT / "benches" / "tick_ready_tb.sv"
 RESET_BENCH = ROOT / "benches" / "tick_ready_reset_tb.sv"
 EARLY_FAULT = ROOT / "tests" / "faults" / "clk_ok_one_period_early.patch"
+LOCK_FAULT  = ROOT / "tests" / "faults" / "count_not_self_correcting.patch"
 RUN_TIMEOUT = 120
 TIMINGS     = [(425.4, 224.0), (593.8, 333.3), (500.0, 600.0)]
 RESET_CASES = 11
@@ -118,16 +119,57 @@ def test_missing_timing_fails(images):
     assert "FAIL: +period_ns and +first_edge_ns" in output
 
 
-def test_early_clk_ok_is_caught(tmp_path, cells):
-    copy = tmp_path / "rtl" / "tick_ready.sv"
+def patched_copy(folder, fault):
+    copy = folder / "rtl" / "tick_ready.sv"
     copy.parent.mkdir()
     shutil.copy(RTL, copy)
-    result = subprocess.run([require_tool("patch"), "-p1", "-i", str(EARLY_FAULT)], cwd=tmp_path,
+    result = subprocess.run([require_tool("patch"), "-p1", "-i", str(fault)], cwd=folder,
                             capture_output=True, text=True, timeout=RUN_TIMEOUT)
     assert result.returncode == 0, result.stdout + result.stderr
+    return copy
 
+
+def test_early_clk_ok_is_caught(tmp_path, cells):
+    copy = patched_copy(tmp_path, EARLY_FAULT)
     image = compile_image(tmp_path, "early", [copy, *cells, BENCH])
     output = simulate(image, *timing_args(500.0, 250.0))
     _, failures = bench_counts(output)
     assert failures > 0, output
     assert "clk_ok is 1 after falling edge 4, expected 0 (4 edges with pd low)" in output
+
+
+# ----------------------------------------------------------------------------
+# Forced count states
+# ----------------------------------------------------------------------------
+
+FORCED = re.compile(r"^tick_ready_tb: count forced to ([01]{3}) from (a recount|ready), "
+                    r"clk_ok high at falling edge (\d+)$", re.MULTILINE)
+
+
+def test_every_count_state_recovers(images):
+    output = simulate(images["bench"], *timing_args(500.0, 250.0))
+    found = {(state, origin): int(edge) for state, origin, edge in FORCED.findall(output)}
+    assert len(found) == 16, output
+    assert max(found.values()) <= 6
+    # from a recount, 000 is two edges behind the state it was forced over
+    # and 110 sets clk_ok at the next edge
+    assert found[("000", "a recount")] == 5 and found[("110", "a recount")] == 1
+    assert all(found[(state, "ready")] == 1 for state, _origin in found)
+
+
+def test_locking_count_is_caught(tmp_path, cells):
+    copy = patched_copy(tmp_path, LOCK_FAULT)
+    image = compile_image(tmp_path, "lock", [copy, *cells, BENCH])
+    output = simulate(image, *timing_args(500.0, 250.0))
+    _, failures = bench_counts(output)
+    assert failures > 0, output
+    assert "clk_ok is 0 6 falling edges after the count was forced to 010" in output
+    assert "clk_ok is 0 6 falling edges after the count was forced to 101" in output
+    assert "forced to 100 from a recount, clk_ok high at falling edge 6" in output
+
+
+def test_netlist_run_without_count_flops_fails(images):
+    output = simulate(images["bench"], "+netlist", *timing_args(500.0, 250.0))
+    checks, failures = bench_counts(output)
+    assert (checks, failures) == (0, 1), output
+    assert "FAIL: a netlist run needs the count flops" in output

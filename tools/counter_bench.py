@@ -40,12 +40,16 @@ RUN_TIMEOUT_S  = 1800
 # Schedule
 # ----------------------------------------------------------------------------
 
-# The supply ramps in 20 ns. A 200 ns ramp stopped ngspice at slow with
-# timestep too small on the first OSC inverter near 0.35 V.
-RAMP_S          = 20e-9
+# The run starts from an operating point at full supply with rst_n low,
+# which defines every flop and latch of the counter. The project's reltol of
+# 1e-4 and chgtol of 1e-15 cost four times the time points of reltol 1e-3
+# and chgtol 1e-14 on the same edges; with the looser pair a supply ramp
+# stopped ngspice with timestep too small near 0.4 V, hence no ramp.
 OSC_START_S     = 400e-9
 EDGE_S          = 200e-12
 TRAN_STEP_S     = 50e-9
+TRAN_MAX_S      = 200e-9
+TRAN_OPTIONS    = "reltol=1e-3 chgtol=1e-14"
 TAIL_CYCLES     = 2
 CORNER_GAP_S    = 1e-12
 
@@ -63,6 +67,14 @@ SWEEP_FROM_S  = -50e-12
 SWEEP_STEP_S  = 45e-12
 SWEEP_CASES   = 26
 
+# pd rises are placed from 195 to 24 ps before a falling edge at the
+# sources, with CLK_OK high, and pd falls a quarter period later. The pd
+# chain reaches the counter 30 to 40 ps after the OSC chain, so at the pins
+# the sweep spans 150 ps before the edge to the edge itself.
+RISE_FROM_S   = -195e-12
+RISE_STEP_S   = 9.5e-12
+RISE_CASES    = 19
+
 RESET_WIDTHS_S = (2e-9, 20e-9, None)
 RESET_PHASES   = ("high", "low", "before_rise", "after_rise", "before_fall", "after_fall")
 NEAR_EDGE_S    = 0.15e-9
@@ -78,6 +90,9 @@ READY_EDGES     = 5
 SWEEP_SPAN_S    = 1e-9
 SWEEP_GAP_S     = 50e-12
 SWEEP_MIN_CASES = 21
+RISE_SPAN_S     = 150e-12
+RISE_GAP_S      = 10e-12
+RISE_MIN_CASES  = 15
 
 # A reset asserted within this window about a rising OSC edge may park the
 # macro during that OSC pulse and cut it to about 1 ns. Only CLK pulses and
@@ -128,6 +143,7 @@ class Schedule:
         self.pd = []
         self.rst_n = []
         self.cycle = 0
+        self.swept = {1: [], 2: [], "rise": []}
 
     def rise(self, cycle):
         return OSC_START_S + EDGE_S / 2 + cycle * self.period
@@ -148,7 +164,15 @@ class Schedule:
         # after the falls-th falling edge
         self.pd += [self.rise(self.cycle) + self.period / 4,
                     self.fall(self.cycle + falls - 1) + offset]
+        self.swept[falls].append((self.pd[-1], offset))
         self.cycle += falls - 1 + gap
+
+    def pd_rise(self, offset):
+        # pd rises offset from a falling edge and falls a quarter period
+        # after it
+        self.pd += [self.fall(self.cycle) + offset, self.fall(self.cycle) + self.period / 4]
+        self.swept["rise"].append((self.pd[-2], offset))
+        self.cycle += RECOVERY_CYCLES
 
     def sleep(self, reset_inside=False):
         start = self.cycle
@@ -199,6 +223,10 @@ def sweep_offsets():
     return [SWEEP_FROM_S + index * SWEEP_STEP_S for index in range(SWEEP_CASES)]
 
 
+def rise_offsets():
+    return [RISE_FROM_S + index * RISE_STEP_S for index in range(RISE_CASES)]
+
+
 def build_schedule(period):
     schedule = Schedule(period)
     schedule.start()
@@ -207,6 +235,8 @@ def build_schedule(period):
     offsets = sweep_offsets()
     for offset in offsets:
         schedule.pd_pulse(1, offset, RECOVERY_CYCLES)
+    for offset in rise_offsets():
+        schedule.pd_rise(offset)
     for index, offset in enumerate(offsets):
         last = index == len(offsets) - 1
         schedule.pd_pulse(2, offset, RECOVERY_CYCLES if last else SHORT_CYCLES)
@@ -261,7 +291,7 @@ DECK = """\
 .include {cells}
 .include {counter}
 
-VDD   VDD   0    PWL(0 0 {ramp:.6e} {{vdd}})
+VDD   VDD   0    {{vdd}}
 
 * OSC, pd and rst_n through two kit inverters each
 VOSCS OSCS  0    {osc_source}
@@ -282,7 +312,8 @@ XLK1  OKN   CLK_OK VDD 0 {driver}
 XLP1  PDN1  OSC_PD VDD 0 {driver}
 XLP2  PDN2  OSC_PD VDD 0 {driver}
 
-.tran {step:.6e} {stop:.12e}
+.option {options}
+.tran {step:.6e} {stop:.12e} 0 {max_step:.6e}
 
 .control
 save {vectors}
@@ -302,10 +333,10 @@ def write_deck(corner, header, cells, counter, schedule):
     vectors = " ".join(COLUMNS[1:])
     return DECK.format(
         corner=corner, period_ns=schedule.period * 1e9, header=header, cells=cells,
-        counter=counter, ramp=RAMP_S, driver=DRIVER, osc_source=pwl_points(schedule.osc()),
+        counter=counter, driver=DRIVER, osc_source=pwl_points(schedule.osc()),
         pd_source=pwl_points(schedule.pd), rst_source=pwl_points(schedule.rst_n),
-        counter_name=COUNTER_NAME, step=TRAN_STEP_S, stop=schedule.stop(), vectors=vectors,
-        data=DATA_NAME)
+        counter_name=COUNTER_NAME, options=TRAN_OPTIONS, step=TRAN_STEP_S, stop=schedule.stop(),
+        max_step=TRAN_MAX_S, vectors=vectors, data=DATA_NAME)
 
 
 def subckt_ports(text):
@@ -464,6 +495,52 @@ def early_ready(data, vdd, osc_rises, releases):
     return early
 
 
+def late_ready(data, vdd, osc_rises, osc_falls, releases, events, period):
+    """Releases after which CLK_OK is still low a quarter period after the
+    falling OSC edge that follows the READY_EDGES-th rising edge, with no
+    pd rise or reset before then, and the count of releases judged."""
+    time = data["time"]
+    late = []
+    judged = 0
+    for release in releases:
+        rises = osc_rises[osc_rises > release]
+        if rises.size < READY_EDGES:
+            continue
+        falls = osc_falls[osc_falls > rises[READY_EDGES - 1]]
+        if not falls.size:
+            continue
+        deadline = falls[0] + period / 4
+        if deadline > time[-1] or np.any((events > release) & (events <= deadline)):
+            continue
+        judged += 1
+        if np.interp(deadline, time, data["v(clk_ok)"]) < vdd / 2:
+            late.append(release)
+    return late, judged
+
+
+def releases_and_events(data, level):
+    """Times at which pd is low and rst_n high from then on (releases), and
+    pd rises and rst_n falls (events)."""
+    time = data["time"]
+    pd_falls = crossings(time, data["v(pd)"], level, False)
+    rst_rises = crossings(time, data["v(rst_n)"], level, True)
+    releases = [when for when in pd_falls if np.interp(when, time, data["v(rst_n)"]) >= level]
+    releases += [when for when in rst_rises if np.interp(when, time, data["v(pd)"]) < level]
+    events = np.concatenate((crossings(time, data["v(pd)"], level, True),
+                             crossings(time, data["v(rst_n)"], level, False)))
+    return np.sort(np.array(releases)), np.sort(events)
+
+
+def check_start(data, vdd):
+    # rst_n is low at the operating point, so the counter starts parked
+    level = vdd / 2
+    start = {name: data[name][0] for name in ("v(rst_n)", "v(osc_pd)", "v(clk)", "v(clk_ok)")}
+    if not (start["v(rst_n)"] < level and start["v(osc_pd)"] >= level
+            and start["v(clk)"] < level and start["v(clk_ok)"] < level):
+        shown = ", ".join(f"{name} {value:.3f} V" for name, value in start.items())
+        raise CounterError(f"the run does not start in reset and parked: {shown}")
+
+
 def listed(label, times):
     shown = ", ".join(f"{1e6 * when:.6f}" for when in times[:NOTE_TIMES])
     more = f" and {len(times) - NOTE_TIMES} more" if len(times) > NOTE_TIMES else ""
@@ -473,6 +550,7 @@ def listed(label, times):
 def measure(data, period):
     """Figures of a counter run; period (s) is the settled one of the corner."""
     vdd, data = supplied(data)
+    check_start(data, vdd)
     time = data["time"]
     level = vdd / 2
 
@@ -521,14 +599,22 @@ def measure(data, period):
 
     extra = extra_changes(time, data["v(clk_ok)"], vdd, starts)
     early = early_ready(data, vdd, osc_rises, releases)
+    ready_from, events = releases_and_events(data, level)
+    osc_falls = crossings(time, data["v(osc)"], level, False)
+    late, judged = late_ready(data, vdd, osc_rises, osc_falls, ready_from, events, period)
+    if judged == 0:
+        raise CounterError("no release is followed by a whole recount, so CLK_OK's return is unjudged")
     results["clk_ok_extra_changes"] = sum(count for _start, count in extra)
     results["clk_ok_early"] = len(early)
+    results["clk_ok_late"] = len(late)
     results["osc_pd_rise_in_high"] = len(in_high)
     results["reset_excused"] = len(excused)
 
     notes.append(f"# {starts.size - 1} events: {pd_rises.size} pd pulses, {resets.size} resets")
+    notes.append(f"# {judged} releases followed by a whole recount")
     for label, times in (("extra CLK_OK changes in the events", [start for start, _ in extra]),
                          ("early CLK_OK rises", early),
+                         ("releases with CLK_OK late", late),
                          ("osc_pd rises in OSC high", in_high),
                          ("excused reset cuts at the OSC rises", sorted(excused))):
         if times:
@@ -541,9 +627,9 @@ def measure(data, period):
 # ----------------------------------------------------------------------------
 
 def pd_sweeps(data):
-    """(offset, ready) of pd pulses that met exactly one and exactly two
-    falling OSC edges: the pd fall after the last of them, and whether
-    CLK_OK was high as pd rose."""
+    """(offset, ready, time) of pd pulses that met exactly one and exactly
+    two falling OSC edges: the pd fall after the last of them, whether
+    CLK_OK was high as pd rose, and the pd fall."""
     vdd, data = supplied(data)
     time = data["time"]
     level = vdd / 2
@@ -558,13 +644,13 @@ def pd_sweeps(data):
         met = osc_falls[(osc_falls > rise) & (osc_falls <= after[0])]
         if met.size in sweeps:
             ready = bool(np.interp(rise, time, data["v(clk_ok)"]) >= level)
-            sweeps[met.size].append((after[0] - met[-1], ready))
+            sweeps[met.size].append((after[0] - met[-1], ready, after[0]))
     return sweeps
 
 
 def check_sweep(cases, label, need_ready):
     inside = sorted(case for case in cases if 0 <= case[0] <= SWEEP_SPAN_S + SWEEP_GAP_S)
-    offsets = [offset for offset, _ready in inside]
+    offsets = [case[0] for case in inside]
     if not offsets:
         raise CounterError(f"{label}: no pd fall from 0 to {1e9 * SWEEP_SPAN_S:g} ns after the edge")
     gaps = np.diff([0.0] + offsets)
@@ -575,9 +661,68 @@ def check_sweep(cases, label, need_ready):
     if count < SWEEP_MIN_CASES:
         raise CounterError(f"{label}: {count} pd falls from 0 to {1e9 * SWEEP_SPAN_S:g} ns "
                            f"after the edge, fewer than {SWEEP_MIN_CASES}")
-    if need_ready and not all(ready for _offset, ready in inside):
+    if need_ready and not all(case[1] for case in inside):
         raise CounterError(f"{label}: CLK_OK was low as pd rose, so the sweep misses its drop")
     return offsets[0], offsets[-1], count
+
+
+def rise_sweep(data):
+    """(offset, ready, time) of pd rises within a falling OSC edge's window:
+    the rise against the nearest falling edge, whether CLK_OK was high as pd
+    rose, and the rise."""
+    vdd, data = supplied(data)
+    time = data["time"]
+    level = vdd / 2
+    osc_falls = crossings(time, data["v(osc)"], level, False)
+    cases = []
+    if not osc_falls.size:
+        return cases
+    for rise in crossings(time, data["v(pd)"], level, True):
+        nearest = osc_falls[np.argmin(np.abs(osc_falls - rise))]
+        offset = rise - nearest
+        if -RISE_SPAN_S - 2 * RISE_GAP_S <= offset <= 2 * RISE_GAP_S:
+            cases.append((offset, bool(np.interp(rise, time, data["v(clk_ok)"]) >= level), rise))
+    return cases
+
+
+def check_rise_sweep(cases, label):
+    offsets = sorted(case[0] for case in cases)
+    if not offsets:
+        raise CounterError(f"{label}: no pd rise within {1e12 * RISE_SPAN_S:g} ps of a falling edge")
+    gaps = np.diff(offsets) if len(offsets) > 1 else np.array([np.inf])
+    if offsets[0] > -RISE_SPAN_S or offsets[-1] < 0 or gaps.max() > RISE_GAP_S * (1 + 1e-6):
+        raise CounterError(f"{label}: pd rises span {1e12 * offsets[0]:.1f} to "
+                           f"{1e12 * offsets[-1]:.1f} ps with a gap of {1e12 * gaps.max():.1f} ps")
+    count = sum(1 for offset in offsets if -RISE_SPAN_S <= offset <= 0)
+    if count < RISE_MIN_CASES:
+        raise CounterError(f"{label}: {count} pd rises from {1e12 * RISE_SPAN_S:g} ps before the "
+                           f"edge to the edge, fewer than {RISE_MIN_CASES}")
+    if not all(case[1] for case in cases):
+        raise CounterError(f"{label}: CLK_OK was low as pd rose, so the sweep misses its drop")
+    return offsets[0], offsets[-1], count
+
+
+# A crossing read from the saved points can be off by 10 ps at the loose
+# tolerance, because an edge at the pins often has only two points. The two
+# driver chains add the same skew to every case of a sweep, so each case is
+# placed at its source offset plus the median skew measured at the pins.
+def aligned(cases, placed, tolerance, window):
+    """Cases of a sweep within window at their source offsets plus the
+    median skew, and the largest difference from a single crossing. placed
+    holds (source time, source offset) of the scheduled cases."""
+    cases = [case for case in cases if window[0] <= case[0] <= window[1]]
+    if not cases:
+        return [], 0.0
+    times = np.array([when for when, _offset in placed])
+    matched = []
+    for offset, ready, when in cases:
+        index = int(np.argmin(np.abs(times - when))) if times.size else -1
+        if index < 0 or abs(times[index] - when) > tolerance:
+            raise CounterError(f"a swept edge at {1e6 * when:.6f} us has no scheduled case")
+        matched.append((offset, ready, when, placed[index][1]))
+    skew = float(np.median([offset - source for offset, _ready, _when, source in matched]))
+    spread = max(abs(offset - source - skew) for offset, _ready, _when, source in matched)
+    return [(source + skew, ready, when) for _offset, ready, when, source in matched], spread
 
 
 # ----------------------------------------------------------------------------
@@ -623,15 +768,24 @@ def run(environ, counter):
 
     data = read_data(work / DATA_NAME, schedule.stop())
     sweeps = pd_sweeps(data)
-    coverage = [check_sweep(sweeps[falls], f"pd falls at falling edge {falls}", falls == 1)
-                for falls in (1, 2)]
+    coverage = []
+    for falls in (1, 2):
+        cases, spread = aligned(sweeps[falls], schedule.swept[falls], period / 4,
+                                (-SWEEP_GAP_S, SWEEP_SPAN_S + 3 * SWEEP_GAP_S))
+        coverage.append((*check_sweep(cases, f"pd falls at falling edge {falls}", falls == 1), spread))
+    cases, spread = aligned(rise_sweep(data), schedule.swept["rise"], period / 4,
+                            (-np.inf, np.inf))
+    rise_coverage = (*check_rise_sweep(cases, "pd rises at a falling edge"), spread)
     figures, notes = measure(data, period)
 
     emit(f"# {corner}: period {1e9 * period:.3f} ns from the model at code {code}")
     emit(f"# {counter}: {' '.join(used)}")
-    for falls, (first, last, count) in zip((1, 2), coverage):
-        emit(f"# pd falls after falling edge {falls}: {count} cases "
-             f"from {1e12 * first:.1f} to {1e12 * last:.1f} ps")
+    for falls, (first, last, count, spread) in zip((1, 2), coverage):
+        emit(f"# pd falls after falling edge {falls}: {count} cases from {1e12 * first:.1f} "
+             f"to {1e12 * last:.1f} ps at the pins, single crossings within {1e12 * spread:.1f} ps")
+    first, last, count, spread = rise_coverage
+    emit(f"# pd rises at a falling edge: {count} cases from {1e12 * first:.1f} to "
+         f"{1e12 * last:.1f} ps at the pins, single crossings within {1e12 * spread:.1f} ps")
     for line in notes:
         emit(line)
     for name, value in figures.items():

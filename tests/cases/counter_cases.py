@@ -98,12 +98,12 @@ SHORT_CLK   = 3
 SHORT_WIDTH = 47.0
 
 
-def base(clk_widths=None, clk_ok=None, reset=None, sleep_fall=SLEEP_FALL):
+def base(clk_widths=None, clk_ok=None, reset=None, sleep_fall=SLEEP_FALL, pulse_rise=PULSE_RISE):
     """reset = (asserted, osc_pd rise, clk fall) about rise(28), or None."""
     waves = Waves()
     waves.logic("v(osc)", False, [edge for cycle in range(CYCLES)
                                   for edge in (rise(cycle), fall(cycle))])
-    waves.logic("v(pd)", False, [PULSE_RISE, PULSE_FALL, SLEEP_RISE, sleep_fall])
+    waves.logic("v(pd)", False, [pulse_rise, PULSE_FALL, SLEEP_RISE, sleep_fall])
 
     widths = {SHORT_CLK: SHORT_WIDTH}
     widths.update(clk_widths or {})
@@ -163,6 +163,17 @@ def cases():
     found["counter_clk_ok_early.dat"] = base(clk_ok=[
         fall(5) + OK_LAG, fall(10) + OK_LAG, fall(11) + OK_LAG,
         fall(18) + OK_LAG, fall(27) + OK_LAG])
+
+    # CLK_OK not back after the pd pulse until the sleep has ended, and
+    # back one falling edge late
+    found["counter_clk_ok_late.dat"] = base(clk_ok=[
+        fall(5) + OK_LAG, fall(10) + OK_LAG, fall(27) + OK_LAG])
+    found["counter_clk_ok_one_late.dat"] = base(clk_ok=[
+        fall(5) + OK_LAG, fall(10) + OK_LAG, fall(16) + OK_LAG,
+        fall(18) + OK_LAG, fall(27) + OK_LAG])
+
+    # the pd pulse rises 60 ps before the falling edge that it meets
+    found["counter_rise_near_fall.dat"] = base(pulse_rise=fall(10) - 0.06)
 
     # the sleep cut short just after its second falling edge, pd alone
     found["counter_stop2.dat"] = base(sleep_fall=fall(19) + 0.3)
