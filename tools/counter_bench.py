@@ -102,6 +102,7 @@ WINDOW_AFTER_S  = 0.5e-9
 CUT_S           = 2e-9
 
 NOTE_TIMES      = 8
+TRAN_USAGE      = re.compile(r"^Transient (analysis time|iterations|timepoints) = (\S+)", re.MULTILINE)
 
 
 class CounterError(Exception):
@@ -322,6 +323,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata {data} {vectors}
+rusage trantime traniter tranpoints
 .endc
 
 .end
@@ -779,6 +781,10 @@ def run(environ, counter):
     figures, notes = measure(data, period)
 
     emit(f"# {corner}: period {1e9 * period:.3f} ns from the model at code {code}")
+    usage = dict(TRAN_USAGE.findall(log_text))
+    if len(usage) == 3:
+        emit(f"# ngspice transient: {usage['analysis time']} s, {usage['timepoints']} time points, "
+             f"{usage['iterations']} iterations")
     emit(f"# {counter}: {' '.join(used)}")
     for falls, (first, last, count, spread) in zip((1, 2), coverage):
         emit(f"# pd falls after falling edge {falls}: {count} cases from {1e12 * first:.1f} "
