@@ -452,10 +452,10 @@ def rises(step=9.5 * PS, first=-170 * PS, count=19, ready=True):
 def test_full_rise_sweep_passes_in_any_order():
     cases = rises()
     random.Random(2).shuffle(cases)
-    first, last, count = counter_bench.check_rise_sweep(cases, "rises")
+    first, last, count, unready = counter_bench.check_rise_sweep(cases, "rises")
     assert first == pytest.approx(-170 * PS)
     assert last == pytest.approx(1 * PS)
-    assert count == 15
+    assert count == 15 and unready == 0
 
 
 @pytest.mark.parametrize("cases, words", [
@@ -470,11 +470,11 @@ def test_incomplete_rise_sweep_fails(cases, words):
         counter_bench.check_rise_sweep(cases, "rises")
 
 
-def test_rise_sweep_without_clk_ok_fails():
+def test_rise_sweep_counts_cases_without_clk_ok():
     cases = rises()
     cases[3] = (cases[3][0], False)
-    with pytest.raises(counter_bench.CounterError, match="CLK_OK was low"):
-        counter_bench.check_rise_sweep(cases, "rises")
+    cases[7] = (cases[7][0], False)
+    assert counter_bench.check_rise_sweep(cases, "rises")[3] == 2
 
 
 # ----------------------------------------------------------------------------
