@@ -544,3 +544,34 @@ which SN1 takes about 22 mV. The loop's phase margin at fast moved from
 47.9 to 47.2 degrees, and VB2 carries 493 to 513 fF (v2i_loop). idd_pd at
 fast rose from 52.4 to 58.7 nA. A larger replica NMOS (3/3.5 um) lifted
 the first pulse at fast to 54.6 %, so 2.5/3.5 um was kept.
+
+27. VREF drawn into an unpowered macro
+======================================
+
+With VDD at 0 V and VREF at 0.6 V every gate of tick_pd sits at 0 V, so
+each PMOS with a terminal on VREF conducts. The parks of VA and ND (XVAP,
+XHP) then passed VREF to the drains of P4 and P1, whose junctions in the
+VDD well are forward biased at 0.6 V, and XTP's own junctions did the same.
+The pd bench, which now holds every rail at 0 V for its first microsecond,
+read 4.6 uA (tt), 0.57 uA (slow) and 9.4 uA (fast) from VREF on the
+extracted macro. Operating points of the schematic with one PMOS removed at
+a time gave 17.0 uA at fast with all three, 7.7 uA without XVAP, 9.6 uA
+without XHP and 0.18 uA with XTP alone, which still exceeds 100 nA.
+
+The parks of VA and ND are now NMOS alone. At 1.08 V and −40 C an NMOS
+with its gate at VDD and its source at VREF still passes about 1 uA at
+0.3/0.13 um, so by hand estimate both nodes settle within about 100 ns
+of sleep entry.
+XTP's source is fed from VREF through XIS, an NMOS on PDB that is off with
+the rails down and far stronger than XTP when on. The pd bench on the
+extraction then reads 2.7 nA from VREF at fast with VDD at 0 V, and idd_pd
+is unchanged (58.5 nA).
+
+The change also lengthened the first CLK pulse after a power-up at slow
+(first-pulse bench, extracted, 1 us ramp and rst_n released 0.2 us after
+it): from 46.23 to 46.98 % at code 1101 and from 46.88 to 47.26 % at
+mid-code, with the first edge about 7 ns later. Which node's park level
+causes this was not isolated. Ten fixed-seed mismatch samples at code 1101 then gave
+46.50 to 47.81 %, against 44.4 to 48.0 % found by the review of the
+clean-edge release before this change, so the first-pulse rows are met
+after this one change and no other attempt was needed.
