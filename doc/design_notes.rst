@@ -575,3 +575,52 @@ causes this was not isolated. Ten fixed-seed mismatch samples at code 1101 then 
 46.50 to 47.81 %, against 44.4 to 48.0 % found by the review of the
 clean-edge release before this change, so the first-pulse rows are met
 after this one change and no other attempt was needed.
+
+28. Ready count that left its sequence
+======================================
+
+The Johnson count 000, 001, 011, 111, held at 110 with CLK_OK decoded from
+110, had two states outside its sequence that stepped into each other. A
+pd rise just before an OSC fall cleared bit 2 of 110 and kept bit 1, which
+left 010, and CLK_OK then stayed low while CLK ran. An upset of any count
+flip-flop did the same.
+
+The count now parks at 000 when CLK_OK is set, and CLK_OK holds itself
+until pd or reset clears it. From the ready state a pd rise at a falling
+edge leaves the count at 000 in every flip-flop, so only the CLK_OK
+flip-flop decides between a whole recount and no change. 010 and 100 go to
+001 and 101 goes to 011, so every state reaches CLK_OK within six falling
+edges. None goes to 000 with CLK_OK low, which the run flip-flop would read
+as an edge with pd high. The count maps to 26 cells (524.4 um2) in Yosys,
+against 24 (502.6 um2) before.
+
+The self-checking testbench forces each count state. In the netlist run
+the D pin of each count flip-flop is forced across one falling edge, so the
+kit's flip-flop model takes the state on its own clock edge. The old count
+fails 44 checks and is kept as the planted fault
+count_not_self_correcting. In the counter bench at tt, pd rises swept from
+about 164 ps before an OSC fall to 7 ps after it gave the old netlist 13
+releases with CLK_OK late, and the new count gives none at tt, slow and
+fast (``signoff sim`` of counter, extracted kit cells).
+
+29. Counter bench time
+======================
+
+The counter bench cost 11 to 14 CPU-minutes a corner. Its cost is set by
+the time points at the OSC edges, about 60 a cycle over about 426 cycles,
+at about 4.4 Newton iterations a point. It now runs at reltol 1e-3 and
+chgtol 1e-14, which takes a quarter of the time points of 1e-4 and 1e-15.
+With that pair a 20 ns supply ramp stopped ngspice with timestep too small
+near 0.4 V, so the run starts from an operating point at full supply with
+rst_n low, and a check that it starts parked was added. Single crossings at
+the pins scatter by up to 26 ps at that tolerance, so each swept case is
+placed at its source offset plus the median skew of the two driver chains.
+
+ngspice then takes 206 s at tt, 268 s at slow and 251 s at fast, above the
+180 s target, which stays in signoff/pending. Three further attempts did
+not reach it. Several counters sharing one OSC in one deck cost more than
+separate runs (61.6 s for two and 350 s for four, against 17 s for one, on
+a short deck). A 100 ns OSC period saved 8 % of the time points, because
+nearly all of them sit at the edges. reltol 2e-3 with trtol 10 saved about
+9 % of the iterations and was not kept, because the sweep steps are 10 ps.
+Dropping cases would reach the target, and every case is kept.
