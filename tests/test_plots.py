@@ -114,7 +114,7 @@ def wake_table(sleeps, end=12e-6):
 
 
 def write_wake(run, sleeps=((3e-6, 5e-6), (5.5e-6, 7e-6)), end=12e-6, drop=None):
-    folder = run / "spec" / "wake" / "tt"
+    folder = run / "spec" / "wake_long" / "tt"
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text(EXTRACTED_CELLS)
     columns = wake_table(sleeps, end)
@@ -483,7 +483,7 @@ def test_main_missing_inputs_fail(run, tmp_path, capsys):
     assert "model_parameters_slow_1.08V.json" in capsys.readouterr().err
 
     records = write_records(tmp_path / "records")
-    (run / "spec" / "wake" / "tt" / "wake.dat").unlink()
+    (run / "spec" / "wake_long" / "tt" / "wake.dat").unlink()
     assert plots.main(["plots", str(run), str(records), str(out)]) == 1
     assert "wake.dat: no such file" in capsys.readouterr().err
     assert not out.exists()

@@ -34,6 +34,7 @@ from model.parameters import ParameterError, load
 
 ROOT          = Path(__file__).resolve().parent.parent
 CORNERS       = ("tt", "slow", "fast")
+WAKE_BENCH    = "wake_long"
 WAKE_CORNER   = "tt"
 LIMITS_MHZ    = (1.80, 2.20)
 GRID_TEMPS    = tuple(range(-40, 126, 5))
@@ -320,10 +321,10 @@ def model_curves(records, corner, code, supplies, temps=GRID_TEMPS):
 # ----------------------------------------------------------------------------
 
 class WakeTrace:
-    """The last release of pd in the wake bench and the traces around it."""
+    """The release of pd in the long-sleep wake deck and the traces around it."""
 
     def __init__(self, run, corner=WAKE_CORNER):
-        folder = Path(run) / "spec" / "wake" / corner
+        folder = Path(run) / "spec" / WAKE_BENCH / corner
         path = folder / wake_measure.DATA_NAME
         try:
             data = wake_measure.read_data(path)

@@ -1,11 +1,12 @@
 # ============================================================================
-# wake_measure.py : wake-up figures from the wake bench data
+# wake_measure.py : wake-up and park figures of the wake decks
 # ============================================================================
 
 import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -24,8 +25,8 @@ COLUMNS         = ("time", "v(vdd)", "v(pd)", "v(rst_n)", "v(osc)", "v(clk)",
                    "v(xdut.ca)", "v(xdut.cb)", "v(xdut.nd)", "v(xdut.vb1)",
                    "v(xdut.vb2)")
 RAIL_NETS       = ("v(xdut.vb1)", "v(xdut.vb2)", "v(xdut.ta)", "v(xdut.tb)")
-SETTLE_DELAY_S  = 3e-6
-SETTLED_PERIODS = 3
+SETTLED_PERIODS = 2
+SETTLE_AFTER_S  = 1e-6
 SETTLE_BAND     = 0.01
 SETTLE_STEP_S   = 1e-9
 QUIET_S         = 100e-9
@@ -34,6 +35,29 @@ RUNT_LEVEL      = 0.10
 SUPPLY_UP       = 0.90
 PARKED_S        = 100e-9
 RELEASE_S       = 1e-6
+TRIP_LAG_S      = 5e-9
+HOLD_CHECK_S    = 5e-9
+
+
+# ----------------------------------------------------------------------------
+# Scenarios, one a deck
+# ----------------------------------------------------------------------------
+
+class Scenario(NamedTuple):
+    releases: tuple
+    parks: int
+
+
+# Releases in their order and the number of short parks. In the wake
+# scenarios the last release is the wake-up that is timed; the others only
+# bring the macro to its sleep.
+SCENARIOS = {
+    "power": Scenario(("rst_n",), 0),
+    "trip":  Scenario(("rst_n", "pd"), 0),
+    "short": Scenario(("rst_n", "pd"), 0),
+    "long":  Scenario(("pd",), 0),
+    "park":  Scenario(("rst_n",), 2),
+}
 
 
 class WakeError(Exception):
@@ -176,57 +200,76 @@ def rail_excursion(data, start, stop):
     return worst
 
 
-class Wake:
+class Release:
+    """A release from a park: its first CLK edge and, once completed, its
+    CLK_OK and the period at CLK_OK."""
+
     def __init__(self, data, level, release, kind):
         time = data["time"]
         self.release = release
         self.kind = kind
         self.end = stretch_end(data, level, release)
-        at = f"{kind} release at {1e6 * release:.3f} us"
+        self.at = f"{kind} release at {1e6 * release:.3f} us"
         check_parked(data, level, release, kind)
 
         clk_rises = crossings(time, data["v(clk)"], level, True)
         self.rises = clk_rises[(clk_rises > release) & (clk_rises < self.end)]
         if self.rises.size == 0:
-            raise WakeError(f"no CLK edge after the {at}")
+            raise WakeError(f"no CLK edge after the {self.at}")
+        self.clk_ok = None
+
+    def complete(self, data, level):
+        time = data["time"]
         self.clk_ok = first_after(crossings(time, data["v(clk_ok)"], level, True),
-                                  release, self.end)
+                                  self.release, self.end)
         if self.clk_ok is None:
-            raise WakeError(f"no CLK_OK after the {at}")
+            raise WakeError(f"no CLK_OK after the {self.at}")
 
         # CLK_OK is taken on a falling OSC edge, so the period at CLK_OK is
         # the one from the last rising CLK edge before it.
         before = np.nonzero(self.rises < self.clk_ok)[0]
         if before.size == 0:
-            raise WakeError(f"CLK_OK before the first CLK edge, {at}")
-        index = int(before[-1])
-        if index + 1 >= self.rises.size:
-            raise WakeError(f"no CLK period after CLK_OK, {at}")
-        self.period_at_ok = self.rises[index + 1] - self.rises[index]
+            raise WakeError(f"CLK_OK before the first CLK edge, {self.at}")
+        self.ok_index = int(before[-1])
+        if self.ok_index + 1 >= self.rises.size:
+            raise WakeError(f"no CLK period after CLK_OK, {self.at}")
+        self.period_at_ok = self.rises[self.ok_index + 1] - self.rises[self.ok_index]
 
-    def settled_window(self):
-        late = self.rises[self.rises >= self.clk_ok + SETTLE_DELAY_S]
+    def settled_window(self, stop=math.inf):
+        # The periods right after the one at CLK_OK, or for an untimed
+        # release those from SETTLE_AFTER_S on. figures() refuses a window
+        # that starts before ND and VB1 have settled.
+        if self.clk_ok is not None:
+            late = self.rises[self.ok_index + 1:]
+            where = "after the period at CLK_OK"
+        else:
+            late = self.rises[self.rises >= self.release + SETTLE_AFTER_S]
+            where = f"from {1e6 * SETTLE_AFTER_S:g} us on"
+        late = late[late < stop]
         if late.size < SETTLED_PERIODS + 1:
-            raise WakeError(f"fewer than {SETTLED_PERIODS} CLK periods "
-                            f"{1e6 * SETTLE_DELAY_S:g} us after the last CLK_OK")
+            raise WakeError(f"fewer than {SETTLED_PERIODS} CLK periods {where}, {self.at}")
         return late[0], late[SETTLED_PERIODS]
 
-    def figures(self, data, level, settled, finals):
+    def excursion(self, data):
+        return 1e3 * rail_excursion(data, self.release,
+                                    min(self.release + RELEASE_S, self.end))
+
+    def figures(self, data, level, window, finals):
         time = data["time"]
+        settled = (window[1] - window[0]) / SETTLED_PERIODS
         result = {
             "first_edge_ns":    1e9 * (self.rises[0] - self.release),
             "clk_ok_us":        1e6 * (self.clk_ok - self.release),
             "period_error_pct": 100 * abs(self.period_at_ok - settled) / settled,
-            "release_excursion_mv": 1e3 * rail_excursion(
-                data, self.release, min(self.release + RELEASE_S, self.end)),
+            "release_excursion_mv": self.excursion(data),
         }
         for name, column in (("nd", "v(xdut.nd)"), ("vb1", "v(xdut.vb1)")):
             lapse = settle_time(time, data[column], self.release, self.end,
                                 finals[column], settled)
-            if lapse is None:
+            if lapse is None or self.release + lapse > window[0]:
                 raise WakeError(f"{column} not within {100 * SETTLE_BAND:g} % of its "
-                                f"final value when the {self.kind} release at "
-                                f"{1e6 * self.release:.3f} us ends")
+                                f"final value when the settled window of the "
+                                f"{self.at} starts")
             result[f"{name}_settle_ns"] = 1e9 * lapse
 
         if self.kind == "pd":
@@ -239,25 +282,50 @@ class Wake:
             cb = first_after(crossings(time, data["v(xdut.cb)"], ramp, True),
                              self.release, self.end)
             if ca is None and cb is None:
-                raise WakeError(f"neither timing cap ramps after the pd release at "
-                                f"{1e6 * self.release:.3f} us")
+                raise WakeError(f"neither timing cap ramps after the {self.at}")
             result["first_ramp_ca"] = int(cb is None or (ca is not None and ca < cb))
         return result
 
 
-def sleep_note(data, level, release):
-    time = data["time"]
-    entry = crossings(time, data["v(pd)"], level, True)
+# ----------------------------------------------------------------------------
+# Sleeps
+# ----------------------------------------------------------------------------
+
+def sleep_entry(data, level, release):
+    entry = crossings(data["time"], data["v(pd)"], level, True)
     entry = entry[entry < release]
-    if entry.size == 0:
-        return "pd high from the start"
-    start = entry[-1]
+    return entry[-1] if entry.size else None
+
+
+def trip_lag(data, level, release):
+    # time from the last TA fall to the rise of pd that starts the sleep
+    time = data["time"]
+    start = sleep_entry(data, level, release)
+    if start is None:
+        raise WakeError(f"no rise of pd before the pd release at {1e6 * release:.3f} us")
     trips = crossings(time, data["v(xdut.ta)"], level, False)
-    before = trips[trips <= start]
-    note = f"after {1e6 * (release - start):.2f} us of pd"
-    if before.size:
-        note += f", pd rose {1e9 * (start - before[-1]):.1f} ns after a TA fall"
-    return note
+    trips = trips[trips <= start]
+    if trips.size == 0 or start - trips[-1] > TRIP_LAG_S:
+        raise WakeError(f"pd did not rise at a TA fall before the pd release at "
+                        f"{1e6 * release:.3f} us, so the sleep did not start at a trip")
+    return start - trips[-1]
+
+
+def check_discharged(data, level, release):
+    # TA and TB held low by the bench up to the release
+    time = data["time"]
+    when = release - HOLD_CHECK_S
+    for column in ("v(xdut.ta)", "v(xdut.tb)"):
+        if np.interp(when, time, data[column]) > RUNT_LEVEL * 2 * level:
+            raise WakeError(f"{column} was not discharged before the pd release at "
+                            f"{1e6 * release:.3f} us")
+
+
+def sleep_note(data, level, release):
+    start = sleep_entry(data, level, release)
+    if start is None:
+        return "pd high from the supply ramp on"
+    return f"after {1e6 * (release - start):.2f} us of pd"
 
 
 # ----------------------------------------------------------------------------
@@ -325,7 +393,10 @@ def short_park_figures(data, level, settled, start, stop):
 # Report
 # ----------------------------------------------------------------------------
 
-def report(path):
+def report(path, name):
+    if name not in SCENARIOS:
+        raise WakeError(f"no scenario {name!r}, known: {', '.join(SCENARIOS)}")
+    plan = SCENARIOS[name]
     data = read_data(path)
     time = data["time"]
     tail = data["v(vdd)"][time >= time[0] + 0.9 * (time[-1] - time[0])]
@@ -335,50 +406,67 @@ def report(path):
     level = vdd / 2
 
     found = releases(data, level)
-    if not found:
-        raise WakeError("no release of rst_n or pd in the run")
-    wakes = [Wake(data, level, release, kind) for release, kind in found]
+    kinds = tuple(kind for _release, kind in found)
+    if kinds != plan.releases:
+        raise WakeError(f"the {name} scenario releases {', '.join(plan.releases)}, "
+                        f"the run {', '.join(kinds) or 'nothing'}")
+    parks = short_parks(data, level)
+    if len(parks) != plan.parks:
+        raise WakeError(f"the {name} scenario has {plan.parks} short osc_pd pulses, "
+                        f"the run {len(parks)}")
+    stop = parks[0][0] if parks else time[-1]
+    wakes = [Release(data, level, release, kind) for release, kind in found]
 
-    # Only the last stretch runs on past its CLK_OK, so its settled state
-    # stands for every wake-up; the steady state does not depend on how the
-    # macro woke.
-    window = wakes[-1].settled_window()
+    timed = None if plan.parks else wakes[-1]
+    if timed is not None:
+        timed.complete(data, level)
+    window = wakes[-1].settled_window(stop)
     settled = (window[1] - window[0]) / SETTLED_PERIODS
     finals = {column: mean_over(time, data[column], *window)
               for column in ("v(xdut.nd)", "v(xdut.vb1)")}
 
     lines = []
     for number, wake in enumerate(wakes, start=1):
-        title = f"# wake {number}: {wake.kind} release at {1e6 * wake.release:.3f} us"
+        title = f"# release {number}: {wake.at}"
         if wake.kind == "pd":
             title += ", " + sleep_note(data, level, wake.release)
+        if name == "trip" and wake is timed:
+            lag = trip_lag(data, level, wake.release)
+            title += f", pd rose {1e9 * lag:.2f} ns after a TA fall"
+        if name == "long" and wake is timed:
+            check_discharged(data, level, wake.release)
+            title += ", TA and TB held low up to it"
         lines.append(title)
-        for name, value in wake.figures(data, level, settled, finals).items():
-            lines.append(f"{name} = {value:.6g}")
+        if wake is timed:
+            figures = wake.figures(data, level, window, finals)
+        else:
+            figures = {"release_excursion_mv": wake.excursion(data)}
+        lines += [f"{figure} = {value:.6g}" for figure, value in figures.items()]
 
-    parks = short_parks(data, level)
-    if not parks:
-        raise WakeError("no short osc_pd pulse in the run")
     ends = [start for start, _width in parks[1:]] + [time[-1]]
-    for number, ((start, width), stop) in enumerate(zip(parks, ends), start=1):
+    for number, ((start, width), end) in enumerate(zip(parks, ends), start=1):
         lines.append(f"# short park {number}: {1e9 * width:.2f} ns of PD "
                      f"at {1e6 * start:.3f} us")
-        for name, value in short_park_figures(data, level, settled, start, stop).items():
-            lines.append(f"{name} = {value:.6g}")
+        for figure, value in short_park_figures(data, level, settled, start, end).items():
+            lines.append(f"{figure} = {value:.6g}")
 
     steady = [rail_excursion(data, wake.release + RELEASE_S, wake.end)
               for wake in wakes if wake.release + RELEASE_S < wake.end]
     if not steady:
         raise WakeError(f"no stretch runs longer than {1e6 * RELEASE_S:g} us after its release")
-    lines.append(f"# whole run up to the first short park, settled period {1e9 * settled:.2f} ns")
-    lines.append(f"clk_min_pulse_pct = {min_pulse_pct(data, level, settled, parks[0][0]):.6g}")
+    whole = "whole run" + (" up to the first short park" if parks else "")
+    lines.append(f"# {whole}, settled period {1e9 * settled:.2f} ns")
+    lines.append(f"clk_min_pulse_pct = {min_pulse_pct(data, level, settled, stop):.6g}")
     lines.append(f"steady_excursion_mv = {1e3 * max(steady):.6g}")
     return lines
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = Path(argv[1])
+    if len(argv) not in (2, 3):
+        print(f"usage: wake_measure.py {'|'.join(SCENARIOS)} [DATA]", file=sys.stderr)
+        return 2
+    if len(argv) == 3:
+        path = Path(argv[2])
     elif os.environ.get("SIGNOFF_DIR"):
         path = Path(os.environ["SIGNOFF_DIR"]) / DATA_NAME
     else:
@@ -386,7 +474,7 @@ def main(argv):
               file=sys.stderr)
         return 2
     try:
-        lines = report(path)
+        lines = report(path, argv[1])
     except WakeError as error:
         print(f"wake_measure: {error}", file=sys.stderr)
         return 1
