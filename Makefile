@@ -122,7 +122,8 @@ datasheet:
 CROSS_CONFIG := crossings/tick_crossings.toml
 CROSS_LOW    := ff_hot_low ff_wcs_hot_high ss_bcs_cold_low sf_cold_low fs_hot_low
 CROSS_PD     := ff_hot_low ff_wcs_hot_high ss_bcs_cold_low sf_cold_low fs_hot_high
-CROSS_RUNS   := $(foreach corner,$(CROSS_LOW),$(foreach bench,osc v2i_loop wake,$(corner)/$(bench))) \
+WAKE_DECKS   := wake wake_power wake_short wake_long wake_park_fine wake_park_wide wake_park_late
+CROSS_RUNS   := $(foreach corner,$(CROSS_LOW),$(foreach bench,osc v2i_loop $(WAKE_DECKS),$(corner)/$(bench))) \
                 $(foreach corner,$(CROSS_PD),$(corner)/pd)
 
 # One signoff sim a run, each in its own folder. A run whose rows miss, or

@@ -8,7 +8,7 @@
 .param rst_release = 1.2u
 .param trip_arm    = 1.7u
 .param trip_wake   = 3.5u
-.param run_end     = 8.1u
+.param run_end     = 8.25u
 .param edge        = 2n
 
 .include wake_fixture.spice

@@ -6,7 +6,7 @@
 
 .param ramp_end    = 1u
 .param rst_release = 1.2u
-.param run_end     = 5.8u
+.param run_end     = 5.9u
 
 .include wake_fixture.spice
 

@@ -8,7 +8,7 @@
 .param rst_release = 1.2u
 .param short_sleep = 1.9u
 .param short_wake  = 3.4u
-.param run_end     = 8.0u
+.param run_end     = 8.15u
 .param edge        = 2n
 
 .include wake_fixture.spice
