@@ -19,10 +19,10 @@
 
 * A bench switch latches PDT high at the first TA fall after trip_arm and
 * holds it to trip_wake, so pd rises as CA reaches its trip point at every
-* corner. trip_arm lies after the first edge, because a pd that rises
-* before the counter's first falling edge parks the macro at that edge with
-* no CLK pulse. The control is ARM - TA, with thresholds outside the range
-* that TA alone can reach.
+* corner. trip_arm lies after the first edge, so the sleep starts at the
+* second trip, after the counter's first falling edge. A pd that rises
+* before that edge parks the macro at it with no CLK pulse. The control is
+* ARM - TA, with thresholds outside the range that TA alone can reach.
 VPDS  PDS   0    0
 VARM  ARM   0    PWL(0 0 {trip_arm} 0 {trip_arm + edge} {vdd}
 +                  {trip_wake} {vdd} {trip_wake + edge} {-vdd}
