@@ -624,3 +624,33 @@ a short deck). A 100 ns OSC period saved 8 % of the time points, because
 nearly all of them sit at the edges. reltol 2e-3 with trtol 10 saved about
 9 % of the iterations and was not kept, because the sweep steps are 10 ps.
 Dropping cases would reach the target, and every case is kept.
+
+30. Wake bench split into one deck a scenario
+=============================================
+
+The single 40 us wake deck took 18 min 21 s at slow and ran past signoff's
+time-out on a loaded machine. It is now seven decks: a start after the
+supply ramp (wake_power), a sleep entered at a trip (wake), a short sleep
+(wake_short), a long sleep (wake_long) and three decks of two osc_pd pulses
+each (wake_park_fine, wake_park_wide, wake_park_late). Every deck ramps VDD
+from 0 V over 1 us and releases rst_n at 1.2 us, once VDD is within its
+range. The long sleep starts with pd high, so the reset parks the macro.
+
+A sleep must begin after the counter's first falling edge. In the first
+run of the trip deck pd rose at the first CA trip, and the counter parked
+the macro at its first falling edge with no CLK pulse. The trip deck
+therefore arms at 1.7 us and sleeps at the second trip.
+
+The settled period is now the two periods after the one at CLK_OK instead
+of three periods 3 us later. In a 9.7 us run of wake_power at slow
+(extracted) the two references differed by 1.3 ppm, and the measure refuses
+a window that starts before ND and VB1 have settled. A 20 ns maximum step
+gave no gain (187 s of CPU against 130 s for 7555 steps against 7681), so
+``.tran 5n`` stays. Each deck costs 150 to 234 CPU-s at slow.
+
+The operating point at t = 0, with VDD at 0 V and VREF at 0.6 V, converged
+through gmin stepping in some decks and fell back to a transient operating
+point in others, on the macro before note 27. The rst_n wake-up at slow
+then gave a first pulse of 46.885 % after the fallback and 48.04 % after a
+converged operating point, so the worst wake_clk_pulse figure of the
+earlier release came from that start and not from a wake-up after a sleep.
