@@ -30,7 +30,7 @@
 # TA holds that track above the VREFI pin.
 proc logic_columns {} {
     return {
-        {{gda_pa  0.42 0.3  VDD   DA    QB}  {gda_na  0.5 0.13 DA    a1    QB}}
+        {{gda_pa  0.42 0.3  VDD   DA    QN}  {gda_na  0.5 0.13 DA    a1    QN}}
         {{gda_pb  0.42 0.3  DA    VDD   PDB} {gda_nb  0.5 0.13 a1    VSS   PDB}}
         {{gq_pb   0.42 0.3  VDD   Q     QB}  {gq_nb   0.5 0.13 VSS   b1    QB}}
         {{gq_pa   0.42 0.3  Q     VDD   TA}  {gq_na   0.5 0.13 b1    Q     TA}}
@@ -57,13 +57,17 @@ proc logic_columns {} {
 # Columns 13, 15 and 16 hold a PDB-gated PMOS over a PD-gated NMOS. Their
 # gate risers share one x, so the PDB track must lie above the PD track.
 # TA and VREFI share track 3: TA ends at column 13 and VREFI starts at 14.
+# QN runs from GO1 back to GDA over the whole latch, so it has track 6 at
+# the top of the channel to itself. The top pins start at column 11, right
+# of its end.
 proc logic_tracks {} {
     return {
         DA 1  Q 1  OSC 1  VREF 1
-        QB 2  DB 2  QN 2  PD 2
+        QB 2  DB 2  PD 2
         TA 3  VREFI 3
         TB 4
         PDB 5
+        QN 6
     }
 }
 

@@ -48,11 +48,15 @@ XNB   Y    B    VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.6
 XGQ   Q    TA   QB        VDD VSS tick_ring_nand2
 XGQB  QB   TB   Q    PDB  VDD VSS tick_ring_nand3
 
-* discharge drivers, both high in power-down
-XGDA  DA   QB   PDB  VDD VSS tick_ring_nand2
+* Discharge drivers, both high in power-down. Both decode Q alone, so
+* exactly one branch is discharged outside power-down. With Q and QB both
+* high (two tripped comparators) CA is discharged, TA returns high and the
+* latch falls into state A, so a full pair always restarts.
+XGDA  DA   QN   PDB  VDD VSS tick_ring_nand2
 XGDB  DB   Q    PDB  VDD VSS tick_ring_nand2
 
-* OSC driver, high in state B, forced low by PD at the output
+* OSC driver, high in state B, forced low by PD at the output; QN also
+* feeds XGDA
 XGO1  QN   Q         VDD VSS tick_ring_inv
 XGO2  OSC  QN   PD   VDD VSS tick_ring_nor2_out
 
