@@ -13,9 +13,10 @@ XEFB  VDD VLOG VREFS PD FORCE TRIM0 TRIM1 TRIM2 TRIM3 OEFB restart_cell ca=0 cb=
 XFEB  VDD VLOG VREFS PD FORCE TRIM0 TRIM1 TRIM2 TRIM3 OFEB restart_cell ca=1 cb=0 q=1 qb=0
 XFFB  VDD VLOG VREFS PD FORCE TRIM0 TRIM1 TRIM2 TRIM3 OFFB restart_cell ca=1 cb=1 q=1 qb=0
 
-* A 5 ns ceiling on the step keeps the run short. Each state is judged
-* against its own settled period from the same run.
-.tran 5n {run_end}
+* The step ceiling stays at 1 ns. At 5 ns a lone macro ran 1.4 % fast at the
+* fast corner, and four together showed 1.3 % period steps. Each state is
+* judged against its own settled period from the same run.
+.tran 1n {run_end}
 
 * ---------------------------------------------------------------------------
 * Data for tools/restart_measure.py
