@@ -654,3 +654,38 @@ point in others, on the macro before note 27. The rst_n wake-up at slow
 then gave a first pulse of 46.885 % after the fallback and 48.04 % after a
 converged operating point, so the worst wake_clk_pulse figure of the
 earlier release came from that start and not from a wake-up after a sleep.
+
+31. Ring locked with both branches full
+=======================================
+
+A relaxation clock must have no state in which neither branch is
+discharged. In the first ring DA decoded QB and DB decoded Q. With both
+capacitors full both comparators tripped, the latch held Q and QB both
+high, and both drivers were low. At slow a 10 us supply ramp from 0 to
+1.08 V with PD low locked OSC high for good, and so did a dip to 0.6 V. The
+forced-state decks (restart_a, restart_b, restart_h) locked the old ring in
+exactly the three states with CA and CB both full, at slow.
+
+Both discharge drivers now decode Q alone (DA = NAND(QN, PDB), DB =
+NAND(Q, PDB)), so exactly one branch is discharged outside power-down. With
+Q and QB both high CA is discharged, TA returns high and the latch falls
+into state A. Power-down is unchanged, because both drivers are high and DA
+falls with PDB at release as before. CA now starts its ramp two gate delays
+later after a B-to-A toggle, and the A-to-B toggle holds because QB falls
+one NAND3 delay after Q rises, well ahead of the discharge switch and the
+comparator's recovery. QN runs from GO1 back to GDA on a channel track of
+its own, and the part keeps its size.
+
+On the extracted layout the osc bench at tt moved from 2.0133 to 2.0119 MHz
+and the duty from 50.20 to 50.11 %. From every forced state (CA and CB each
+empty or full, Q and QB at 01, 10 or 11) OSC is within 1 % of its settled
+frequency 0.30 us or less after release at every corner. The latch nodes
+are held by bench switches rather than .ic, because with PD low the
+operating point did not converge, and they are reached by their extracted
+names, so these decks do not run on the schematic. One deck of all twelve
+macros ran past 7 CPU-minutes at slow, so the states are split into three
+decks of four. A 5 ns step ceiling moved a lone macro's frequency 1.4 % at
+fast, so the restart decks step at 1 ns or less. The supply deck at slow
+ramps VDD from 0 to 1.08 V over 10 us, drops it to 0.6 V over 1 us, holds
+it for 1 us and restores it over 1 us, and OSC runs within 1 % of its
+frequency 0.018 us after the ramp settles and 0.008 us after the dip.
