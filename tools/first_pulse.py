@@ -3,7 +3,6 @@
 # ============================================================================
 
 import concurrent.futures
-import importlib.util
 import math
 import os
 import shutil
@@ -50,20 +49,10 @@ class PulseError(Exception):
     pass
 
 
-# tools/trim.py is a script, not a package, so it is loaded by path. It
-# writes no bytecode into the tree.
-def _load_trim():
-    spec = importlib.util.spec_from_file_location("tick_trim", ROOT / "tools" / "trim.py")
-    module = importlib.util.module_from_spec(spec)
-    saved, sys.dont_write_bytecode = sys.dont_write_bytecode, True
-    try:
-        spec.loader.exec_module(module)
-    finally:
-        sys.dont_write_bytecode = saved
-    return module
-
-
-trim = _load_trim()
+# The model's runner loads tools/trim.py, a script, by path, and the same
+# module serves here.
+sys.path.insert(0, str(ROOT))
+from model.runner import trim  # noqa: E402
 
 
 def codes_for(corner, mismatch=False):
