@@ -92,7 +92,8 @@ The counter's pins are given in this table.
        flip-flop on clk's rising edge while clk runs
    * - rst_n
      - in
-     - power-on reset of the chip, active low, asynchronous
+     - power-on reset of the chip, active low, asynchronous; held low
+       until VDD is within its range
    * - clk
      - out
      - OSC through the kit's clock gate, whole pulses only; stopped low
@@ -130,6 +131,14 @@ sign-off corners combine process, passives, supply and temperature.
      - ss devices, wcs resistors and capacitors, 1.08 V, −40 C
    * - corner fast
      - ff devices, bcs resistors and capacitors, 1.32 V, 125 C
+
+The chip must hold rst_n low until VDD has reached 1.08 V, so that the
+first start of the clock is a wake-up from a parked macro with the start-up
+block acting. Released earlier, during the supply ramp, the first OSC high
+phase can be short (finding D5 of doc/design_review.rst). VREF may be present before
+VDD. With every rail at 0 V the macro draws only leakage from VREF,
+because no PMOS channel or junction connects VREF to an unpowered VDD
+(section 8).
 
 4. Electrical characteristics
 =============================
@@ -563,11 +572,16 @@ CI run of revision 8b0903b.
 =======================
 
 tick_ready (rtl/tick_ready.sv) samples pd on every falling OSC edge. A
-3-bit Johnson count of falling edges that found pd low steps through 000,
-001, 011, 111 and holds 110, and the flip-flop CLK_OK rises at the fifth
-such edge, which is the falling edge after the fifth rising edge. The
-count's clear is synchronous, so CLK_OK changes half a period away from
-the rising CLK edge on which chip logic samples it, and once per event.
+3-bit count of falling edges that found pd low steps through 000, 001,
+011, 111 and 110, and the flip-flop CLK_OK rises at the fifth such edge,
+which is the falling edge after the fifth rising edge. CLK_OK then holds
+itself and the count parks at 000, so a pd rise at a falling edge leaves
+the count at 000 whichever flip-flops take it, and only CLK_OK decides
+between a whole recount and no change. The states outside the sequence
+lead into it (010 and 100 to 001, 101 to 011), so every state reaches
+CLK_OK within six falling edges with pd low. The count's clear is
+synchronous, so CLK_OK changes half a period away from the rising CLK
+edge on which chip logic samples it, and once per event.
 CLK leaves through the kit's integrated clock gate sg13g2_lgcp_1, whose
 enable is latched while OSC is low, so CLK starts and stops with whole
 pulses. The second falling edge that finds pd high stops CLK and sets the
@@ -597,8 +611,12 @@ at slow 0000 and fast 1111. A reference model of the pd samples at falling
 edges checks clk, clk_ok and osc_pd after every edge and every pd or rst_n
 change. The cases are CLK gating, CLK_OK after four whole periods, pd
 pulses at many widths and phases, pd at both clock edges, rst_n released
-under pd high, pd low glitches while asleep, and rst_n pulses of 1 ns and
-0.1 to 3.0 periods at nine phases. The reset test
+under pd high, pd low glitches while asleep, rst_n pulses of 1 ns and 0.1
+to 3.0 periods at nine phases, and each of the eight count states forced
+once during a recount and once from the ready state, after which CLK_OK
+must rise within six falling edges and then stay high. On the kit-cell
+netlist a state is forced by holding each count flip-flop's D pin across
+one falling edge. The reset test
 (benches/tick_ready_reset_tb.sv) starts every flip-flop unknown and counts
 unknown outputs. Both run in Icarus on the RTL and on the kit-cell netlist.
 
@@ -606,10 +624,15 @@ The counter bench (tools/counter_bench.py) simulates the counter's kit
 cells alone, extracted from the kit's layouts, with OSC from a source with
 real edges at each corner's settled period. It sweeps pd's fall from 0 to
 1 ns after the first and the second falling OSC edge in steps under 50 ps,
-gives rst_n pulses of 2 ns, 20 ns and longer at six phases, and measures
-the shortest pulse of each output and the CLK_OK changes beyond one per
-event. Resets asserted within the latch's window at a rising edge are
-excused as stated above.
+sweeps pd's rise from the ready state over the last 150 ps before an OSC
+fall in steps under 10 ps, gives rst_n pulses of 2 ns, 20 ns and longer at
+six phases, and measures the shortest pulse of each output, the CLK_OK
+changes beyond one per event, and the releases after which CLK_OK is still
+low a quarter period after the fall that follows the fifth rising edge.
+Resets asserted within the latch's window at a rising edge are excused as
+stated above. It runs at reltol 1e-3 from an operating point in reset, and
+each swept case is placed by its source offset and the median skew of the
+driver chains (design notes, note 29).
 
 The results of the logic and flow benches in the CI run of revision
 8b0903b are given in this table.

@@ -689,3 +689,17 @@ fast, so the restart decks step at 1 ns or less. The supply deck at slow
 ramps VDD from 0 to 1.08 V over 10 us, drops it to 0.6 V over 1 us, holds
 it for 1 us and restores it over 1 us, and OSC runs within 1 % of its
 frequency 0.018 us after the ramp settles and 0.008 us after the dip.
+
+32. Jitter bench operating point after the ring change
+======================================================
+
+The jitter bench holds the ring in its CA state while it sweeps CA and
+runs .noise. It forced TB low, which kept DA low whatever TA read while DA
+decoded QB. Once both drivers decoded Q, the operating point at slow
+failed through gmin and source stepping at the first point of the sweep,
+although the logic levels there are the same as before, and the stretch
+row jitter was not measured at slow in the first CI run of the new ring.
+Holding DA low as well did not help. The bench now also holds the latch
+node Q low by its extracted name (xdut.xring_q), as the restart decks do,
+and the operating point converges at every corner. These decks therefore
+run on the extracted macro only.

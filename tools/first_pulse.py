@@ -36,8 +36,8 @@ MISMATCH_CODES = {
 RAMP_S        = 1e-6
 RELEASE_S     = 1.2e-6
 EDGE_S        = 2e-9
-PERIODS_AFTER = 5
-STOP_S        = 4.8e-6
+PERIODS_AFTER = 4
+STOP_S        = 3.6e-6
 MAX_JOBS      = 3
 RUN_TIMEOUT_S = 1800
 

@@ -46,8 +46,10 @@ class JitterError(Exception):
 # Deck
 # ----------------------------------------------------------------------------
 
-# The ring is held in its CA state by forcing TB low, which keeps DA low
-# whatever TA reads, so each .noise point has one operating point. CA is
+# The ring is held in its CA state by forcing TB low and the latch node Q
+# low, by its extracted name, because both discharge drivers decode Q. With
+# TB alone the operating point at slow failed once DA decoded QN. Each
+# .noise point then has one operating point. CA is
 # forced at its trip point for the comparator and at mid-ramp for the
 # charge current, which HSENSE turns into a voltage for .noise.
 DECK = """\
@@ -74,6 +76,7 @@ XDUT   VDD 0 VREF PD TRIM0 TRIM1 TRIM2 TRIM3 OSC {macro}
 VCA    xdut.ca 0   dc 0.3 ac 1
 VCB    xdut.cb 0   0
 VTB    xdut.tb 0   0
+VQ     xdut.xring_q 0 0
 HSENSE SENSE 0     VCA 1
 
 * one string segment alone, biased near Ir, for its thermal noise

@@ -41,8 +41,8 @@ The blocks are listed in this table.
 | tick_v2i | spice/tick_v2i.spice | VREF to current converter, 4-bit trim of a 35-segment rppd string, Miller compensation with nulling resistor |
 | tick_mirror | spice/tick_mirror.spice | PMOS copies of Ir into CA and CB, and of I0 into the comparator loads |
 | tick_timing | spice/tick_timing.spice | cap_cmim branches CA and CB, discharge switches, comparators N4 and N7 |
-| tick_ring | spice/tick_ring.spice | NAND toggle latch, discharge drivers, two-stage OSC driver |
-| tick_pd | spice/tick_pd.spice | PD buffer, VREF pass gate and parking of every bias node |
+| tick_ring | spice/tick_ring.spice | NAND toggle latch, discharge drivers that both decode Q so exactly one branch is discharged, two-stage OSC driver |
+| tick_pd | spice/tick_pd.spice | PD buffer, VREF pass gate and parking of every bias node, with no PMOS path from VREF while VDD is down |
 | tick_start | spice/tick_start.spice | start-up of the converter: a P3 replica fed by a copy of I0, joined to VB2 by a transmission gate for a window of 110 to 130 ns after release |
 | tick_osc | spice/tick_osc.spice | the macro, six blocks joined; the schematic that LVS compares with the layout |
 | tick_ready | rtl/tick_ready.sv | clock gate and clock-ready counter, built as kit standard cells |
@@ -65,9 +65,12 @@ The macro is parked at the second falling edge that finds pd high, and a
 set-reset latch holds osc_pd until pd falls, so releasing rst_n with pd high
 starts nothing. Parked is the reset state, and the reset's park request
 passes a latch that is open only while OSC is low. CLK_OK is a flip-flop
-output that rises at the falling edge after the fifth rising CLK edge and
-falls at the first falling edge that finds pd high. The chip must launch pd
-from a flip-flop on CLK's rising edge while CLK runs.
+output that rises at the falling edge after the fifth rising CLK edge, then
+holds itself with the count parked at 000, and falls at the first falling
+edge that finds pd high. Every count state outside the sequence rejoins it
+within six falling edges. The chip must launch pd from a flip-flop on
+CLK's rising edge while CLK runs, and must hold rst_n low until VDD is
+within its range.
 
 ## 2 Layout
 
@@ -189,9 +192,14 @@ The benches are listed in this table.
 |---|---|---|
 | osc | deck | frequency, duty cycle, supply current, oscillation over mismatch |
 | trim | command, tools/trim.py | trim code per process corner, frequency over 3 supplies and 5 temperatures, drift |
-| wake | deck with tools/wake_measure.py | first edge, CLK_OK time, period at CLK_OK, ND and VB1 settling, shortest CLK pulse, excursions beyond the rails on VB1, VB2, TA and TB; shortest OSC high phase after osc_pd pulses of 1 to 30 ns in an OSC low phase |
-| pd | deck | power-down current from a transient after the counter parks the macro, the counter's leakage and the sum |
-| counter | command, tools/counter_bench.py | the counter's kit cells alone, OSC from a source with real edges at each corner's settled period: shortest pulse on clk, clk_ok and osc_pd over pd falls swept across OSC falls and rst_n pulses at each phase, CLK_OK changes beyond one per event |
+| wake | deck with tools/wake_measure.py | a sleep entered at a CA trip and its wake-up: first edge, CLK_OK time, period at CLK_OK, ND and VB1 settling, shortest CLK pulse, excursions beyond the rails on VB1, VB2, TA and TB |
+| wake_power, wake_short, wake_long | decks with tools/wake_measure.py | the same figures for the first start after the supply ramp, a 1.5 us sleep, and a long sleep entered at reset with TA and TB pulled low before release |
+| wake_park_fine, wake_park_wide, wake_park_late | decks with tools/wake_measure.py | shortest OSC high phase after osc_pd pulses of 1 and 3 ns, 10 and 30 ns (about 1 ns after a falling OSC edge), and 3 and 30 ns (121 ns after one) |
+| first_pulse | command, tools/first_pulse.py | first CLK pulse and first edge after a 1 us supply ramp with rst_n released at 1.2 us, at mid-code and at the corner's own trim codes, and over ten fixed-seed mismatch samples at slow and fast |
+| restart_a, restart_b, restart_h | decks with tools/restart_measure.py | time from release to OSC within 1 % of its settled frequency, from CA and CB each empty or full with the latch held at Q/QB = 01, 10 and 11 |
+| restart_supply | deck with tools/restart_measure.py | the same time after a 10 us supply ramp and a dip to 0.6 V at slow, PD low |
+| pd | deck | power-down current from a transient after the counter parks the macro, the counter's leakage and the sum; VREF's current with every rail at 0 V, running and parked |
+| counter | command, tools/counter_bench.py | the counter's kit cells alone, OSC from a source with real edges at each corner's settled period: shortest pulse on clk, clk_ok and osc_pd over pd falls swept across OSC falls, pd rises swept up to an OSC fall and rst_n pulses at each phase, CLK_OK changes beyond one per event, CLK_OK late after a release |
 | v2i_loop | deck with tools/loop_margin.py | phase margin at codes 0000, 1000 and 1111, bias line capacitance |
 | model | command, python3 -m model.bench | the model's parameters from short decks on the macro, the model's frequency and one transistor run at the same code, their difference |
 | jitter | command, tools/jitter.py | .noise of the charge current and the CA comparator, scaled to period jitter with the model's ramp and period, and a check that an rppd segment makes its thermal noise |
@@ -228,16 +236,21 @@ routed database with its extracted parasitics, one Liberty corner at a
 time. `make flow` draws doc/img/tick_ready_flow.png from the same flow.
 
 Every bench instantiates tick_osc from the netlist that signoff supplies,
-which is the extracted layout. The wake bench counts a release as a
-wake-up only after it has seen the macro parked (osc_pd high and OSC quiet
-for 100 ns), so a sleep shorter than the entry latency fails the bench.
+which is the extracted layout. Each wake deck holds one scenario and
+starts from its own supply ramp, with rst_n released once VDD is within its
+range, so that no ngspice run at slow takes more than 5 CPU-minutes. The
+wake measure counts a release as a wake-up only after it has seen the
+macro parked (osc_pd high and OSC quiet for 100 ns), so a sleep shorter
+than the entry latency fails the bench. The restart decks hold CA, CB and
+the latch nodes with bench switches until 1 us and reach the latch by its
+extracted net names, so they run on the extracted macro only.
 
 signoff/tick_osc.toml signs off the drawn macro on its own: DRC in the
 kit's deck, LVS against spice/tick_osc.spice, the row freq_drawn at the
 three corners and the project goal of 12,000 um2 or less. Its planted fault
 crosses DA and DB between two parts and must fail LVS.
 
-`make crossings` runs the osc, v2i_loop, wake and pd benches once at the
+`make crossings` runs the osc, v2i_loop, wake decks and pd benches once at the
 crossings of crossings/tick_crossings.toml, outside CI. doc/crossings.rst
 records the figures.
 
