@@ -144,7 +144,7 @@ because no PMOS channel or junction connects VREF to an unpowered VDD
 =============================
 
 The figures in this section come from the whole ``signoff run
-signoff/tick.toml`` in ``.ci/run`` on a clean clone of revision 8b0903b,
+signoff/tick.toml`` in ``.ci/run`` on a clean clone of revision 0291736,
 unless a row names another source. tick_osc is its extracted layout (Magic,
 capacitance only) in every run, and the kit cells of the counter, the OSC
 load and the PD drivers are extracted from the kit's own layouts. The minimum
@@ -166,43 +166,43 @@ in the last column.
    * - Frequency, untrimmed, mid-code
      - tt, 1.2 V, 27 C
      -
-     - 2.013
+     - 2.012
      -
      - MHz
      - 1.94 to 2.06
    * - Frequency, untrimmed, mid-code
      - slow (−40 C, 1.08 V) and fast (125 C, 1.32 V)
-     - 1.687 (slow)
-     - 2.013
-     - 2.354 (fast)
+     - 1.686 (slow)
+     - 2.012
+     - 2.352 (fast)
      - MHz
      - 1.50 to 2.70
    * - Frequency, trimmed, one code per corner
      - 1.08 to 1.32 V, −40 to 125 C
-     - 1.908 (slow)
+     - 1.907 (slow)
      -
-     - 2.054 (fast)
+     - 2.052 (fast)
      - MHz
      - 1.80 to 2.20
    * - Drift, peak to peak, fixed code
      - −40 to 125 C at each supply
      - 0.73 (slow, 1.08 V)
-     - 2.29 (tt, 1.2 V)
-     - 3.25 (fast, 1.32 V)
+     - 2.30 (tt, 1.2 V)
+     - 3.26 (fast, 1.32 V)
      - %
      - 5 or less
    * - Frequency sigma over mismatch
      - slow, 1.08 V, −40 and 125 C, 30 samples each
-     - 0.72 (125 C)
+     - 0.62 (125 C)
      -
-     - 0.86 (−40 C)
+     - 0.68 (−40 C)
      - %
      - 2 or less
    * - Duty cycle of OSC
      - mid-code
-     - 50.19 (slow)
-     - 50.20
-     - 50.23 (fast)
+     - 50.04 (slow)
+     - 50.09
+     - 50.13 (fast)
      - %
      - 45 to 55 (stretch)
    * - Period jitter, rms, estimate from .noise
@@ -221,23 +221,23 @@ in the last column.
      - 40 or less at tt
    * - Power-down current of the macro
      - counter parked it, 2 us or more before
-     - 0.20 (slow)
+     - 0.19 (slow)
      - 1.63
-     - 58.7 (fast)
+     - 58.5 (fast)
      - nA
      - 100 or less at fast
    * - Loop phase margin of the converter
      - codes 0000, 1000 and 1111
-     - 47.2 (fast)
-     - 64.6 to 65.7 (tt)
-     - 77.3 (slow)
+     - 47.3 (fast)
+     - 64.7 to 65.8 (tt)
+     - 77.6 (slow)
      - deg
      - 45 or more
    * - Model frequency against transistors
      - same code, each corner
-     - 0.23 (tt)
+     - 0.23 (slow)
      -
-     - 0.65 (fast)
+     - 0.62 (fast)
      - %
      - 1 or less
 
@@ -420,11 +420,14 @@ low at 125 C.
 PD is released by tick_ready when pd falls. The first OSC and CLK edge
 comes one ramp of CA from 0 V after release, with the bias starting during
 that ramp, and CLK_OK rises at the falling edge after the fifth rising
-edge. The wake bench releases the macro four times at each corner (after
-the reset, after a sleep entered during a trip, and after a short and a
-long sleep), each time from a parked macro, and then lays six short pulses
-over osc_pd. Its figures in the CI run of revision 8b0903b are given in
-this table.
+edge. Each wake deck holds one scenario and starts from its own 1 us supply
+ramp, with rst_n released at 1.2 us once VDD is within its range. The
+decks are the start after the ramp (wake_power), a sleep entered as CA
+reaches its trip point (wake), a 1.5 us sleep (wake_short) and a long
+sleep entered at reset with TA and TB pulled low before release
+(wake_long). Every release is counted only after the macro has been seen
+parked. The worst figures over these decks in the CI run of revision
+0291736 are given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -435,34 +438,39 @@ this table.
      - fast
      - Limit
    * - First CLK edge after release (ns)
-     - 246.2 to 247.0
-     - 289.0 to 341.3
-     - 215.1 to 216.4
+     - 240.8 to 248.6
+     - 296.2 to 352.4
+     - 215.1 to 216.3
      - 500 or less
    * - CLK_OK after release (us)
-     - 2.480 to 2.481
-     - 2.936 to 3.003
+     - 2.474 to 2.484
+     - 2.946 to 3.014
      - 2.133 to 2.134
      - 3.5 or less
    * - Period at CLK_OK against settled (%)
+     - 0.00012
      - 0.00015
-     - 0.00023
-     - 0.00014
+     - 0.00011
      - 2 or less
    * - Shortest CLK pulse, share of the period (%)
-     - 49.7
-     - 46.9
-     - 50.2
+     - 49.4
+     - 47.1
+     - 50.1
      - 45 or more (project row)
    * - Shortest OSC high phase after a short park, share of the period (%)
-     - 50.2
-     - 48.9
-     - 47.1
+     - 50.1
+     - 48.7
+     - 46.9
      - 45 or more (project row)
    * - Excursion beyond the rails at release (mV)
-     - 116.3
-     - 116.7
-     - 104.2
+     - 121.9
+     - 123.3
+     - 106.3
+     - 200 or less (project row)
+   * - Excursion beyond the rails in steady operation (mV)
+     - 28.5
+     - 40.4
+     - 25.9
      - 200 or less (project row)
 
 Without help, Ir overshoots while the converter loop starts from VB2 parked
@@ -473,13 +481,59 @@ N1 is opened at its drain in power-down so that VA is not pulled down at
 release (design notes, note 26). The block draws no current in sleep or
 after its window.
 
-The bench also lays pulses of 1, 3, 10 and 30 ns over osc_pd about 1 ns
-after a falling OSC edge, and of 3 and 30 ns about 120 ns after one, as the
-counter gives when pd falls just after its second falling edge. The macro
-then parks for the length of the pulse with OSC low, discharges the timing
-capacitor that was charging and starts again. The shortest OSC high phase
-that follows is the figure "after a short park" above. At fast it follows
-the 1 ns pulse, and the longer pulses give 50.2 %.
+VB2's working level follows the trim code, so the first pulse is also
+taken at each corner's own codes and over mismatch. The first-pulse bench
+releases rst_n 0.2 us after a 1 us supply ramp at mid-code and at the codes
+that the trim bench and the model bench gave each corner (tt 1000, slow
+1100 and 1101, fast 0010 and 0001), and at the model's code over ten
+fixed-seed mismatch samples at slow and fast. Its figures in the same run
+are given in this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - First CLK pulse at mid-code, share of the period (%)
+     - 49.39
+     - 47.14
+     - 51.16
+     - 45 or more
+   * - First CLK pulse at the own codes (%)
+     - 49.39
+     - 46.91
+     - 51.87
+     - 45 or more
+   * - First CLK pulse over ten mismatch samples (%)
+     - not run
+     - 46.41 to 47.73
+     - 51.14 to 52.64
+     - 45 or more
+   * - Latest first CLK edge over the codes (ns)
+     - 240.6
+     - 296.0
+     - 218.3
+     - 500 or less
+
+Three wake decks lay two pulses each over osc_pd: 1 and 3 ns, and 10 and
+30 ns, about 1 ns after a falling OSC edge, and 3 and 30 ns about 120 ns
+after one, as the counter gives when pd falls just after its second
+falling edge. The macro then parks for the length of the pulse with OSC
+low, discharges the timing capacitor that was charging and starts again.
+The shortest OSC high phase that follows is the figure "after a short
+park" above.
+
+The ring has no stuck state. Both discharge drivers decode the latch's Q,
+so exactly one branch is discharged whenever PD is low, and two tripped
+comparators resolve to the CA state. The restart decks release the macro
+from CA and CB each empty or full with the latch held at each of its
+states, and restart_supply ramps VDD from 0 to 1.08 V over 10 us and dips
+it to 0.6 V and back at slow with PD low. OSC runs within 1 % of its
+settled frequency within 0.30 us of release at every corner, and within
+0.16 us of the rail settling after the ramp and the dip (limit 2 us).
 
 .. image:: img/wake.png
    :alt: PD, osc_pd, OSC, CLK and CLK_OK after the long sleep at tt
@@ -489,10 +543,11 @@ the 1 ns pulse, and the longer pulses give 50.2 %.
 
 In power-down every DC path of the macro crosses a device held off. The
 counter's kit cells are on the same rail in a product, and leak more than
-the macro at the fast corner. The pd bench releases reset with pd low,
-raises pd at 1 us once OSC runs, lets the counter park the macro, and
-averages each supply's current over the last 2 us of a 7 us transient. Its
-figures are given in this table.
+the macro at the fast corner. The pd bench holds every rail at 0 V for
+1 us with VREF present, ramps the rails, releases reset with pd low,
+raises pd once OSC runs, lets the counter park the macro, and averages
+each supply's current over the last 2 us. Its figures in the CI run of
+revision 0291736 are given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -503,25 +558,54 @@ figures are given in this table.
      - Sum (nA)
    * - tt, 1.2 V, 27 C
      - 1.63
-     - 4.48
-     - 6.12
+     - 4.59
+     - 6.22
    * - slow, 1.08 V, −40 C
-     - 0.20
-     - 0.26
-     - 0.46
+     - 0.19
+     - 0.51
+     - 0.70
    * - fast, 1.32 V, 125 C
-     - 58.7
-     - 908
-     - 967
+     - 58.5
+     - 924.9
+     - 983.5
 
-The figures come from the CI run of revision 8b0903b. The specification's
-row (100 nA at fast) judges the macro alone. The macro's current at fast
-rose from 52.4 nA with the start-up block and N1's drain switch. The
-counter of this revision has 25 cells, against 16 in the first release,
-because it parks at every edge order with a clock gate, two latches and a
-sixth flip-flop, and its leakage at fast rose from 585 to 908 nA. A later
-release can power-gate the counter, with the park latch and the output
-clamps on the always-on rail.
+The specification's row (100 nA at fast) judges the macro alone. The
+counter has 26 cells (524.4 um2 in Yosys), against 16 in the first release,
+because it parks at every edge order with a clock gate and two latches and
+its count corrects itself. Its leakage at fast rose from 908 to 925 nA with
+the self-correcting count. A later release can power-gate the counter,
+with the park latch and the output clamps on the always-on rail.
+
+VREF is shared, so its load is given in every state. With the rails at
+0 V every gate of tick_pd is at 0 V, and a PMOS with a terminal on VREF
+would conduct into the unpowered VDD well. The parks of VA and ND are
+therefore NMOS alone, and the PMOS half of the VREF pass gate is fed
+through an NMOS that is off with the rails down (design notes, note 27).
+The magnitude of VREF's current in the same run is given in this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - tt (nA)
+     - slow (nA)
+     - fast (nA)
+     - Limit (nA)
+   * - every rail at 0 V
+     - 0.0077
+     - 0.0007
+     - 2.72
+     - 100 or less
+   * - running
+     - 1.47
+     - 7.15
+     - 0.248
+     - 100 or less
+   * - parked
+     - 0.843
+     - 2.57
+     - 57.9
+     - 100 or less
 
 9. Noise and jitter
 ===================
@@ -635,7 +719,7 @@ each swept case is placed by its source offset and the median skew of the
 driver chains (design notes, note 29).
 
 The results of the logic and flow benches in the CI run of revision
-8b0903b are given in this table.
+0291736 are given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -654,21 +738,20 @@ The results of the logic and flow benches in the CI run of revision
      - 0
      - 0
    * - worst setup slack, slow Liberty corner, 5 % derate
-     - 9.525 ns
+     - 9.556 ns
      - 0 or more
    * - worst hold slack, fast Liberty corner, 5 % derate
-     - 0.164 ns
+     - 0.192 ns
      - 0 or more
    * - clock gating slack of the clock gate, setup at slow and hold at fast
-     - 124.26 ns and 0.229 ns
+     - 0.211 ns
      - 0 or more (project row)
    * - cells, area
-     - 25 cells, 502.6 um2 (Yosys netlist of the transistor benches)
+     - 26 cells, 524.4 um2 (Yosys netlist of the transistor benches)
      -
 
 The setup slack is set by the 10 ns bound on osc_pd. The counter bench's
-figures in the same run are given in this table, with 54 pd pulses and 19
-resets at each corner.
+figures in the same run are given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -679,13 +762,13 @@ resets at each corner.
      - fast
      - Limit
    * - shortest CLK pulse, share of the period (%)
-     - 50.00
      - 49.99
-     - 50.00
+     - 49.99
+     - 49.99
      - 45 or more
    * - shortest CLK_OK pulse, share of the period (%)
      - 75.01
-     - 75.02
+     - 75.01
      - 75.01
      - 45 or more
    * - CLK_OK changes beyond one per event
@@ -698,23 +781,23 @@ resets at each corner.
      - 0
      - 0
      - 0
+   * - releases with CLK_OK late
+     - 0
+     - 0
+     - 0
+     - 0
    * - osc_pd rises while OSC is high, outside the reset exception
      - 0
      - 0
      - 0
      - 0
    * - shortest osc_pd pulse, share of the period (%)
-     - 0.014
-     - 0 (runt)
-     - 0.004
+     - 0.000
+     - 0.000
+     - 0.000
      - 45 or more (stretch, missed)
-   * - resets excused by the exception
-     - 3
-     - 0
-     - 3
-     -
 
-In ``signoff sim`` runs of the counter bench on the same netlist, the
+In ``signoff sim`` runs of the counter bench of revision 8b0903b, the
 shortest osc_pd pulses came from pd falling 0.31 to 0.67 ns after the
 second falling edge, outside the integration constraint. The counter cannot
 bound them, so the stretch row is printed and the wake bench shows that the
@@ -730,8 +813,9 @@ check, because its release finds OSC parked. The slacks are read from the
 routed database with the one SPEF that the flow extracts, at each Liberty
 corner in turn, so the wires carry nominal RC at both corners. The clock
 gating check of the clock gate is reported by OpenSTA at both corners. The
-flow's own synthesis maps the reset latch to sg13g2_dllrq_1, so the routed
-netlist differs from the transistor benches' netlist in that one cell.
+flow's own synthesis gives 27 cells and maps the reset latch to
+sg13g2_dllrq_1, so the routed netlist differs from the transistor benches'
+netlist in that cell.
 
 .. image:: img/tick_ready_flow.png
    :alt: routed tick_ready from the OpenROAD flow
@@ -746,9 +830,9 @@ and N7 share one row with dummies, as do the two PMOS mirror rows, and the
 rppd string is one serpentine with dummy ends. The start-up block stands
 beside the logic part on its rails, inside the same outline. Pins are
 labelled on metal in the top cell. The counter is placed by the chip's
-flow, and routed on its own it holds 543 um2 of cells after the flow's
-synthesis, 699 um2 with the clock tree and repair buffers (CI run of
-revision 8b0903b).
+flow, and routed on its own it holds 546 um2 of cells after the flow's
+synthesis, 717 um2 with the clock tree and repair buffers (CI run of
+revision 0291736).
 
 .. image:: img/layout.png
    :alt: tick_osc layout
@@ -757,8 +841,9 @@ revision 8b0903b).
 ========================
 
 The whole ``signoff run`` of each configuration in signoff/ ran in
-``.ci/run`` on a clean clone of revision 8b0903b in 21 min 27 s on 8 cores,
-with an empty HOME. The verdicts are given in this table.
+``.ci/run`` on a clean clone of revision 0291736 in 31 min 8 s on 8 cores,
+with an empty HOME. The spec check of signoff/tick.toml took 1764 s. The
+verdicts are given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -768,14 +853,14 @@ with an empty HOME. The verdicts are given in this table.
      - Checks
    * - signoff/tick.toml (models)
      - SIGNOFF PASS
-     - 29 of 29 spec items met on the extracted macro with extracted kit
-       cells, three planted faults caught
+     - 72 of 72 spec items met on the extracted macro with extracted kit
+       cells, four planted faults caught
    * - signoff/tick_osc.toml (analog)
      - SIGNOFF PASS
-     - DRC clean, LVS match (125 devices, 9 ports), freq_drawn 1.687 to
-       2.354 MHz, area goal, planted fault
+     - DRC clean, LVS match (125 devices, 9 ports), freq_drawn 1.686 to
+       2.353 MHz, area goal, planted fault
 
-Four planted faults are caught in the same CI run, each a patch applied to
+Five planted faults are caught in the same CI run, each a patch applied to
 a copy, as given in this table.
 
 .. list-table::
@@ -787,27 +872,87 @@ a copy, as given in this table.
    * - tests/faults/trim_bits_swapped.patch
      - gates of the trim switches S3 and S0 swapped, in the schematic and
        the layout
-     - freq_typ, 1.623 MHz
+     - freq_typ, 1.622 MHz
    * - tests/faults/mirror_p7_narrow.patch
      - mirror copy P7 drawn 3 um wide instead of 4 um, in the schematic and
        the layout
-     - freq_typ, 1.757 MHz
+     - freq_typ, 1.756 MHz
    * - tests/faults/layout_discharge_crossed.patch
      - DA and DB crossed between two layout parts
      - LVS of tick_osc
    * - tests/faults/clk_ok_one_period_early.patch
      - CLK_OK decoded from count 111 as well, one falling edge early
      - logic_bench, 107 to 117 failures
+   * - tests/faults/count_not_self_correcting.patch
+     - the old Johnson step for count states outside the sequence
+     - logic_bench, 44 failures
 
-signoff/pending is empty. Two stretch rows are printed as missed and gate
-nothing: the period jitter at fast (0.104 % against 0.1 %) and the
-shortest osc_pd pulse of the counter alone (section 10). signoff notes that
-the wake bench's operating point converged only through ngspice's transient
-fallback. That bench starts from 0 V on every supply, reset parks the macro
-before the first release, and the measure refuses any release that does
-not follow a park. The drawn macro's own run does not simulate mismatch
-and runs no antenna rules. The model records of sections 5 and 6 are of
-revision 1fab6be and were not made again. The crossings of process,
-passives, supply and temperature are run outside CI (doc/crossings.rst),
-with the macro and counter of revision 885e9fc, and were not run again on
-this revision.
+Each bench's run at slow took the wall time given in this table in the
+same CI run. Every core was busy then, and trim, model and first_pulse run
+up to three ngspice processes each, so a run's CPU time is lower. In
+single runs on a lighter machine every wake deck took 150 to 234 CPU-s at
+slow and the counter bench 268 CPU-s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Wall time at slow (s)
+   * - osc (nominal run)
+     - 39
+   * - v2i_loop
+     - 6
+   * - pd
+     - 161
+   * - trim
+     - 309
+   * - model
+     - 77
+   * - jitter
+     - 58
+   * - wake
+     - 336
+   * - wake_power
+     - 190
+   * - wake_short
+     - 294
+   * - wake_long
+     - 200
+   * - wake_park_fine
+     - 253
+   * - wake_park_wide
+     - 251
+   * - wake_park_late
+     - 238
+   * - first_pulse (nominal run, three codes)
+     - 210
+   * - restart_a
+     - 179
+   * - restart_b
+     - 157
+   * - restart_h
+     - 172
+   * - restart_supply
+     - 78
+   * - counter
+     - 450
+
+Two items are unmet and stand in signoff/pending or here. The counter
+bench costs 206 to 268 CPU-s a corner against its 180 s target (design
+notes, note 29), and ``.ci/run`` took 31 min 8 s against 25 minutes. Two
+stretch rows are printed as missed and gate nothing: the period jitter at
+fast (0.104 % against 0.1 %) and the shortest osc_pd pulse of the counter
+alone (section 10). signoff notes that the operating points of the wake
+decks, the pd bench and restart_supply converged only through ngspice's
+transient fallback. Those decks start from 0 V on every supply, reset
+parks the macro before the first release, and the wake measure refuses any
+release that does not follow a park. The wake and first-pulse decks step
+at 5 ns or less, and a 5 ns ceiling moved a lone macro's frequency 1.4 % at
+fast in the restart decks, which step at 1 ns. The jitter and restart
+decks reach the latch nodes by their extracted names and do not run on the
+schematic. The drawn macro's own run does not simulate mismatch and runs
+no antenna rules. The model records of sections 5 and 6 are of revision
+1fab6be and were not made again. The crossings of process, passives,
+supply and temperature are run outside CI (doc/crossings.rst), with the
+macro and counter of revision 885e9fc, and were not run again on this
+revision.

@@ -338,3 +338,100 @@ C6 to C10 (the layout's comparator wires, the coupling of CA and CB, and
 the model's toggle loss, delay law and test fixture) and P2 to P4 (the
 dither DAC, the spread numbers and the re-centring of the string) are not
 acted on in this revision.
+
+5. Review of the clean-edge release
+===================================
+
+The release of the clean counter and the start-up block was read again as
+netlists and waveforms, with robustness decks of the supply, reference,
+trim and pd and fixed-seed mismatch samples of the first wake-up. The
+findings are listed below. Their figures come from the whole ``signoff run
+signoff/tick.toml`` in ``.ci/run`` on a clean clone of revision 0291736, on the
+extracted layout with the kit cells extracted from the kit's own layouts,
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 18 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - After a 10 us supply ramp at slow with PD low, CA and CB both charged
+       to the rail, the NAND latch held Q and QB high, neither branch was
+       discharged and OSC stayed high for good.
+     - high
+     - Both discharge drivers decode Q (DA = NAND(QN, PDB)), so exactly one
+       branch is discharged outside power-down, and two tripped
+       comparators resolve to state A.
+     - restart_a, restart_b and restart_h from every fill of CA and CB with
+       the latch at 01, 10 and 11 at three corners; restart_supply with a
+       10 us ramp and a dip to 0.6 V at slow; rows of 2 us or less
+     - fixed: OSC within 1 % of its frequency 0.30 us or less after release from
+       every forced state and 0.16 us after the ramp and dip; the old ring
+       locked in the three both-full states and in both supply events at
+       slow (design notes, note 31)
+   * - D2
+     - A pd rise 25 to 105 ps before an OSC fall left the ready count at
+       010, which stepped to 101 and back, so CLK_OK stayed low for good.
+     - medium
+     - CLK_OK holds itself with the count parked at 000, and every state
+       outside the sequence leads into it.
+     - self-checking testbench forcing each of the eight count states on the
+       RTL and the kit-cell netlist; counter bench with pd rises swept over
+       the last 150 ps before an OSC fall; row counter_clk_ok_late; planted
+       fault count_not_self_correcting
+     - fixed: logic_bench 0 failures and logic_reset 0 unknown outputs; the
+       old count fails 44 checks; counter_clk_ok_late 0 at three corners,
+       against 13 late releases of the old netlist at tt (design notes,
+       note 28)
+   * - D3
+     - The first CLK pulse at slow fell to 44.4 % of the period at code
+       1101 over ten mismatch samples.
+     - medium
+     - Not changed in tick_start. The VREF fix of D6 lengthened the first
+       pulse at slow by 0.4 to 0.8 points of the period.
+     - first_pulse bench: 1 us ramp, rst_n released at 1.2 us, mid-code and
+       the corner's own codes at three corners, ten fixed-seed mismatch
+       samples at the model's code at slow and fast
+     - fixed: first pulse 47.14 % or more at mid-code, 46.91 % or more at
+       the own codes, 46.41 % or more over mismatch (design notes, note 27)
+   * - D4
+     - The wake bench at slow was one 18-minute ngspice run, which passed
+       signoff's time-out on a loaded machine.
+     - high
+     - Seven wake decks of one scenario each, each from its own supply
+       ramp; the counter bench at a looser tolerance from an operating
+       point in reset.
+     - every wake row at three corners, judged from the deck that makes it;
+       the verification summary of the datasheet gives each bench's time
+     - partly fixed: no wake deck exceeds 5 CPU-minutes at slow (150 to 234
+       CPU-s in single runs); the counter bench costs 206 to 268 CPU-s a
+       corner against 180 s and stays in signoff/pending; .ci/run took
+       31 min 8 s on 8 cores against 25 minutes (design notes, notes 29
+       and 30)
+   * - D5
+     - A 1 us supply ramp with rst_n released early gave a first OSC high
+       phase of 29 to 39 % of the period.
+     - low
+     - The datasheet requires rst_n to be held low until VDD is within its
+       range.
+     - first_pulse and wake_power: rst_n released 0.2 us after a 1 us ramp
+       at three corners
+     - fixed: the first CLK pulse after the ramp is 47.14 % or more of the period
+       at mid-code (datasheet, sections 2 and 3)
+   * - D6
+     - With VDD at 0 V, VREF held ND at 0.52 V, because every PMOS with a
+       terminal on VREF conducts and its junctions feed the unpowered VDD
+       well.
+     - low
+     - The parks of VA and ND are NMOS alone, and XTP's source is fed
+       through the NMOS XIS, which is off with the rails down.
+     - pd bench, VREF's current with every rail at 0 V, running and
+       parked, rows of 100 nA or less
+     - fixed: 2.72 nA or less from VREF unpowered, against 9.4 uA before at
+       fast; 57.9 nA parked at fast (design notes, note 27)

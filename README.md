@@ -103,7 +103,7 @@ resistor body before any check reads the GDS.
 The datasheet, doc/datasheet.rst, gives the macro's and the counter's
 figures by corner, the trim table, wake-up timing, power-down current,
 jitter and layout. The table below is spec/table.md of the whole `signoff
-run signoff/tick.toml` in `.ci/run` on a clean clone of revision 8b0903b.
+run signoff/tick.toml` in `.ci/run` on a clean clone of revision 0291736.
 In every row tick_osc is the extracted layout (Magic, capacitance only),
 and every kit cell that a bench uses is extracted from the kit's own
 layout. "Worst" is the figure nearest its limit over the corners and
@@ -112,53 +112,99 @@ them under tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency at 1.2 V and 27 C, untrimmed at mid-code | at least 1.94, at most 2.06 | 2.0133 | MHz | tt | 2.0133 | 2.0133 | met |
-| Whole circuit oscillates untrimmed, inside the trim's reach | at least 1.5, at most 2.7 | 1.6872 | MHz | slow | 1.6872 | 2.3538 | met |
-| Frequency over supply and temperature, one trim code per process corner | at least 1.8, at most 2.2 | 1.9076 | MHz | slow | 1.9076 | 2.0538 | met |
-| Peak-to-peak drift from -40 to 125 C at each supply, code fixed, share of 27 C value | at most 5 | 3.254 | % | fast | 0.7328 | 3.254 | met |
+| Frequency at 1.2 V and 27 C, untrimmed at mid-code | at least 1.94, at most 2.06 | 2.0122 | MHz | tt | 2.0122 | 2.0122 | met |
+| Whole circuit oscillates untrimmed, inside the trim's reach | at least 1.5, at most 2.7 | 1.6863 | MHz | slow | 1.6863 | 2.3525 | met |
+| Frequency over supply and temperature, one trim code per process corner | at least 1.8, at most 2.2 | 1.9066 | MHz | slow | 1.9066 | 2.0525 | met |
+| Peak-to-peak drift from -40 to 125 C at each supply, code fixed, share of 27 C value | at most 5 | 3.2556 | % | fast | 0.734 | 3.2556 | met |
 | Every mismatch sample oscillates at 1.08 V, slow corner, both temperature ends | at least 1 | 1 |  | slow temp=-40 vdd=1.08 sample 1 | 1 | 1 | met |
-| Frequency sigma over mismatch at 1.08 V, slow corner, both temperature ends | at most 0.02 | 0.0086146 |  | slow temp=-40 vdd=1.08, sigma/mean of 30 samples | 0.007212 | 0.0086146 | met |
-| First CLK edge after release of power-down | at most 500 | 341.33 | ns | slow | 215.13 | 341.33 | met |
-| CLK_OK after release of power-down | at most 3.5 | 3.0026 | us | slow | 2.1326 | 3.0026 | met |
-| Period at CLK_OK against the settled period | at most 2 | 0.00022628 | % | slow | 2.298e-05 | 0.00022628 | met |
-| Active supply current of the macro | at most 40 | 23.181 | uA | tt | 23.181 | 23.181 | met |
-| Power-down current of the macro at 125 C, fast, 1.32 V | at most 100 | 58.668 | nA | fast | 58.668 | 58.668 | met |
-| Phase margin of the Vref-to-current loop | at least 45 | 47.22 | deg | fast | 47.22 | 77.3 | met |
-| Model frequency against transistors at the same trim code | at most 1 | 0.64923 | % | fast | 0.22698 | 0.64923 | met |
-| Duty cycle of OSC | at least 45, at most 55 | 50.234 | % | fast | 50.189 | 50.234 | met (stretch) |
-| Period jitter, rms, estimated from .noise | at most 0.1 | 0.10396 | % | fast | 0.070296 | 0.10396 | missed (stretch) |
+| Frequency sigma over mismatch at 1.08 V, slow corner, both temperature ends | at most 0.02 | 0.0067916 |  | slow temp=-40 vdd=1.08, sigma/mean of 30 samples | 0.0062155 | 0.0067916 | met |
+| First CLK edge after release of power-down | at most 500 | 352.05 | ns | slow | 216.27 | 352.05 | met |
+| CLK_OK after release of power-down | at most 3.5 | 3.0135 | us | slow | 2.1341 | 3.0135 | met |
+| Period at CLK_OK against the settled period | at most 2 | 0.00013157 | % | slow | 1.5983e-05 | 0.00013157 | met |
+| Active supply current of the macro | at most 40 | 23.177 | uA | tt | 23.177 | 23.177 | met |
+| Power-down current of the macro at 125 C, fast, 1.32 V | at most 100 | 58.543 | nA | fast | 58.543 | 58.543 | met |
+| Phase margin of the Vref-to-current loop | at least 45 | 47.31 | deg | fast | 47.31 | 77.59 | met |
+| Model frequency against transistors at the same trim code | at most 1 | 0.62008 | % | fast | 0.23432 | 0.62008 | met |
+| Duty cycle of OSC | at least 45, at most 55 | 50.127 | % | fast | 50.037 | 50.127 | met (stretch) |
+| Period jitter, rms, estimated from .noise | at most 0.1 | 0.10387 | % | fast | 0.070385 | 0.10387 | missed (stretch) |
 | Failures in the self-checking bench of the clock-ready counter | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after power-down in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the counter after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the counter at the slow corner, 5% derate | at least 0 | 9.525 | ns | tt | 9.525 | 9.525 | met |
-| Worst hold slack of the counter at the fast corner, 5% derate | at least 0 | 0.1637 | ns | tt | 0.1637 | 0.1637 | met |
-| Shortest CLK pulse over every wake-up and sleep entry, share of the period | at least 45 | 46.885 | % | slow | 46.885 | 50.229 | met |
-| Shortest OSC high phase after an osc_pd pulse of 1 to 30 ns in an OSC low phase, share of the period | at least 45 | 47.055 | % | fast | 47.055 | 50.233 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after each release | at most 200 | 116.7 | mV | slow | 45.106 | 116.7 | met |
-| Worst clock gating slack of the counter's clock gate, setup at slow and hold at fast, 5% derate | at least 0 | 0.2293 | ns | tt | 0.2293 | 0.2293 | met |
-| Park of the macro by its counter after pd rises, ahead of the 2 us idle window | at most 2 | 1.0528 | us | slow | 0.57725 | 1.0528 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation | at most 200 | 41.27 | mV | slow | 25.72 | 41.27 | met |
-| Shortest CLK pulse of the counter alone over swept pd falls, resets at every OSC phase and sleeps, share of the period | at least 45 | 49.995 | % | slow | 49.995 | 49.998 | met |
-| Shortest CLK_OK pulse of the counter alone over the same cases, share of the period | at least 45 | 75.008 | % | fast | 75.008 | 75.017 | met |
+| Worst setup slack of the counter at the slow corner, 5% derate | at least 0 | 9.5563 | ns | tt | 9.5563 | 9.5563 | met |
+| Worst hold slack of the counter at the fast corner, 5% derate | at least 0 | 0.1924 | ns | tt | 0.1924 | 0.1924 | met |
+| Shortest CLK pulse from the reset on, through a sleep entered at a trip and its wake-up, share of the period | at least 45 | 47.126 | % | slow | 47.126 | 50.125 | met |
+| Shortest OSC high phase after osc_pd pulses of 1 and 3 ns just after an OSC fall, share of the period | at least 45 | 46.93 | % | fast | 46.93 | 50.678 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after the reset and the trip sleep's release | at most 200 | 123.29 | mV | slow | 106.29 | 123.29 | met |
+| Worst clock gating slack of the counter's clock gate, setup at slow and hold at fast, 5% derate | at least 0 | 0.2111 | ns | tt | 0.2111 | 0.2111 | met |
+| Park of the macro by its counter after pd rises, ahead of the 2 us idle window | at most 2 | 1.0543 | us | slow | 0.57553 | 1.0543 | met |
+| OSC within 1 % of its settled frequency after release from Q/QB = 01 and every CA, CB fill | at most 2 | 0.29825 | us | slow | 0.2508 | 0.29825 | met |
+| OSC within 1 % of its settled frequency after release from Q/QB = 10 and every CA, CB fill | at most 2 | 0.29996 | us | slow | 0.22018 | 0.29996 | met |
+| OSC within 1 % of its settled frequency after release from Q/QB = 11 and every CA, CB fill | at most 2 | 0.29994 | us | slow | 0.22018 | 0.29994 | met |
+| OSC within 1 % of its settled frequency after a 10 us supply ramp from 0 V and a dip to 0.6 V, PD low | at most 2 | 0.1569 | us | slow | 0.1569 | 0.1569 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation after the trip sleep | at most 200 | 40.379 | mV | slow | 25.922 | 40.379 | met |
+| Shortest CLK pulse of the counter alone over swept pd falls, resets at every OSC phase and sleeps, share of the period | at least 45 | 49.992 | % | slow | 49.992 | 49.995 | met |
+| Shortest CLK_OK pulse of the counter alone over the same cases, share of the period | at least 45 | 75.008 | % | fast | 75.008 | 75.01 | met |
 | CLK_OK changes beyond one fall and one rise per pd pulse or reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | CLK_OK rises in reset or before the fifth rising OSC edge after a release | at most 0 | 0 |  | tt | 0 | 0 | met |
+| CLK_OK still low a quarter period after the falling OSC edge that follows the fifth rising edge after a release, pd rises swept up to an OSC fall included | at most 0 | 0 |  | tt | 0 | 0 | met |
 | osc_pd rises while OSC is high, outside the reset window at a rising OSC edge | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Shortest osc_pd pulse, share of the period; a pd fall just after the second falling OSC edge or a short reset gives osc_pd a pulse of any width, which the macro must tolerate, so the counter cannot bound it | at least 45 | 0 | % | slow | 0 | 0.014299 | missed (stretch) |
+| Shortest osc_pd pulse, share of the period; a pd fall just after the second falling OSC edge or a short reset gives osc_pd a pulse of any width, which the macro must tolerate, so the counter cannot bound it | at least 45 | 0 | % | tt | 0 | 0 | missed (stretch) |
+| Current drawn from VREF with every rail at 0 V | at most 100 | 2.7235 | nA | fast | 0.00069985 | 2.7235 | met |
+| Current drawn from VREF while the macro runs | at most 100 | 7.1469 | nA | slow | 0.24764 | 7.1469 | met |
+| Current drawn from VREF while the macro is parked | at most 100 | 57.867 | nA | fast | 0.84325 | 57.867 | met |
+| First CLK pulse after a 1 us supply ramp with rst_n released in range, mid-code, share of the period | at least 45 | 47.14 | % | slow | 47.14 | 51.161 | met |
+| First CLK pulse after the same ramp at the corner's own trim codes, share of the period | at least 45 | 46.907 | % | slow | 46.907 | 51.869 | met |
+| First CLK pulse after the same ramp at the model bench's own code, ten fixed-seed mismatch samples, share of the period | at least 45 | 46.415 | % | slow sample 10 | 46.415 | 52.644 | met |
+| First CLK edge after the same ramp's release, over the codes of the first-pulse bench | at most 500 | 295.98 | ns | slow | 218.31 | 295.98 | met |
+| First CLK edge after release from the reset after the supply ramp | at most 500 | 296.2 | ns | slow | 215.75 | 296.2 | met |
+| CLK_OK after release from the reset after the supply ramp | at most 3.5 | 2.9461 | us | slow | 2.1334 | 2.9461 | met |
+| Period at CLK_OK against the settled period, release from the reset after the supply ramp | at most 2 | 6.8365e-05 | % | slow | 6.0173e-05 | 6.8365e-05 | met |
+| Shortest CLK pulse over the deck of the reset after the supply ramp, share of the period | at least 45 | 47.128 | % | slow | 47.128 | 50.125 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after each release, deck of the reset after the supply ramp | at most 200 | 123.28 | mV | slow | 106.29 | 123.28 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation, deck of the reset after the supply ramp | at most 200 | 40.377 | mV | slow | 25.922 | 40.377 | met |
+| First CLK edge after release from a short sleep | at most 500 | 352.35 | ns | slow | 216.27 | 352.35 | met |
+| CLK_OK after release from a short sleep | at most 3.5 | 3.0138 | us | slow | 2.1341 | 3.0138 | met |
+| Period at CLK_OK against the settled period, release from a short sleep | at most 2 | 0.00014254 | % | slow | 1.2499e-05 | 0.00014254 | met |
+| Shortest CLK pulse over the deck of a short sleep, share of the period | at least 45 | 47.128 | % | slow | 47.128 | 50.125 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after each release, deck of a short sleep | at most 200 | 123.28 | mV | slow | 106.29 | 123.28 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation, deck of a short sleep | at most 200 | 40.379 | mV | slow | 25.922 | 40.379 | met |
+| First CLK edge after release from a long sleep with TA and TB discharged | at most 500 | 305.69 | ns | slow | 215.12 | 305.69 | met |
+| CLK_OK after release from a long sleep with TA and TB discharged | at most 3.5 | 2.9597 | us | slow | 2.1332 | 2.9597 | met |
+| Period at CLK_OK against the settled period, release from a long sleep with TA and TB discharged | at most 2 | 0.00015013 | % | slow | 3.5393e-05 | 0.00015013 | met |
+| Shortest CLK pulse over the deck of a long sleep with TA and TB discharged, share of the period | at least 45 | 47.779 | % | slow | 47.779 | 50.125 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after each release, deck of a long sleep with TA and TB discharged | at most 200 | 122.27 | mV | slow | 103.14 | 122.27 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation, deck of a long sleep with TA and TB discharged | at most 200 | 40.378 | mV | slow | 25.922 | 40.378 | met |
+| Shortest CLK pulse ahead of osc_pd pulses of 1 and 3 ns just after an OSC fall, share of the period | at least 45 | 47.128 | % | slow | 47.128 | 50.124 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after the reset and after osc_pd pulses of 1 and 3 ns just after an OSC fall | at most 200 | 123.28 | mV | slow | 45.901 | 123.28 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation ahead of osc_pd pulses of 1 and 3 ns just after an OSC fall | at most 200 | 40.377 | mV | slow | 25.922 | 40.377 | met |
+| Shortest OSC high phase after osc_pd pulses of 10 and 30 ns just after an OSC fall, share of the period | at least 45 | 49.057 | % | slow | 49.057 | 50.502 | met |
+| Shortest CLK pulse ahead of osc_pd pulses of 10 and 30 ns just after an OSC fall, share of the period | at least 45 | 47.128 | % | slow | 47.128 | 50.124 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after the reset and after osc_pd pulses of 10 and 30 ns just after an OSC fall | at most 200 | 123.28 | mV | slow | 45.56 | 123.28 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation ahead of osc_pd pulses of 10 and 30 ns just after an OSC fall | at most 200 | 40.377 | mV | slow | 25.922 | 40.377 | met |
+| Shortest OSC high phase after osc_pd pulses of 3 and 30 ns 120 ns after an OSC fall, share of the period | at least 45 | 48.685 | % | slow | 48.685 | 50.441 | met |
+| Shortest CLK pulse ahead of osc_pd pulses of 3 and 30 ns 120 ns after an OSC fall, share of the period | at least 45 | 47.128 | % | slow | 47.128 | 50.124 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after the reset and after osc_pd pulses of 3 and 30 ns 120 ns after an OSC fall | at most 200 | 123.28 | mV | slow | 71.23 | 123.28 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation ahead of osc_pd pulses of 3 and 30 ns 120 ns after an OSC fall | at most 200 | 40.377 | mV | slow | 25.922 | 40.377 | met |
+| OSC edges in the first 100 ns after the long sleep's release, with TA and TB pulled low before it | at most 0 | 0 |  | tt | 0 | 0 | met |
+| CA ramps first after the long sleep's release (1 for CA, 0 for CB) | at least 1 | 1 |  | tt | 1 | 1 | met |
 
 The drawn macro's own run, `signoff run signoff/tick_osc.toml` in the same
 CI run, passed DRC (no violation in the kit's deck), LVS (125 devices and
-9 ports match), freq_drawn (1.687 to 2.354 MHz over the three corners,
+9 ports match), freq_drawn (1.686 to 2.352 MHz over the three corners,
 extracted), the area goal (10,085 um2 against 12,000) and its planted
-fault. The three planted faults of tick.toml were caught (freq_typ at
-1.623 and 1.757 MHz, logic_bench with 107 to 117 failures).
+fault. The four planted faults of tick.toml were caught (freq_typ at
+1.622 and 1.756 MHz, logic_bench with 107 to 117 failures for CLK_OK one
+edge early and 44 for the old count).
 
-Both configurations gave SIGNOFF PASS and signoff/pending is empty. Two
-stretch rows are printed as missed and gate nothing: the jitter estimate
-at fast, by 4 %, and the shortest osc_pd pulse of the counter alone, which
-the counter cannot bound when pd falls just after its second falling edge
-and which the macro tolerates (wake_short_park). In that CI run the spec
-check of tick.toml took 1203 s and the whole of `.ci/run` 21 min 27 s on
-8 cores.
+Both configurations gave SIGNOFF PASS. signoff/pending holds one row of
+the project's own: the counter bench costs 206 to 268 CPU-s a corner
+against its 180 s target. Two stretch rows are printed as missed and gate
+nothing: the jitter estimate at fast, by 4 %, and the shortest osc_pd
+pulse of the counter alone, which the counter cannot bound when pd falls
+just after its second falling edge and which the macro tolerates
+(wake_short_park). In that CI run the spec check of tick.toml took 1764 s
+and the whole of `.ci/run` 31 min 8 s on 8 cores, against a target of 25
+minutes.
 
 ## 4 Use
 
