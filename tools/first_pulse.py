@@ -3,7 +3,6 @@
 # ============================================================================
 
 import concurrent.futures
-import math
 import os
 import shutil
 import sys
@@ -52,6 +51,7 @@ class PulseError(Exception):
 # The model's runner loads tools/trim.py, a script, by path, and the same
 # module serves here.
 sys.path.insert(0, str(ROOT))
+from model import runner  # noqa: E402
 from model.runner import trim  # noqa: E402
 
 
@@ -147,18 +147,11 @@ def deck_text(setup, code):
 # ----------------------------------------------------------------------------
 
 def read_pulse(log_text, label):
-    errors = [line.strip() for line in log_text.splitlines() if trim.SIM_ERROR.search(line)]
-    if errors:
-        raise PulseError(f"{label}: simulator error: {errors[0]}")
-    found = trim.figures(log_text)
-    values = {}
-    for name in ("first_edge_ns", "pulse_pct", "period_ns"):
-        try:
-            values[name] = trim.single_value(found, name, label)
-        except trim.TrimError as error:
-            raise PulseError(str(error)) from None
-        if not math.isfinite(values[name]):
-            raise PulseError(f"{label}: {name} = {values[name]} is not finite")
+    try:
+        values = runner.read_figures(log_text, ("first_edge_ns", "pulse_pct", "period_ns"),
+                                     label)
+    except runner.RunError as error:
+        raise PulseError(str(error)) from None
     if values["period_ns"] <= 0 or values["first_edge_ns"] <= 0:
         raise PulseError(f"{label}: period {values['period_ns']} ns and first edge "
                          f"{values['first_edge_ns']} ns must both be positive")
