@@ -43,8 +43,9 @@ def test_deck_sets_the_code_bits():
         cells = []
     text = first_pulse.deck_text(Setup, 13)
     assert ".param trim3=1 trim2=1 trim1=0 trim0=1" in text
-    assert "rise=2 from" in text and "rise=4 from" in text
-    assert "(osc_late - osc_early)/2" in text
+    assert "rise=2 from" in text and "rise=3 from" in text
+    assert "(osc_late - osc_early)/1" in text
+    assert ".tran 5n 2.9e-06" in text
 
 
 # ----------------------------------------------------------------------------

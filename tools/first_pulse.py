@@ -35,9 +35,14 @@ MISMATCH_CODES = {
 RAMP_S        = 1e-6
 RELEASE_S     = 1.2e-6
 EDGE_S        = 2e-9
-PERIODS_AFTER = 4
-STOP_S        = 3.6e-6
+STOP_S        = 2.9e-6
 MAX_JOBS      = 3
+
+# The period is the one between OSC rises 2 and 3 after release, which came
+# within 0.2 % of the mean of rises 2 to 4 at slow. Rise 3 lands at about
+# 2.66 us at slow mid-code, and each 0.1 us after release costs about 4 s of
+# ngspice time.
+PERIOD_RISES  = (2, 3)
 RUN_TIMEOUT_S = 1800
 
 COUNTER = ROOT / "build" / "logic" / "tick_ready.spice"
@@ -128,8 +133,7 @@ print first_edge_ns pulse_pct period_ns
 
 
 def deck_text(setup, code):
-    early = PERIODS_AFTER - 2
-    late = PERIODS_AFTER
+    early, late = PERIOD_RISES
     bench = BENCH.format(ramp=RAMP_S, release=RELEASE_S, release_end=RELEASE_S + EDGE_S,
                          stop=STOP_S, settled=RELEASE_S, early=early, late=late, span=late - early)
     lines = [f"* first_pulse: code {code}"]
