@@ -486,8 +486,9 @@ taken at each corner's own codes and over mismatch. The first-pulse bench
 releases rst_n 0.2 us after a 1 us supply ramp at mid-code and at the codes
 that the trim bench and the model bench gave each corner (tt 1000, slow
 1100 and 1101, fast 0010 and 0001), and at the model's code over ten
-fixed-seed mismatch samples at slow and fast. Its figures in the same run
-are given in this table.
+fixed-seed mismatch samples at slow and fast. The pulse is referred to the
+period between the second and third OSC rises after release. Its figures in
+the CI run of revision 8c64d93 are given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -499,18 +500,18 @@ are given in this table.
      - Limit
    * - First CLK pulse at mid-code, share of the period (%)
      - 49.39
-     - 47.14
-     - 51.16
+     - 47.15
+     - 51.15
      - 45 or more
    * - First CLK pulse at the own codes (%)
      - 49.39
-     - 46.91
-     - 51.87
+     - 46.98
+     - 51.85
      - 45 or more
    * - First CLK pulse over ten mismatch samples (%)
      - not run
-     - 46.41 to 47.73
-     - 51.14 to 52.64
+     - 46.50 to 47.79
+     - 51.13 to 52.63
      - 45 or more
    * - Latest first CLK edge over the codes (ns)
      - 240.6
@@ -841,9 +842,9 @@ revision 0291736).
 ========================
 
 The whole ``signoff run`` of each configuration in signoff/ ran in
-``.ci/run`` on a clean clone of revision 0291736 in 31 min 8 s on 8 cores,
-with an empty HOME. The spec check of signoff/tick.toml took 1764 s. The
-verdicts are given in this table.
+``.ci/run`` on a clean clone of revision 8c64d93 in 24 min 31 s on 8 quiet
+cores (174 CPU-minutes), with an empty HOME. The spec check of
+signoff/tick.toml took 1379 s. The verdicts are given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -888,10 +889,10 @@ a copy, as given in this table.
      - logic_bench, 44 failures
 
 Each bench's run at slow took the wall time given in this table in the
-same CI run. Every core was busy then, and trim, model and first_pulse run
-up to three ngspice processes each, so a run's CPU time is lower. In
-single runs on a lighter machine every wake deck took 150 to 234 CPU-s at
-slow and the counter bench 268 CPU-s.
+same CI run, from its first file to its last. Every core was busy then,
+and trim, model and first_pulse run up to three ngspice processes each, so
+a run's CPU time is lower. In single runs on a lighter machine every wake
+deck took 150 to 234 CPU-s at slow and the counter bench 268 CPU-s.
 
 .. list-table::
    :header-rows: 1
@@ -899,47 +900,47 @@ slow and the counter bench 268 CPU-s.
    * - Bench
      - Wall time at slow (s)
    * - osc (nominal run)
-     - 39
+     - 28
    * - v2i_loop
-     - 6
+     - 4
    * - pd
-     - 161
+     - 128
    * - trim
-     - 309
+     - 233
    * - model
-     - 77
+     - 67
    * - jitter
-     - 58
+     - 54
    * - wake
-     - 336
+     - 265
    * - wake_power
-     - 190
+     - 168
    * - wake_short
-     - 294
-   * - wake_long
-     - 200
-   * - wake_park_fine
      - 253
+   * - wake_long
+     - 190
+   * - wake_park_fine
+     - 205
    * - wake_park_wide
-     - 251
+     - 229
    * - wake_park_late
-     - 238
+     - 211
    * - first_pulse (nominal run, three codes)
-     - 210
+     - 137
    * - restart_a
-     - 179
+     - 146
    * - restart_b
-     - 157
+     - 130
    * - restart_h
-     - 172
+     - 145
    * - restart_supply
-     - 78
+     - 63
    * - counter
-     - 450
+     - 324
 
-Two items are unmet and stand in signoff/pending or here. The counter
-bench costs 206 to 268 CPU-s a corner against its 180 s target (design
-notes, note 29), and ``.ci/run`` took 31 min 8 s against 25 minutes. Two
+One item is unmet and stands in signoff/pending. The counter bench costs
+206 to 268 CPU-s a corner in single runs against its 180 s target (design
+notes, note 29). Two
 stretch rows are printed as missed and gate nothing: the period jitter at
 fast (0.104 % against 0.1 %) and the shortest osc_pd pulse of the counter
 alone (section 10). signoff notes that the operating points of the wake

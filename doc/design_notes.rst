@@ -703,3 +703,24 @@ Holding DA low as well did not help. The bench now also holds the latch
 node Q low by its extracted name (xdut.xring_q), as the restart decks do,
 and the operating point converges at every corner. These decks therefore
 run on the extracted macro only.
+
+33. CI time on a quiet machine
+==============================
+
+The clean-clone CI run of revision 0291736 took 31 min 8 s, with the spec
+check of signoff/tick.toml at 1764 s. The same spec check run alone on 8
+quiet cores took 1341 s and 167 CPU-minutes, close to fully parallel, so
+only a cut in CPU time could shorten it. first_pulse was the largest single
+item (27 runs of about 110 CPU-s). Its time points fall mostly after
+release, at about 4 s of ngspice time for every 0.1 us.
+
+Loosening its reltol from 1e-5 to 1e-4 stopped ngspice at every slow code
+with timestep too small on node rstb at 1.77 us, so the tolerance stays.
+The bench now takes the period between the second and third OSC rises
+after release instead of the mean of rises 2 to 4, and stops at 2.9 us
+instead of 3.6 us. At slow the one-period figure came within 0.16 % of the
+two-period mean at code 1101 and within 0.02 % at mid-code, which moved the
+first-pulse figures by 0.1 point or less. The three nominal runs at slow
+fell from 333 to 237 CPU-s. ``.ci/run`` on a clean clone of revision
+8c64d93 then took 24 min 31 s on 8 quiet cores (174 CPU-minutes, spec check
+1379 s).

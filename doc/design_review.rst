@@ -398,8 +398,8 @@ unless a row says otherwise.
      - first_pulse bench: 1 us ramp, rst_n released at 1.2 us, mid-code and
        the corner's own codes at three corners, ten fixed-seed mismatch
        samples at the model's code at slow and fast
-     - fixed: first pulse 47.14 % or more at mid-code, 46.91 % or more at
-       the own codes, 46.41 % or more over mismatch (design notes, note 27)
+     - fixed: first pulse 47.15 % or more at mid-code, 46.98 % or more at
+       the own codes, 46.50 % or more over mismatch (design notes, note 27)
    * - D4
      - The wake bench at slow was one 18-minute ngspice run, which passed
        signoff's time-out on a loaded machine.
@@ -410,10 +410,10 @@ unless a row says otherwise.
      - every wake row at three corners, judged from the deck that makes it;
        the verification summary of the datasheet gives each bench's time
      - partly fixed: no wake deck exceeds 5 CPU-minutes at slow (150 to 234
-       CPU-s in single runs); the counter bench costs 206 to 268 CPU-s a
-       corner against 180 s and stays in signoff/pending; .ci/run took
-       31 min 8 s on 8 cores against 25 minutes (design notes, notes 29
-       and 30)
+       CPU-s in single runs); .ci/run took 24 min 31 s on 8 quiet cores
+       (revision 8c64d93); the counter bench costs 206 to 268 CPU-s a
+       corner against 180 s and stays in signoff/pending (design notes,
+       notes 29, 30 and 33)
    * - D5
      - A 1 us supply ramp with rst_n released early gave a first OSC high
        phase of 29 to 39 % of the period.
@@ -422,7 +422,7 @@ unless a row says otherwise.
        range.
      - first_pulse and wake_power: rst_n released 0.2 us after a 1 us ramp
        at three corners
-     - fixed: the first CLK pulse after the ramp is 47.14 % or more of the period
+     - fixed: the first CLK pulse after the ramp is 47.15 % or more of the period
        at mid-code (datasheet, sections 2 and 3)
    * - D6
      - With VDD at 0 V, VREF held ND at 0.52 V, because every PMOS with a

@@ -103,7 +103,7 @@ resistor body before any check reads the GDS.
 The datasheet, doc/datasheet.rst, gives the macro's and the counter's
 figures by corner, the trim table, wake-up timing, power-down current,
 jitter and layout. The table below is spec/table.md of the whole `signoff
-run signoff/tick.toml` in `.ci/run` on a clean clone of revision 0291736.
+run signoff/tick.toml` in `.ci/run` on a clean clone of revision 8c64d93.
 In every row tick_osc is the extracted layout (Magic, capacitance only),
 and every kit cell that a bench uses is extracted from the kit's own
 layout. "Worst" is the figure nearest its limit over the corners and
@@ -152,9 +152,9 @@ them under tt.
 | Current drawn from VREF with every rail at 0 V | at most 100 | 2.7235 | nA | fast | 0.00069985 | 2.7235 | met |
 | Current drawn from VREF while the macro runs | at most 100 | 7.1469 | nA | slow | 0.24764 | 7.1469 | met |
 | Current drawn from VREF while the macro is parked | at most 100 | 57.867 | nA | fast | 0.84325 | 57.867 | met |
-| First CLK pulse after a 1 us supply ramp with rst_n released in range, mid-code, share of the period | at least 45 | 47.14 | % | slow | 47.14 | 51.161 | met |
-| First CLK pulse after the same ramp at the corner's own trim codes, share of the period | at least 45 | 46.907 | % | slow | 46.907 | 51.869 | met |
-| First CLK pulse after the same ramp at the model bench's own code, ten fixed-seed mismatch samples, share of the period | at least 45 | 46.415 | % | slow sample 10 | 46.415 | 52.644 | met |
+| First CLK pulse after a 1 us supply ramp with rst_n released in range, mid-code, share of the period | at least 45 | 47.15 | % | slow | 47.15 | 51.152 | met |
+| First CLK pulse after the same ramp at the corner's own trim codes, share of the period | at least 45 | 46.983 | % | slow | 46.983 | 51.853 | met |
+| First CLK pulse after the same ramp at the model bench's own code, ten fixed-seed mismatch samples, share of the period | at least 45 | 46.502 | % | slow sample 10 | 46.502 | 52.625 | met |
 | First CLK edge after the same ramp's release, over the codes of the first-pulse bench | at most 500 | 295.98 | ns | slow | 218.31 | 295.98 | met |
 | First CLK edge after release from the reset after the supply ramp | at most 500 | 296.2 | ns | slow | 215.75 | 296.2 | met |
 | CLK_OK after release from the reset after the supply ramp | at most 3.5 | 2.9461 | us | slow | 2.1334 | 2.9461 | met |
@@ -202,9 +202,8 @@ against its 180 s target. Two stretch rows are printed as missed and gate
 nothing: the jitter estimate at fast, by 4 %, and the shortest osc_pd
 pulse of the counter alone, which the counter cannot bound when pd falls
 just after its second falling edge and which the macro tolerates
-(wake_short_park). In that CI run the spec check of tick.toml took 1764 s
-and the whole of `.ci/run` 31 min 8 s on 8 cores, against a target of 25
-minutes.
+(wake_short_park). In that CI run the spec check of tick.toml took 1379 s
+and the whole of `.ci/run` 24 min 31 s on 8 quiet cores.
 
 ## 4 Use
 
