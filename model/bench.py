@@ -9,7 +9,7 @@ import sys
 import threading
 from pathlib import Path
 
-from . import decks, measure, predict, runner, timing
+from . import decks, measure, predict, runner, timing, wiring
 from .parameters import Parameters, ParameterError, save
 
 trim = runner.trim
@@ -66,12 +66,13 @@ class Corner:
             built = pool.submit(self.branch, "b", code, vdd, temp)
             values = measure.branch_values(shorted.result(), built.result())
 
-        lines, tail, marks = decks.ramp_deck(*measure.ramp_inputs(values))
+        inputs = measure.ramp_inputs(values, code)
+        lines, tail, marks = decks.ramp_deck(*inputs)
         label = f"{self.name} ramps, code {code} at {vdd} V, {temp} C"
         figures = runner.run_deck(self.setup, self.folder("ramps", code, vdd, temp),
                                   self.deck("ramps", code, vdd, temp, lines, tail),
                                   measure.RAMP_NAMES, label)
-        return measure.point(values, measure.ramp_values(figures, marks, values))
+        return measure.point(values, measure.ramp_values(figures, marks, inputs[-1]))
 
     def point(self, code, vdd, temp):
         key = (code, vdd, temp)
@@ -83,7 +84,7 @@ class Corner:
             self.points[key] = result
         return result
 
-    def transistors(self, code, vdd, temp):
+    def transistors(self, code, vdd, temp, kind="osc"):
         """The osc bench's deck at code, with the first edge measured too."""
         measures = list(self.setup.measures)
         end = next(i for i, line in enumerate(measures) if line.strip().lower() == ".endc")
@@ -102,7 +103,7 @@ class Corner:
             edge = runner.read_figures(log_text, ["first_edge"], label)["first_edge"]
             return freq * 1e6, edge
 
-        return runner.run_deck(self.setup, self.folder("osc", code, vdd, temp), text, (),
+        return runner.run_deck(self.setup, self.folder(kind, code, vdd, temp), text, (),
                                label, reader)
 
 
@@ -130,25 +131,43 @@ def environment_point(environ):
     return vdd, int(temp) if temp.is_integer() else temp
 
 
+def wiring_figures(netlist):
+    try:
+        return wiring.figures(Path(netlist).read_text())
+    except OSError as error:
+        raise BenchError(f"cannot read {netlist}: {error.strerror}") from None
+    except wiring.WiringError as error:
+        raise BenchError(f"{netlist}: {error}") from None
+
+
+def error_pct(model, transistor):
+    return 100 * abs(model - transistor) / transistor
+
+
 def run(environ):
     vdd, temp = environment_point(environ)
     corner = Corner(environ)
     source = f"{corner.setup.work} ({corner.name}, extracted tick_osc)"
+    wires = wiring_figures(corner.setup.netlist)
 
     # The code is picked as the trim bench does, at 1.2 V and 27 C, but from
     # the model's own string law at mid-code.
     pick = single(corner.point(trim.MID_CODE, PICK_VDD, PICK_TEMP), corner.name, source,
                   PICK_VDD, PICK_TEMP, trim.MID_CODE)
     code = predict.best_code(pick)
-    emit(f"freq_mid_model_mhz = {predict.frequency(pick, trim.MID_CODE) / 1e6:.6f}")
+    emit(f"pick_model_mhz = {predict.frequency(pick, trim.MID_CODE) / 1e6:.6f}")
     emit(f"trim_code = {code}")
 
+    # At a corner whose own code is mid-code, one transistor run serves both
     temps = law_temps(temp)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(temps) + 1) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(temps) + 2) as pool:
         osc = pool.submit(corner.transistors, code, vdd, temp)
+        mid = (pool.submit(corner.transistors, trim.MID_CODE, vdd, temp, "mid")
+               if code != trim.MID_CODE else osc)
         points = {t: pool.submit(corner.point, code, vdd, t) for t in temps}
         points = {t: job.result() for t, job in points.items()}
         freq_transistor, edge_transistor = osc.result()
+        freq_mid_transistor, _ = mid.result()
 
     parameters = measure.parameters(points, temp, corner.name, source, vdd, code,
                                     timing.STARTUP_S)
@@ -158,7 +177,7 @@ def run(environ):
 
     here = points[temp]
     freq_model = predict.frequency(parameters, code)
-    error_pct = 100 * abs(freq_model - freq_transistor) / freq_transistor
+    freq_mid_model = predict.frequency(parameters, trim.MID_CODE)
     period_ns, first_edge_ns = timing.clock_timing(parameters)
     figures = [
         ("va_v",                 here["vgs1"]),
@@ -174,15 +193,27 @@ def run(environ):
         ("cap_b_pf",             here["cap_b"] * 1e12),
         ("start_a_mv",           here["start_a"] * 1e3),
         ("start_b_mv",           here["start_b"] * 1e3),
+        ("settled_a_ua",         here["settled_a"] * 1e6),
+        ("settled_b_ua",         here["settled_b"] * 1e6),
         ("kick_a_ns",            here["kick_a"] * 1e9),
         ("kick_b_ns",            here["kick_b"] * 1e9),
         ("td_a_ns",              here["delay_a"] * 1e9),
         ("td_b_ns",              here["delay_b"] * 1e9),
+        ("td_far_a_ns",          here["delay_far_a"] * 1e9),
+        ("td_far_b_ns",          here["delay_far_b"] * 1e9),
+        ("td_exponent_a",        here["delay_exponent_a"]),
+        ("td_exponent_b",        here["delay_exponent_b"]),
+        ("ta_wire_ff",           wires["ta_wire_ff"]),
+        ("tb_wire_ff",           wires["tb_wire_ff"]),
+        ("ca_cb_ff",             wires["ca_cb_ff"]),
         ("first_edge_model_ns",  first_edge_ns),
         ("first_edge_transistor_ns", edge_transistor * 1e9),
         ("freq_model_mhz",       freq_model / 1e6),
         ("freq_transistor_mhz",  freq_transistor / 1e6),
-        ("freq_error_pct",       error_pct),
+        ("freq_error_pct",       error_pct(freq_model, freq_transistor)),
+        ("mid_model_mhz",        freq_mid_model / 1e6),
+        ("mid_transistor_mhz",   freq_mid_transistor / 1e6),
+        ("freq_error_mid_pct",   error_pct(freq_mid_model, freq_mid_transistor)),
     ]
     for name, number in figures:
         if not math.isfinite(number):

@@ -5,21 +5,26 @@
 # Times are in ns and levels in V. Every deck uses the osc fixture, so the
 # macro sees the same sources, PD edge and OSC load as in the osc bench.
 
-VREF_V         = 0.6
-RELEASE_NS     = 102
-SETTLED_NS     = 2000
-LEVEL_NS       = 400
-AVERAGE_NS     = 150
-LOW_V          = 0.05
-MID_V          = 0.30
-HIGH_V         = 0.55
-RAMP_NS        = 200
-HOLD_NS        = 100
-BASE_V         = 0.04
-TOGGLE_NS      = 250
-GAP_NS         = 60
-BRANCH_STEP_NS = 2
-RAMP_STEP_NS   = 1
+VREF_V          = 0.6
+RELEASE_NS      = 102
+SETTLED_NS      = 2000
+LEVEL_NS        = 400
+AVERAGE_NS      = 150
+LOW_V           = 0.05
+MID_V           = 0.30
+HIGH_V          = 0.55
+RAMP_NS         = 200
+HOLD_NS         = 100
+BASE_V          = 0.04
+TOGGLE_NS       = 250
+BRANCH_STEP_NS  = 2
+RAMP_STEP_NS    = 1
+PAST_NS         = 80
+COLLAPSE_NS     = 150
+EDGE_NS         = 1
+KICK_HOLD_NS    = 1200
+KICK_AVERAGE_NS = 200
+HOLD_SIEMENS    = 0.1
 
 
 # ----------------------------------------------------------------------------
@@ -147,58 +152,93 @@ def branch_deck(branch):
 
 
 # ----------------------------------------------------------------------------
-# Ramp deck: forced ramps of the real slope, comparators and latch free
+# Ramp deck: forced ramps, comparators and latch free
 # ----------------------------------------------------------------------------
 
-def ramp_schedule(start_a, slope_a, ramp_a, start_b, slope_b, ramp_b):
-    """CA, CB, then CA again, each ramped from its start level (V/ns, ns).
+def ramp_order(slope_a, slope_b, ratio):
+    """Branch, slope and what follows its toggle: a hold for the kick of the
+    other branch, or only the collapse before the next ramp."""
+    return [("a", slope_a, "hold"), ("b", slope_b, "hold"),
+            ("a", slope_a * ratio, "collapse"), ("b", slope_b * ratio, "collapse")]
 
-    A ramp node is held at its start level from the toggle that would start
-    its ramp until the ramp is forced, so the current it takes there is Ic
-    as disturbed by the toggle. Each ramp runs GAP_NS past vref before it is
-    pulled back, which is later than any toggle.
+
+def ramp_schedule(start_a, slope_a, start_b, slope_b, ratio):
+    """Forced levels of CA and CB, and the marks.
+
+    A ramp runs PAST_NS above vref, later than any toggle, and returns to
+    its start level well before its node is held again. The other node is
+    held for KICK_HOLD_NS after the first two crossings. The last two ramps
+    are at ratio times the slope and give td at another code's slope.
     """
-    def ramp(begin, start, slope):
+    starts = {"a": start_a, "b": start_b}
+    points = {"a": [(0, start_a)], "b": [(0, start_b)]}
+    marks = {}
+    begin = SETTLED_NS
+    for index, (side, slope, after) in enumerate(ramp_order(slope_a, slope_b, ratio)):
+        name = f"{side}{index // 2 + 1}"
+        start = starts[side]
         cross = begin + (VREF_V - start) / slope
-        top = cross + GAP_NS
-        return cross, [(begin, start), (top, start + slope * (top - begin)),
-                       (top + 10, start)]
-
-    first = SETTLED_NS
-    cross_a1, rise_a1 = ramp(first, start_a, slope_a)
-    begin_b = cross_a1 + GAP_NS + ramp_b
-    cross_b, rise_b = ramp(begin_b, start_b, slope_b)
-    begin_a2 = cross_b + GAP_NS + ramp_a
-    cross_a2, rise_a2 = ramp(begin_a2, start_a, slope_a)
-    stop = cross_a2 + GAP_NS + 60
-
-    points_a = [(0, start_a)] + rise_a1 + rise_a2 + [(stop, start_a)]
-    points_b = [(0, start_b)] + rise_b + [(stop, start_b)]
-    marks = {"cross_a1": cross_a1, "begin_b": begin_b, "cross_b": cross_b,
-             "begin_a2": begin_a2, "cross_a2": cross_a2}
-    return points_a, points_b, marks, stop
+        top = cross + PAST_NS
+        points[side] += [(begin, start), (top, start + slope * (top - begin)),
+                         (top + EDGE_NS, start)]
+        marks[f"begin_{name}"] = begin
+        marks[f"cross_{name}"] = cross
+        if after == "hold":
+            marks[f"hold_{name}"] = cross + KICK_HOLD_NS
+            begin = cross + KICK_HOLD_NS
+        else:
+            begin = cross + COLLAPSE_NS
+    stop = begin
+    for side in ("a", "b"):
+        points[side].append((stop, starts[side]))
+    return points, marks, stop
 
 
-def ramp_deck(start_a, slope_a, ramp_a, start_b, slope_b, ramp_b):
-    points_a, points_b, marks, stop = ramp_schedule(start_a, slope_a, ramp_a,
-                                                    start_b, slope_b, ramp_b)
-    lines = [
-        f"VRA   xdut.ca 0   {pwl(points_a)}",
-        f"VRB   xdut.cb 0   {pwl(points_b)}",
-    ]
+def ramp_deck(start_a, slope_a, start_b, slope_b, ratio):
+    """Levels in V, slopes in V/ns; ratio scales both slopes of the last
+    two ramps."""
+    if not ratio > 0:
+        raise ValueError(f"slope ratio {ratio}")
+    points, marks, stop = ramp_schedule(start_a, slope_a, start_b, slope_b, ratio)
+
+    # Each source holds its node through 10 ohm only while the node's own
+    # discharge gate is low, so the switch collapses the node at the real
+    # toggle and the source takes it back from wherever the toggle left it.
+    # The conductance is cut off at 80 % of the supply because the gate
+    # settles a few mV short of the rail.
+    lines = []
+    for side, gate in (("a", "da"), ("b", "db")):
+        source = f"src{side}"
+        opened = f"min(1, max(0, (v(xdut.{gate})/v(vdd)-0.2)/0.6))"
+        lines += [
+            f"VR{side.upper()}   {source} 0   {pwl(points[side])}",
+            f"BS{side.upper()}   {source} xdut.c{side} "
+            f"I = (v({source})-v(xdut.c{side}))*{HOLD_SIEMENS:g}*(1-{opened})",
+        ]
+
     # The toggle that ends a ramp is the fall of the other branch's
     # discharge gate, which starts the next ramp.
     early = 100
+    average_from = KICK_HOLD_NS - KICK_AVERAGE_NS
     measures = [
         average("supply", "v(vdd)", 0, RELEASE_NS - 2),
         "let half = m_supply/2",
-        crossing("cross_a1", "v(xdut.ca)", VREF_V, "rise", marks["cross_a1"] - early),
-        crossing("toggle_a1", "v(xdut.db)", "$&half", "fall", marks["cross_a1"] - early),
-        crossing("cross_b", "v(xdut.cb)", VREF_V, "rise", marks["cross_b"] - early),
-        crossing("toggle_b", "v(xdut.da)", "$&half", "fall", marks["cross_b"] - early),
-        crossing("cross_a2", "v(xdut.ca)", VREF_V, "rise", marks["cross_a2"] - early),
-        crossing("toggle_a2", "v(xdut.db)", "$&half", "fall", marks["cross_a2"] - early),
-        f"meas tran m_held_b integ i(VRB) from=$&m_toggle_a1 to={marks['begin_b']:g}n",
-        f"meas tran m_held_a integ i(VRA) from=$&m_toggle_b to={marks['begin_a2']:g}n",
     ]
+    for name, node, other in (("a1", "ca", "db"), ("b1", "cb", "da"),
+                              ("a2", "ca", "db"), ("b2", "cb", "da")):
+        cross = marks[f"cross_{name}"]
+        measures += [
+            crossing(f"cross_{name}", f"v(xdut.{node})", VREF_V, "rise", cross - early),
+            crossing(f"toggle_{name}", f"v(xdut.{other})", "$&half", "fall", cross - early),
+        ]
+
+    # The held source carries nothing until its gate falls, so the charge
+    # is integrated from the crossing.
+    for name, held in (("a1", "b"), ("b1", "a")):
+        cross, hold = marks[f"cross_{name}"], marks[f"hold_{name}"]
+        source = f"i(VR{held.upper()})"
+        measures += [
+            integral(f"held_{held}", source, cross, hold),
+            average(f"settled_{held}", source, cross + average_from, hold),
+        ]
     return lines, control(measures, stop, RAMP_STEP_NS), marks

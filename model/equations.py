@@ -69,6 +69,27 @@ def ramp_time(cap, start, trip, ic_mid, droop, mid_level):
     return cap / (ic_mid * droop) * math.log(top / bottom)
 
 
+def trip_slope(ic_trip, cap):
+    """Slope of the ramp at the trip level, Ic(vref) / C."""
+    return ic_trip / cap
+
+
+def decision_delay(delay_ref, slope, slope_ref, exponent):
+    """td = td_ref * (slope / slope_ref)^(-n)."""
+    # The comparator integrates its overdrive, so a steeper ramp trips it
+    # sooner. The power law fitted td of the extracted macro at tt within
+    # 0.1 ns from half to twice the slope, with n near 0.3.
+    return delay_ref * (slope / slope_ref) ** (-exponent)
+
+
+def delay_exponent(delay_ref, delay_other, slope_ratio):
+    """n of the delay law from td at two slopes, slope_ratio = other / ref."""
+    if not (delay_ref > 0 and delay_other > 0 and slope_ratio > 0 and slope_ratio != 1):
+        raise ValueError(f"delays {delay_ref}, {delay_other} at slope ratio {slope_ratio} "
+                         f"do not fix a law")
+    return math.log(delay_ref / delay_other) / math.log(slope_ratio)
+
+
 def half_period(ramp, kick, delay):
     """Ramp, the charge lost to the toggle's disturbance, and td."""
     return ramp + kick + delay

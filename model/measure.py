@@ -10,9 +10,11 @@ from .parameters import LAW_NAMES, ParameterError, Parameters, check
 BRANCH_NAMES = ("va", "t3", "rf", "vref_pin", "rest", "ic_mid", "ic_low", "ic_high",
                 "q_up", "q_down", "q_up_base", "q_down_base", "q_up_top", "q_down_top")
 SHORTED_NAMES = BRANCH_NAMES + ("ir",)
-RAMP_NAMES = ("supply", "cross_a1", "toggle_a1", "cross_b", "toggle_b", "cross_a2",
-              "toggle_a2", "held_a", "held_b")
-RATIO_A = math.sqrt(2.0)
+RAMP_NAMES = ("supply", "cross_a1", "toggle_a1", "cross_b1", "toggle_b1", "cross_a2",
+              "toggle_a2", "cross_b2", "toggle_b2", "held_a", "held_b", "settled_a",
+              "settled_b")
+RATIO_A   = math.sqrt(2.0)
+FAR_SPLIT = 8
 
 
 class MeasureError(Exception):
@@ -85,32 +87,50 @@ def branch_values(shorted, built):
     return values
 
 
-def ramp_inputs(values):
-    """Start levels, slopes at vref (V/ns) and static ramp times (ns)."""
-    return (values["start_a"], values["slope_a"] * 1e-9, values["ramp_a"] * 1e9,
-            values["start_b"], values["slope_b"] * 1e-9, values["ramp_b"] * 1e9)
+def far_code(code):
+    """The code at the other end of the string, whose slope gives td's law."""
+    return equations.CODES[0] if code >= FAR_SPLIT else equations.CODES[-1]
+
+
+def slope_ratio(values, code):
+    """Slope at far_code(code) over the slope at code: Ir scales as 1/R."""
+    return (equations.string_ohm(code, values["seg_ohm"], values["switch_ohm"]) /
+            equations.string_ohm(far_code(code), values["seg_ohm"], values["switch_ohm"]))
+
+
+def ramp_inputs(values, code):
+    """Start levels, slopes at vref (V/ns) and the far code's slope ratio."""
+    return (values["start_a"], values["slope_a"] * 1e-9, values["start_b"],
+            values["slope_b"] * 1e-9, slope_ratio(values, code))
 
 
 # ----------------------------------------------------------------------------
 # Ramp deck
 # ----------------------------------------------------------------------------
 
-def ramp_values(figures, marks, values):
-    """td of each branch, and the kick: time lost while a held ramp node
-    takes less than its static Ic after a toggle."""
-    result = {
-        "delay_a": figures["toggle_a2"] - figures["cross_a2"],
-        "delay_b": figures["toggle_b"] - figures["cross_b"],
-    }
-    for side, toggle, begin in (("b", "toggle_a1", "begin_b"), ("a", "toggle_b", "begin_a2")):
-        window = marks[begin] * 1e-9 - figures[toggle]
+def ramp_values(figures, marks, ratio):
+    """td of each branch at two slopes, and the kick: time lost while a held
+    node takes less than its own settled current after a toggle."""
+    result = {}
+    for side, own, far in (("a", "a1", "a2"), ("b", "b1", "b2")):
+        delay = figures[f"toggle_{own}"] - figures[f"cross_{own}"]
+        delay_far = figures[f"toggle_{far}"] - figures[f"cross_{far}"]
+        positive(f"td of {side.upper()}", delay)
+        positive(f"td of {side.upper()} at the far slope", delay_far)
+        result[f"delay_{side}"] = delay
+        result[f"delay_far_{side}"] = delay_far
+        try:
+            result[f"delay_exponent_{side}"] = equations.delay_exponent(delay, delay_far, ratio)
+        except ValueError as error:
+            raise MeasureError(f"td law of {side.upper()}: {error}") from None
+
+    for side, toggle in (("b", "a1"), ("a", "b1")):
+        window = marks[f"hold_{toggle}"] * 1e-9 - figures[f"toggle_{toggle}"]
         if window <= 0:
-            raise MeasureError(f"toggle before the held ramp of {side.upper()} came after it")
-        static = equations.current_at(values[f"start_{side}"], values[f"ic_{side}"],
-                                      values[f"droop_{side}"], decks.MID_V)
-        result[f"kick_{side}"] = window - figures[f"held_{side}"] / static
-    for name in ("delay_a", "delay_b"):
-        positive(name, result[name])
+            raise MeasureError(f"toggle before the hold of {side.upper()} came after its end")
+        settled = positive(f"settled current of {side.upper()}", figures[f"settled_{side}"])
+        result[f"settled_{side}"] = settled
+        result[f"kick_{side}"] = window - figures[f"held_{side}"] / settled
     return result
 
 

@@ -20,42 +20,44 @@ class ParameterError(Exception):
 # parameter, relative to its value at the set's own temp.
 @dataclasses.dataclass(frozen=True)
 class Parameters:
-    corner:        str
-    source:        str      # run folder and netlist the figures came from
-    vdd:           float    # V
-    temp:          float    # C
-    code:          int      # trim code the macro figures were taken at
+    corner:            str
+    source:            str      # run folder and netlist the figures came from
+    vdd:               float    # V
+    temp:              float    # C
+    code:              int      # trim code the macro figures were taken at
 
-    vref:          float    # V, reference and trip level
-    ratio_a:       float    # sqrt(k0/k1)
-    vth:           float    # V, threshold that gives the measured Vgs1
+    vref:              float    # V, reference and trip level
+    ratio_a:           float    # sqrt(k0/k1)
+    vth:               float    # V, threshold that gives the measured Vgs1
 
-    seg_ohm:       float    # one rppd segment of the trim string
-    switch_ohm:    float    # closed trim switch, and the string footer
+    seg_ohm:           float    # one rppd segment of the trim string
+    switch_ohm:        float    # closed trim switch, and the string footer
 
-    mirror_a:      float    # Ic/Ir into CA, at mid_level
-    mirror_b:      float
-    droop_a:       float    # 1/V, relative change of Ic per volt on the ramp node
-    droop_b:       float
-    mid_level:     float    # V
+    mirror_a:          float    # Ic/Ir into CA, at mid_level
+    mirror_b:          float
+    droop_a:           float    # 1/V, relative change of Ic per volt on the ramp node
+    droop_b:           float
+    mid_level:         float    # V
 
-    cap_a:         float    # F, charge from the start level to vref over the swing
-    cap_b:         float
-    discharge_a:   float    # ohm, start level over Ic
-    discharge_b:   float
+    cap_a:             float    # F, charge from the start level to vref over the swing
+    cap_b:             float
+    discharge_a:       float    # ohm, start level over Ic
+    discharge_b:       float
 
-    kick_a:        float    # s, ramp time lost while the bias recovers from a toggle
-    kick_b:        float
-    delay_a:       float    # s, CA at vref to the toggle that starts CB
-    delay_b:       float
+    kick_a:            float    # s, time lost to a toggle, against the held node's settled current
+    kick_b:            float
+    delay_a:           float    # s, CA at vref to the toggle that starts CB, at the slope of code
+    delay_b:           float
+    delay_exponent_a:  float    # td falls as slope^-n
+    delay_exponent_b:  float
 
-    startup:       float    # s, added to the first ramp at wake-up
-    laws:          dict     # name: [tc1, tc2]
+    startup:           float    # s, added to the first ramp at wake-up
+    laws:              dict     # name: [tc1, tc2]
 
 
 LAW_NAMES = ("vth", "seg_ohm", "switch_ohm", "mirror_a", "mirror_b", "droop_a", "droop_b",
              "cap_a", "cap_b", "discharge_a", "discharge_b", "kick_a", "kick_b",
-             "delay_a", "delay_b")
+             "delay_a", "delay_b", "delay_exponent_a", "delay_exponent_b")
 
 
 FIELDS = {field.name: field.type for field in dataclasses.fields(Parameters)}

@@ -21,6 +21,25 @@ def string_current(parameters, code, temp=None, vref=None):
                                     value(parameters, "switch_ohm", temp))
 
 
+def slope(parameters, side, code, temp=None, vref=None):
+    """Ramp slope of branch side at its trip, V/s."""
+    vref = parameters.vref if vref is None else vref
+    ir = string_current(parameters, code, temp, vref)
+    ic_mid = equations.charge_current(ir, value(parameters, f"mirror_{side}", temp))
+    ic_trip = equations.current_at(vref, ic_mid, value(parameters, f"droop_{side}", temp),
+                                   parameters.mid_level)
+    return equations.trip_slope(ic_trip, value(parameters, f"cap_{side}", temp))
+
+
+def delay(parameters, side, code, temp=None, vref=None):
+    """td at the slope of code; the set's td was taken at its own code's
+    slope, at each temperature of its law."""
+    return equations.decision_delay(value(parameters, f"delay_{side}", temp),
+                                    slope(parameters, side, code, temp, vref),
+                                    slope(parameters, side, parameters.code, temp),
+                                    value(parameters, f"delay_exponent_{side}", temp))
+
+
 def branch(parameters, side, code, temp=None, vref=None):
     """Ramp, kick and delay of branch side ('a' or 'b'), in s."""
     vref = parameters.vref if vref is None else vref
@@ -31,7 +50,8 @@ def branch(parameters, side, code, temp=None, vref=None):
                                   value(parameters, f"discharge_{side}", temp))
     ramp = equations.ramp_time(value(parameters, f"cap_{side}", temp), start, vref,
                                ic_mid, droop, parameters.mid_level)
-    return ramp, value(parameters, f"kick_{side}", temp), value(parameters, f"delay_{side}", temp)
+    return (ramp, value(parameters, f"kick_{side}", temp),
+            delay(parameters, side, code, temp, vref))
 
 
 def half_periods(parameters, code, temp=None, vref=None):

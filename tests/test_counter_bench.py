@@ -43,10 +43,10 @@ def parameter_folder(tmp_path, source, corner):
 
 
 def test_period_known_answer(tmp_path):
-    # python3 -m model.timing tests/cases/model_parameters.json gives 459.4001 ns
+    # python3 -m model.timing tests/cases/model_parameters.json gives 470.5775 ns
     folder = parameter_folder(tmp_path, "model_parameters.json", "tt")
     period, code = counter_bench.settled_period("tt", folder)
-    assert period == pytest.approx(459.4001e-9, abs=1e-12)
+    assert period == pytest.approx(470.5775e-9, abs=1e-12)
     assert code == 8
 
 

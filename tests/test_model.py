@@ -16,21 +16,31 @@ CASES = ROOT / "tests" / "cases"
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT))
 
-from model import decks, equations, measure, predict, runner, timing  # noqa: E402
+from model import decks, equations, measure, predict, runner, timing, wiring  # noqa: E402
 from model.parameters import ParameterError, load, save  # noqa: E402
 
 PARAMETERS = CASES / "model_parameters.json"
 
-# Hand-worked figures of model_parameters.json at code 8:
+# Hand-worked figures of model_parameters.json at code 8. The branches
+# differ in every term, so a slip that gives B the ratio of A, or takes Ic
+# as Ir or Ir/m, moves a figure by 3 % or more.
 # Vgs1 = 1.41421*0.6 - 0.41421*0.2 = 0.765685 V
 # R(8) = 20*8000 + 100 + (64000 || 100) + 32000 + 16000 + 8000 = 216199.84 ohm
-# Ir = 3.541563 uA, start = 3000*Ir = 10.6247 mV
-# ramp = 1.2 pF * (0.6 - 0.0106247) / Ir = 199.700 ns, half = 229.700 ns
+# Ir = 3.541563 uA
+# A: Ic = 1.03 Ir = 3.647810 uA, droop -0.02/V about 0.3 V, 1.2 pF, 3000 ohm:
+#    start = 3000 Ic (1 + 0.02*0.3) / (1 + 3000 Ic 0.02) = 11.00668 mV
+#    ramp = C / (Ic k) ln((1 + k (0.6 - 0.3)) / (1 + k (start - 0.3))) = 193.7815 ns
+# B: Ic = 0.98 Ir, droop -0.03/V, 1.26 pF, 3200 ohm: start 11.20257 mV,
+#    ramp 213.7960 ns
+# half periods 193.7815 + 5 + 25 and 213.7960 + 6 + 27 ns, f = 2.125049 MHz
 VGS1    = 0.765685
 R_MID   = 216199.84
 IR_MID  = 3.541563e-6
-RAMP    = 199.700e-9
-FREQ    = 2.176752e6
+RAMP_A  = 193.7815e-9
+RAMP_B  = 213.7960e-9
+START_A = 11.00668e-3
+START_B = 11.20257e-3
+FREQ    = 2.125049e6
 
 
 @pytest.fixture
@@ -114,23 +124,34 @@ def test_law_refuses_points(points):
 def test_known_frequency(parameters):
     assert predict.string_current(parameters, 8) == pytest.approx(IR_MID, rel=1e-6)
     ramp, kick, delay = predict.branch(parameters, "a", 8)
-    assert ramp == pytest.approx(RAMP, rel=1e-5)
-    assert (kick, delay) == (5e-9, 25e-9)
+    assert ramp == pytest.approx(RAMP_A, rel=1e-5)
+    assert kick == pytest.approx(5e-9) and delay == pytest.approx(25e-9)
+    ramp, kick, delay = predict.branch(parameters, "b", 8)
+    assert ramp == pytest.approx(RAMP_B, rel=1e-5)
+    assert kick == pytest.approx(6e-9) and delay == pytest.approx(27e-9)
     assert predict.frequency(parameters, 8) == pytest.approx(FREQ, rel=1e-6)
+
+
+def test_start_levels(parameters):
+    for side, level in (("a", START_A), ("b", START_B)):
+        ic = predict.string_current(parameters, 8) * getattr(parameters, f"mirror_{side}")
+        start = equations.start_level(ic, getattr(parameters, f"droop_{side}"), 0.3,
+                                      getattr(parameters, f"discharge_{side}"))
+        assert start == pytest.approx(level, rel=1e-5)
 
 
 def test_frequency_rises_with_code(parameters):
     freqs = [predict.frequency(parameters, code) for code in range(16)]
     assert freqs == sorted(freqs)
-    assert freqs[0] == pytest.approx(1.725402e6, rel=1e-6)
-    assert freqs[15] == pytest.approx(2.819738e6, rel=1e-6)
+    assert freqs[0] == pytest.approx(1.673224e6, rel=1e-6)
+    assert freqs[15] == pytest.approx(2.785437e6, rel=1e-6)
 
 
 @pytest.mark.parametrize("target, code", [
-    (2.00e6, 5),     # 1.9813 against 2.0422 MHz
-    (2.03e6, 6),     # 2.0422 against 1.9813 MHz
-    (2.10e6, 7),     # 2.1061 against 2.0422 MHz
-    (2.05e6, 6),     # 2.0422 against 2.1061 MHz
+    (2.00e6, 6),     # 1.9894 against 2.0537 MHz
+    (2.03e6, 7),     # 2.0537 against 1.9894 MHz
+    (2.02e6, 6),     # 1.9894 against 2.0537 MHz
+    (1.955e6, 5),    # 1.9283 against 1.9894 MHz
 ])
 def test_best_code_both_ways(parameters, target, code):
     assert predict.best_code(parameters, target=target) == code
@@ -148,13 +169,75 @@ def test_lower_reference_lowers_frequency(parameters):
     assert predict.frequency(parameters, 8, vref=0.594) < FREQ
 
 
+def swapped_branches(data):
+    swapped = json.loads(json.dumps(data))
+    for name in list(data):
+        other = name[:-2] + "_b"
+        if name.endswith("_a") and other in data:
+            swapped[name], swapped[other] = data[other], data[name]
+            swapped["laws"][name], swapped["laws"][other] = (data["laws"][other],
+                                                              data["laws"][name])
+    return swapped
+
+
 def test_branches_add_alike(parameters):
+    # Every A term given to B and the reverse leaves the period alone
     data = json.loads(PARAMETERS.read_text())["parameters"]
-    data["cap_a"], data["cap_b"] = 1.0e-12, 1.4e-12
-    first = predict.frequency(_from(data), 8)
-    data["cap_a"], data["cap_b"] = 1.4e-12, 1.0e-12
-    assert predict.frequency(_from(data), 8) == pytest.approx(first)
-    assert first == pytest.approx(FREQ, rel=2e-3)
+    swapped = _from(swapped_branches(data))
+    assert predict.frequency(swapped, 8) == pytest.approx(predict.frequency(parameters, 8),
+                                                          rel=1e-12)
+    assert predict.branch(swapped, "b", 8)[0] == pytest.approx(RAMP_A, rel=1e-5)
+
+
+def test_unequal_capacitance(parameters):
+    # B's capacitance alone raised by 10 %: only B's ramp grows, by 10 %
+    data = json.loads(PARAMETERS.read_text())["parameters"]
+    data["cap_b"] = 1.1 * data["cap_b"]
+    larger = _from(data)
+    assert predict.branch(larger, "a", 8)[0] == pytest.approx(RAMP_A, rel=1e-5)
+    assert predict.branch(larger, "b", 8)[0] == pytest.approx(1.1 * RAMP_B, rel=1e-5)
+    period = 1 / FREQ + 0.1 * RAMP_B
+    assert predict.frequency(larger, 8) == pytest.approx(1 / period, rel=1e-5)
+
+
+# ----------------------------------------------------------------------------
+# Decision delay against the ramp's slope
+# ----------------------------------------------------------------------------
+
+def test_delay_law():
+    # Half the slope: 25 ns * 2^0.3 = 30.779 ns; twice the slope: 20.306 ns
+    assert equations.decision_delay(25e-9, 1.0, 2.0, 0.3) == pytest.approx(30.7786e-9, rel=1e-5)
+    assert equations.decision_delay(25e-9, 4.0, 2.0, 0.3) == pytest.approx(20.3063e-9, rel=1e-5)
+    assert equations.decision_delay(25e-9, 2.0, 2.0, 0.3) == pytest.approx(25e-9)
+
+
+@pytest.mark.parametrize("delay_other, ratio", [(30.7786e-9, 0.5), (20.3063e-9, 2.0)])
+def test_delay_exponent_from_either_side(delay_other, ratio):
+    assert equations.delay_exponent(25e-9, delay_other, ratio) == pytest.approx(0.3, rel=1e-4)
+
+
+@pytest.mark.parametrize("delays", [(25e-9, 25e-9, 1.0), (0.0, 25e-9, 0.5), (25e-9, -1e-9, 0.5),
+                                    (25e-9, 30e-9, 0.0)])
+def test_delay_exponent_refuses(delays):
+    with pytest.raises(ValueError):
+        equations.delay_exponent(*delays)
+
+
+def test_delay_follows_the_code(parameters):
+    # Code 0: slope R(8)/R(0) = 216199.84/280100 = 0.771866 of code 8's,
+    # so A takes 25 ns * 0.771866^-0.3 and B 27 ns * 0.771866^-0.32
+    assert predict.delay(parameters, "a", 0) == pytest.approx(27.0195e-9, rel=1e-5)
+    assert predict.delay(parameters, "b", 0) == pytest.approx(29.3326e-9, rel=1e-5)
+    assert predict.delay(parameters, "a", 15) == pytest.approx(22.8625e-9, rel=1e-5)
+    assert predict.delay(parameters, "a", 8) == pytest.approx(25e-9)
+
+
+def test_slope_at_the_trip(parameters):
+    # A: 1.03 Ir (1 - 0.02*0.3) / 1.2 pF
+    assert predict.slope(parameters, "a", 8) == pytest.approx(
+        1.03 * IR_MID * 0.994 / 1.2e-12, rel=1e-6)
+    assert predict.slope(parameters, "b", 8) == pytest.approx(
+        0.98 * IR_MID * 0.991 / 1.26e-12, rel=1e-6)
 
 
 def _from(data):
@@ -169,8 +252,9 @@ def _from(data):
 def test_clock_timing(parameters):
     period_ns, first_edge_ns = timing.clock_timing(parameters)
     assert period_ns == pytest.approx(1e9 / FREQ, rel=1e-6)
-    # CA from 0 V: 1.2 pF * 0.6 V / Ir, then td
-    assert first_edge_ns == pytest.approx(228.300, abs=1e-3)
+    # CA from 0 V at 1.03 Ir with its droop, then td:
+    # 1.2 pF / (Ic k) ln((1 + 0.3 k) / (1 - 0.3 k)) + 25 ns
+    assert first_edge_ns == pytest.approx(222.381, abs=1e-3)
 
 
 def timing_command(path):
@@ -183,8 +267,8 @@ def test_timing_command():
     assert done.returncode == 0
     lines = done.stdout.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["period_ns", "first_edge_ns"]
-    assert float(lines[0].split(" = ")[1]) == pytest.approx(459.400, abs=2e-3)
-    assert float(lines[1].split(" = ")[1]) == pytest.approx(228.300, abs=2e-3)
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(470.577, abs=2e-3)
+    assert float(lines[1].split(" = ")[1]) == pytest.approx(222.381, abs=2e-3)
 
 
 @pytest.mark.parametrize("name", ["model_parameters_missing.json", "model_parameters_garbled.json",
@@ -317,30 +401,84 @@ def test_branch_refuses_reversed_current():
         measure.branch_values(shorted, built)
 
 
-RAMP_VALUES = {"start_a": 0.01, "start_b": 0.01, "ic_a": 3.3e-6, "ic_b": 3.3e-6,
-               "droop_a": 0.0, "droop_b": 0.0}
+def ramp_figures():
+    return runner.read_figures((CASES / "model_ramps_ok.log").read_text(), measure.RAMP_NAMES,
+                               "ok")
+
+
+# Hold ends of the run that model_ramps_ok.log comes from, in ns
+HOLD_MARKS = {"hold_a1": 3429.28, "hold_b1": 4858.25}
 
 
 def test_ramp_values():
-    figures = runner.read_figures((CASES / "model_ramps_ok.log").read_text(),
-                                  measure.RAMP_NAMES, "ok")
-    figures["held_b"] = 3.3e-6 * 240e-9
-    figures["held_a"] = 3.3e-6 * 246e-9
-    marks = {"begin_b": 2254.781 + 250, "begin_a2": 2761.458 + 250}
-    result = measure.ramp_values(figures, marks, RAMP_VALUES)
-    assert result["delay_a"] == pytest.approx(25.396e-9, abs=1e-15)
-    assert result["delay_b"] == pytest.approx(27.137e-9, abs=1e-15)
+    figures = ramp_figures()
+    # Held charge set for a kick of 10 ns on B and 4 ns on A, each against
+    # its own settled current
+    figures["settled_b"], figures["settled_a"] = 3.3e-6, 3.4e-6
+    figures["held_b"] = 3.3e-6 * (3429.28e-9 - 2.254579e-6 - 10e-9)
+    figures["held_a"] = 3.4e-6 * (4858.25e-9 - 3.685549e-6 - 4e-9)
+    result = measure.ramp_values(figures, HOLD_MARKS, 0.77)
+    assert result["delay_a"] == pytest.approx(25.299e-9, abs=1e-15)
+    assert result["delay_b"] == pytest.approx(27.299e-9, abs=1e-15)
+    assert result["delay_far_a"] == pytest.approx(27.403e-9, abs=1e-15)
+    assert result["delay_far_b"] == pytest.approx(29.640e-9, abs=1e-15)
+    # ln(25.299 / 27.403) / ln(0.77) and ln(27.299 / 29.640) / ln(0.77)
+    assert result["delay_exponent_a"] == pytest.approx(0.305656, rel=1e-5)
+    assert result["delay_exponent_b"] == pytest.approx(0.314789, rel=1e-5)
     assert result["kick_b"] == pytest.approx(10e-9, abs=1e-14)
     assert result["kick_a"] == pytest.approx(4e-9, abs=1e-14)
 
 
+def test_kick_of_the_run():
+    # kick_b = 1174.701 ns - 3.952605 pC / 3.382947 uA = 6.30995 ns
+    # kick_a = 1172.701 ns - 3.944446 pC / 3.382938 uA = 6.71865 ns
+    result = measure.ramp_values(ramp_figures(), HOLD_MARKS, 0.77)
+    assert result["kick_b"] == pytest.approx(6.30995e-9, abs=1e-13)
+    assert result["kick_a"] == pytest.approx(6.71865e-9, abs=1e-13)
+
+
 def test_ramp_refuses_toggle_before_crossing():
-    figures = runner.read_figures((CASES / "model_ramps_ok.log").read_text(),
-                                  measure.RAMP_NAMES, "ok")
-    figures["cross_b"], figures["toggle_b"] = figures["toggle_b"], figures["cross_b"]
-    marks = {"begin_b": 2504.781, "begin_a2": 3011.458}
+    figures = ramp_figures()
+    figures["cross_b1"], figures["toggle_b1"] = figures["toggle_b1"], figures["cross_b1"]
     with pytest.raises(measure.MeasureError):
-        measure.ramp_values(figures, marks, RAMP_VALUES)
+        measure.ramp_values(figures, HOLD_MARKS, 0.77)
+
+
+def test_ramp_refuses_far_toggle_before_crossing():
+    figures = ramp_figures()
+    figures["cross_a2"], figures["toggle_a2"] = figures["toggle_a2"], figures["cross_a2"]
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_values(figures, HOLD_MARKS, 0.77)
+
+
+def test_ramp_refuses_a_hold_that_ends_before_the_toggle():
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_values(ramp_figures(), {"hold_a1": 2250.0, "hold_b1": 4858.25}, 0.77)
+
+
+@pytest.mark.parametrize("name", ["settled_a", "settled_b"])
+def test_ramp_refuses_a_reversed_settled_current(name):
+    figures = ramp_figures()
+    figures[name] = -figures[name]
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_values(figures, HOLD_MARKS, 0.77)
+
+
+def test_ramp_refuses_slopes_that_fix_no_law():
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_values(ramp_figures(), HOLD_MARKS, 1.0)
+
+
+@pytest.mark.parametrize("code, far, ratio", [
+    (8,  0,  216199.84 / 280100),
+    (15, 0,  160497.68 / 280100),
+    (7,  15, 224397.83 / 160497.68),
+    (0,  15, 280100 / 160497.68),
+])
+def test_far_code_and_slope_ratio(code, far, ratio):
+    values = {"seg_ohm": 8000, "switch_ohm": 100}
+    assert measure.far_code(code) == far
+    assert measure.slope_ratio(values, code) == pytest.approx(ratio, rel=1e-6)
 
 
 @pytest.mark.parametrize("name", ["model_ramps_nan.log", "model_ramps_missing.log",
@@ -369,7 +507,7 @@ def test_deck_figures_match_the_measure():
     assert sorted(decks.measured_names(tail)) == sorted(measure.SHORTED_NAMES)
     _, tail = decks.branch_deck("b")
     assert sorted(decks.measured_names(tail)) == sorted(measure.BRANCH_NAMES)
-    _, tail, _ = decks.ramp_deck(0.01, 0.0027, 220, 0.01, 0.0027, 220)
+    _, tail, _ = decks.ramp_deck(0.01, 0.0027, 0.01, 0.0027, 0.77)
     assert sorted(decks.measured_names(tail)) == sorted(measure.RAMP_NAMES)
 
 
@@ -382,12 +520,105 @@ def test_branch_windows_are_symmetric():
 
 
 def test_ramp_schedule_crosses_vref_on_time():
-    points_a, points_b, marks, stop = decks.ramp_schedule(0.01, 0.0025, 220, 0.02, 0.005, 200)
+    points, marks, stop = decks.ramp_schedule(0.01, 0.0025, 0.02, 0.005, 0.5)
     assert marks["cross_a1"] == pytest.approx(decks.SETTLED_NS + 0.59 / 0.0025)
-    assert marks["begin_b"] == pytest.approx(marks["cross_a1"] + decks.GAP_NS + 200)
-    assert marks["cross_b"] == pytest.approx(marks["begin_b"] + 0.58 / 0.005)
-    times = [time for time, _ in points_a]
-    assert times == sorted(times) and times[-1] == stop
+    assert marks["begin_b1"] == pytest.approx(marks["cross_a1"] + decks.KICK_HOLD_NS)
+    assert marks["cross_b1"] == pytest.approx(marks["begin_b1"] + 0.58 / 0.005)
+    assert marks["begin_a2"] == pytest.approx(marks["cross_b1"] + decks.KICK_HOLD_NS)
+    # the far ramps at half the slope
+    assert marks["cross_a2"] == pytest.approx(marks["begin_a2"] + 0.59 / 0.00125)
+    assert marks["cross_b2"] == pytest.approx(marks["begin_b2"] + 0.58 / 0.0025)
+    for side in ("a", "b"):
+        times = [time for time, _ in points[side]]
+        assert times == sorted(times) and times[-1] == stop
+
+
+def test_ramps_rise_past_every_toggle():
+    points, marks, _ = decks.ramp_schedule(0.01, 0.0025, 0.02, 0.005, 0.5)
+    level_a = dict(points["a"])
+    top = marks["cross_a1"] + decks.PAST_NS
+    assert level_a[top] == pytest.approx(0.01 + 0.0025 * (top - decks.SETTLED_NS))
+    assert level_a[top + decks.EDGE_NS] == 0.01
+
+
+def test_held_sources_follow_their_own_gate():
+    # A source that let go on the other branch's gate would hold a node
+    # through its own collapse
+    lines, _, _ = decks.ramp_deck(0.01, 0.0025, 0.02, 0.005, 0.5)
+    switches = {line.split()[0]: line for line in lines if line.startswith("BS")}
+    assert "xdut.ca" in switches["BSA"] and "v(xdut.da)" in switches["BSA"]
+    assert "xdut.cb" in switches["BSB"] and "v(xdut.db)" in switches["BSB"]
+    assert "db" not in switches["BSA"] and "da" not in switches["BSB"]
+
+
+def test_held_charge_is_measured_over_the_hold():
+    _, tail, marks = decks.ramp_deck(0.01, 0.0025, 0.02, 0.005, 0.5)
+    held_b = next(line for line in tail if line.startswith("meas tran m_held_b "))
+    settled_b = next(line for line in tail if line.startswith("meas tran m_settled_b "))
+    assert "i(VRB)" in held_b and "i(VRB)" in settled_b
+    assert f"from={marks['cross_a1']:g}n to={marks['hold_a1']:g}n" in held_b
+    start = marks["hold_a1"] - decks.KICK_AVERAGE_NS
+    assert f"from={start:g}n to={marks['hold_a1']:g}n" in settled_b
+    assert decks.KICK_HOLD_NS >= 1000
+
+
+@pytest.mark.parametrize("ratio", [0, -0.5])
+def test_ramp_deck_refuses_a_slope_ratio(ratio):
+    with pytest.raises(ValueError):
+        decks.ramp_deck(0.01, 0.0025, 0.02, 0.005, ratio)
+
+
+# ----------------------------------------------------------------------------
+# Wiring capacitance from the netlist
+# ----------------------------------------------------------------------------
+
+def wiring_case(name):
+    return (CASES / name).read_text()
+
+
+def test_wiring_known_answer():
+    figures = wiring.figures(wiring_case("wiring_ok.spice"))
+    assert figures["ta_wire_ff"] == pytest.approx(7.5)
+    assert figures["tb_wire_ff"] == pytest.approx(10.0)
+    assert figures["ca_cb_ff"] == pytest.approx(2.0)
+
+
+def test_wiring_with_the_nets_swapped():
+    figures = wiring.figures(wiring_case("wiring_swapped.spice"))
+    assert figures["ta_wire_ff"] == pytest.approx(10.0)
+    assert figures["tb_wire_ff"] == pytest.approx(7.5)
+    assert figures["ca_cb_ff"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("name", ["wiring_no_tb.spice", "wiring_garbled.spice",
+                                  "wiring_schematic.spice"])
+def test_wiring_refuses(name):
+    with pytest.raises(wiring.WiringError):
+        wiring.figures(wiring_case(name))
+
+
+def test_wiring_needs_the_macro():
+    text = wiring_case("wiring_ok.spice").replace("tick_osc", "tick_core")
+    with pytest.raises(wiring.WiringError):
+        wiring.figures(text)
+
+
+def test_wiring_needs_the_end_of_the_macro():
+    text = wiring_case("wiring_ok.spice").replace(".ends tick_osc", "")
+    with pytest.raises(wiring.WiringError):
+        wiring.figures(text)
+
+
+@pytest.mark.parametrize("text, farad", [("1.5f", 1.5e-15), ("2.5e-15", 2.5e-15),
+                                         ("0.3pF", 0.3e-12), ("1meg", 1e6)])
+def test_wiring_values(text, farad):
+    assert wiring.value(text) == pytest.approx(farad)
+
+
+@pytest.mark.parametrize("text", ["1.5x", "abc", "-1f", "{cw}", "nan"])
+def test_wiring_refuses_values(text):
+    with pytest.raises(wiring.WiringError):
+        wiring.value(text)
 
 
 # ----------------------------------------------------------------------------
