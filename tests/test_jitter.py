@@ -32,12 +32,36 @@ def write_spectrum(path, *columns, freq=FREQ):
     return path
 
 
+# Comparator noise with poles: the input-referred density is white to
+# 1 MHz, and the gain is 100 to 10 MHz. Neither is flat where the decision
+# time (25 ns) averages, so a gain read at the top of the band, or the
+# output noise taken for the input's, gives another answer.
+INPUT_WHITE = 1e-7
+INPUT_POLE  = 1e6
+GAIN        = 100
+GAIN_POLE   = 1e7
+
+
+def comparator_input(freq=FREQ):
+    return INPUT_WHITE / np.sqrt(1 + (freq / INPUT_POLE) ** 2)
+
+
+def comparator_output(freq=FREQ):
+    return comparator_input(freq) * GAIN / np.sqrt(1 + (freq / GAIN_POLE) ** 2)
+
+
+def averaged_pole_sigma(white, pole, span):
+    # Mean over span of noise with a one-pole density: variance
+    # (pi/2) S f_p (2 tau / T) (1 - (tau / T)(1 - exp(-T / tau))), tau = 1/(2 pi f_p)
+    tau = 1 / (2 * math.pi * pole)
+    variance = (math.pi / 2) * white ** 2 * pole
+    return math.sqrt(variance * (2 * tau / span) * (1 - (tau / span) * (1 - math.exp(-span / tau))))
+
+
 @pytest.fixture
 def spectra(tmp_path):
     flat = write_spectrum(tmp_path / "charge.dat", np.full_like(FREQ, 2e-12))
-    # comparator output 100 times its input-referred density everywhere
-    gain = write_spectrum(tmp_path / "comparator.dat", np.full_like(FREQ, 1e-6),
-                          np.full_like(FREQ, 1e-8))
+    gain = write_spectrum(tmp_path / "comparator.dat", comparator_output(), comparator_input())
     falling = write_spectrum(tmp_path / "falling.dat", np.full_like(FREQ, 2e-12),
                              freq=FREQ[::-1])
     return {"flat": flat, "gain": gain, "falling": falling}
@@ -63,9 +87,28 @@ def test_ramp_error_scales_with_current_and_ramp():
     assert jitter.ramp_sigma_s(FREQ, density, 800e-9, 3e-6) == pytest.approx(2 * base, rel=0.03)
 
 
-def test_comparator_error_is_input_noise_over_slope():
-    # 1 mV rms at the output, gain 10, slope 1 V/us: 100 uV over 1 uV/ps
-    assert jitter.comparator_sigma_s(1e-3, 10, 1e6) == pytest.approx(100e-12)
+def test_comparator_error_of_white_input_noise():
+    # A mean over T of white noise S has variance S^2 / (2 T): 100 nV/rtHz
+    # over 25 ns is 447.2 uV, and 2.5 V/us makes it 178.9 ps
+    got = jitter.comparator_sigma_s(FREQ, np.full_like(FREQ, 1e-7), 25e-9, 2.5e6)
+    assert got == pytest.approx(178.885e-12, rel=0.03)
+
+
+def test_comparator_error_of_input_noise_with_a_pole():
+    # 100 nV/rtHz to 1 MHz is 125.3 uV rms, and the 25 ns mean keeps 97.4 %
+    # of it: 122.1 uV, 48.83 ps at 2.5 V/us
+    expected = averaged_pole_sigma(INPUT_WHITE, INPUT_POLE, 25e-9) / 2.5e6
+    assert expected == pytest.approx(48.83e-12, rel=1e-3)
+    got = jitter.comparator_sigma_s(FREQ, comparator_input(), 25e-9, 2.5e6)
+    assert got == pytest.approx(expected, rel=0.01)
+
+
+def test_comparator_error_scales_with_decision_time_and_slope():
+    density = np.full_like(FREQ, 1e-7)
+    base = jitter.comparator_sigma_s(FREQ, density, 25e-9, 2.5e6)
+    assert jitter.comparator_sigma_s(FREQ, density, 100e-9, 2.5e6) == pytest.approx(base / 2,
+                                                                                   rel=0.03)
+    assert jitter.comparator_sigma_s(FREQ, density, 25e-9, 5e6) == pytest.approx(base / 2)
 
 
 def test_period_jitter_adds_two_halves():
@@ -123,7 +166,8 @@ def test_read_figures_refuses_a_bad_log(name):
 def test_read_spectrum_columns(spectra):
     freq, (output, referred) = jitter.read_spectrum(spectra["gain"], 2)
     assert len(freq) == len(FREQ)
-    assert output[0] / referred[0] == pytest.approx(100)
+    assert output[0] / referred[0] == pytest.approx(GAIN, rel=1e-5)
+    assert output[-1] / referred[-1] == pytest.approx(0.1, rel=1e-3)
 
 
 @pytest.mark.parametrize("name", ["jitter_spectrum_garbled.dat", "jitter_no_such_file.dat"])
@@ -158,18 +202,22 @@ def values(**changes):
     return base
 
 
-# 240 ns ramps, a slope of 2.5 V/us at the trip and a 520 ns period
-RAMP, SLOPE, PERIOD = 240e-9, 2.5e6, 520e-9
+# 240 ns ramps, a slope of 2.5 V/us at the trip, a 25 ns decision and a
+# 560 ns period
+RAMP, SLOPE, DECISION, PERIOD = 240e-9, 2.5e6, 25e-9, 560e-9
+TIMING = (RAMP, SLOPE, DECISION, PERIOD)
 
 
 def test_estimate_known_answer(work):
-    figures = jitter.estimate(work, values(), RAMP, SLOPE, PERIOD, 27)
-    assert figures["comparator_gain"] == pytest.approx(100)
-    # 1 mV / 100 over 2.5 V/us
-    assert figures["comparator_jitter_ps"] == pytest.approx(4.0)
+    figures = jitter.estimate(work, values(), TIMING, 27)
+    # the gain at the lowest frequency, not at the top of the band (0.1)
+    assert figures["comparator_gain"] == pytest.approx(GAIN, rel=1e-5)
+    assert figures["comparator_output_mv"] == pytest.approx(1.0)
+    comparator = averaged_pole_sigma(INPUT_WHITE, INPUT_POLE, DECISION) / SLOPE
+    assert figures["comparator_jitter_ps"] == pytest.approx(comparator * 1e12, rel=0.01)
     ramp = math.sqrt((2e-12) ** 2 * RAMP / 2) / 3e-6
     assert figures["ramp_jitter_ps"] == pytest.approx(ramp * 1e12, rel=0.03)
-    total = 100 * math.sqrt(2 * (ramp ** 2 + 4e-12 ** 2)) / PERIOD
+    total = 100 * math.sqrt(2 * (ramp ** 2 + comparator ** 2)) / PERIOD
     assert figures["period_jitter_pct"] == pytest.approx(total, rel=0.03)
     assert figures["rppd_noise_ratio"] == pytest.approx(1.0, rel=0.01)
 
@@ -177,16 +225,18 @@ def test_estimate_known_answer(work):
 @pytest.mark.parametrize("changes", [{"charge_current": -3e-6}, {"charge_current": 0}])
 def test_estimate_refuses_a_current_of_the_wrong_sign(work, changes):
     with pytest.raises(jitter.JitterError):
-        jitter.estimate(work, values(**changes), RAMP, SLOPE, PERIOD, 27)
+        jitter.estimate(work, values(**changes), TIMING, 27)
 
 
-@pytest.mark.parametrize("timing", [(RAMP, -SLOPE, PERIOD), (-RAMP, SLOPE, PERIOD),
-                                    (RAMP, SLOPE, RAMP)])
+@pytest.mark.parametrize("timing", [(RAMP, -SLOPE, DECISION, PERIOD),
+                                    (-RAMP, SLOPE, DECISION, PERIOD),
+                                    (RAMP, SLOPE, 0, PERIOD),
+                                    (RAMP, SLOPE, DECISION, RAMP)])
 def test_estimate_refuses_model_timing_that_is_no_clock(work, timing):
     with pytest.raises(jitter.JitterError):
-        jitter.estimate(work, values(), *timing, 27)
+        jitter.estimate(work, values(), timing, 27)
 
 
 def test_estimate_needs_its_spectra(tmp_path):
     with pytest.raises(jitter.JitterError):
-        jitter.estimate(tmp_path, values(), RAMP, SLOPE, PERIOD, 27)
+        jitter.estimate(tmp_path, values(), TIMING, 27)

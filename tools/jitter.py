@@ -192,8 +192,19 @@ def ramp_sigma_s(freq, current_density, ramp_s, current):
     return math.sqrt(variance) / current
 
 
-def comparator_sigma_s(output_rms, gain, slope):
-    return output_rms / gain / slope
+def average_window(freq, span_s):
+    # |H(f)|^2 of a mean over span_s, with sin^2 above f = 1/span_s
+    # replaced by its mean as in ramp_window
+    x = np.pi * freq * span_s
+    sine2 = np.where(freq * span_s < 1, np.sin(x) ** 2, 0.5)
+    return sine2 / x ** 2
+
+
+def comparator_sigma_s(freq, input_density, decision_s, slope):
+    # Timing error of one decision: the input-referred noise averaged over
+    # the decision time, over the slope at the trip
+    variance = np.trapezoid(input_density ** 2 * average_window(freq, decision_s), freq)
+    return math.sqrt(variance) / slope
 
 
 def period_jitter_pct(ramp_sigma, comparator_sigma, half_period):
@@ -244,14 +255,16 @@ def simulate(setup, header, vdd, code):
 # Estimate
 # ----------------------------------------------------------------------------
 
-def estimate(work, values, ramp_s, slope, period_s, temp_c):
-    # ramp_s, slope (V/s at the trip point) and period_s come from the model
+def estimate(work, values, timing, temp_c):
+    # timing is the model's ramp (s), slope at the trip point (V/s),
+    # decision time (s) and period (s)
+    ramp_s, slope, decision_s, period_s = timing
     current = values["charge_current"]
     if current <= 0:
         raise JitterError(f"charge current {current} A does not charge CA")
-    if ramp_s <= 0 or slope <= 0 or period_s <= 2 * ramp_s:
-        raise JitterError(f"ramp {ramp_s} s, slope {slope} V/s and period {period_s} s "
-                          f"do not make a clock")
+    if ramp_s <= 0 or slope <= 0 or decision_s <= 0 or period_s <= 2 * ramp_s:
+        raise JitterError(f"ramp {ramp_s} s, slope {slope} V/s, decision {decision_s} s and "
+                          f"period {period_s} s do not make a clock")
 
     freq, (charge,) = read_spectrum(work / "charge.dat", 1)
     ramp_sigma = ramp_sigma_s(freq, charge, ramp_s, current)
@@ -259,12 +272,12 @@ def estimate(work, values, ramp_s, slope, period_s, temp_c):
     freq, (output, referred) = read_spectrum(work / "comparator.dat", 2)
     if referred[0] <= 0:
         raise JitterError("comparator input noise is zero at the lowest frequency")
-    gain = output[0] / referred[0]
-    comparator_sigma = comparator_sigma_s(values["comparator_rms"], gain, slope)
+    comparator_sigma = comparator_sigma_s(freq, referred, decision_s, slope)
 
     return {
         "charge_current_ua":     current * 1e6,
-        "comparator_gain":       gain,
+        "comparator_gain":       output[0] / referred[0],
+        "comparator_output_mv":  values["comparator_rms"] * 1e3,
         "ramp_jitter_ps":        ramp_sigma * 1e12,
         "comparator_jitter_ps":  comparator_sigma * 1e12,
         "period_jitter_pct":     period_jitter_pct(ramp_sigma, comparator_sigma, period_s / 2),
@@ -279,8 +292,8 @@ def estimate(work, values, ramp_s, slope, period_s, temp_c):
 
 def model_timing(corner, vdd, temp):
     # The code that the model picks for 2.00 MHz at 1.2 V and 27 C, as the
-    # model bench does, then the ramp, slope and period of the CA branch at
-    # that code from the model's own decks
+    # model bench does, then the ramp, slope, decision time and period of
+    # the CA branch at that code from the model's own decks
     source = f"{corner.setup.work}"
     try:
         pick = bench.single(corner.point(MID_CODE, bench.PICK_VDD, bench.PICK_TEMP), corner.name,
@@ -292,7 +305,7 @@ def model_timing(corner, vdd, temp):
     except (bench.BenchError, runner.RunError, measure.MeasureError, ParameterError,
             trim.TrimError) as error:
         raise JitterError(f"model parameters: {error}") from None
-    return code, point["ramp_a"], point["slope_a"], period
+    return code, (point["ramp_a"], point["slope_a"], point["delay_a"], period)
 
 
 def run(environ):
@@ -305,12 +318,12 @@ def run(environ):
     except trim.TrimError as error:
         raise JitterError(str(error)) from None
 
-    code, ramp_s, slope, period_s = model_timing(corner, vdd,
-                                                 int(temp) if temp.is_integer() else temp)
+    code, timing = model_timing(corner, vdd, int(temp) if temp.is_integer() else temp)
     work, values = simulate(corner.setup, Path(environ["SIGNOFF_HEADER"]).resolve(), vdd, code)
-    figures = estimate(work, values, ramp_s, slope, period_s, temp)
+    figures = estimate(work, values, timing, temp)
 
-    trim.emit(f"# estimate from .noise at code {code:04b}, ramps and period from the model")
+    trim.emit(f"# estimate from .noise at code {code:04b}, ramps, decision time and period "
+              f"from the model")
     trim.emit(f"trim_code = {code}")
     for name, number in figures.items():
         trim.emit(f"{name} = {number:.6g}")
