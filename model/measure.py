@@ -112,6 +112,9 @@ def ramp_values(figures, marks, ratio):
     """td of each branch at two slopes, and the kick: time lost while a held
     node takes less than its own settled current after a toggle."""
     result = {}
+    for name in ("a1", "b1", "a2", "b2"):
+        if figures[f"toggle_{name}"] > (marks[f"cross_{name}"] + decks.PAST_NS) * 1e-9:
+            raise MeasureError(f"toggle of ramp {name} came after its forced rise ended")
     for side, own, far in (("a", "a1", "a2"), ("b", "b1", "b2")):
         delay = figures[f"toggle_{own}"] - figures[f"cross_{own}"]
         delay_far = figures[f"toggle_{far}"] - figures[f"cross_{far}"]

@@ -406,8 +406,9 @@ def ramp_figures():
                                "ok")
 
 
-# Hold ends of the run that model_ramps_ok.log comes from, in ns
-HOLD_MARKS = {"hold_a1": 3429.28, "hold_b1": 4858.25}
+# Marks of the run that model_ramps_ok.log comes from, in ns
+HOLD_MARKS = {"cross_a1": 2229.28, "cross_b1": 3658.25, "cross_a2": 5155.21,
+              "cross_b2": 5601.77, "hold_a1": 3429.28, "hold_b1": 4858.25}
 
 
 def test_ramp_values():
@@ -452,8 +453,18 @@ def test_ramp_refuses_far_toggle_before_crossing():
 
 
 def test_ramp_refuses_a_hold_that_ends_before_the_toggle():
+    marks = dict(HOLD_MARKS, hold_a1=2250.0)
     with pytest.raises(measure.MeasureError):
-        measure.ramp_values(ramp_figures(), {"hold_a1": 2250.0, "hold_b1": 4858.25}, 0.77)
+        measure.ramp_values(ramp_figures(), marks, 0.77)
+
+
+@pytest.mark.parametrize("name", ["a1", "b1", "a2", "b2"])
+def test_ramp_refuses_a_toggle_after_the_forced_rise(name):
+    # td longer than PAST_NS: the forced node was pulled back before it
+    figures = ramp_figures()
+    figures[f"toggle_{name}"] = (HOLD_MARKS[f"cross_{name}"] + decks.PAST_NS + 1) * 1e-9
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_values(figures, HOLD_MARKS, 0.77)
 
 
 @pytest.mark.parametrize("name", ["settled_a", "settled_b"])
