@@ -205,6 +205,7 @@ def run(environ):
         ("td_exponent_b",        here["delay_exponent_b"]),
         ("ta_wire_ff",           wires["ta_wire_ff"]),
         ("tb_wire_ff",           wires["tb_wire_ff"]),
+        ("ta_tb_diff_ff",        wires["ta_tb_diff_ff"]),
         ("ca_cb_ff",             wires["ca_cb_ff"]),
         ("first_edge_model_ns",  first_edge_ns),
         ("first_edge_transistor_ns", edge_transistor * 1e9),

@@ -135,10 +135,12 @@ class Wiring:
 
 
 def figures(text):
-    """Wiring of TA and TB and the CA to CB coupling, fF."""
+    """Wiring of TA and TB, their difference and the CA to CB coupling, fF."""
     wiring = Wiring(text)
+    ta, tb = wiring.total("ta") * 1e15, wiring.total("tb") * 1e15
     return {
-        "ta_wire_ff": wiring.total("ta") * 1e15,
-        "tb_wire_ff": wiring.total("tb") * 1e15,
-        "ca_cb_ff":   wiring.coupling("ca", "cb") * 1e15,
+        "ta_wire_ff":      ta,
+        "tb_wire_ff":      tb,
+        "ta_tb_diff_ff":   abs(ta - tb),
+        "ca_cb_ff":        wiring.coupling("ca", "cb") * 1e15,
     }

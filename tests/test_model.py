@@ -591,6 +591,7 @@ def test_wiring_known_answer():
     figures = wiring.figures(wiring_case("wiring_ok.spice"))
     assert figures["ta_wire_ff"] == pytest.approx(7.5)
     assert figures["tb_wire_ff"] == pytest.approx(10.0)
+    assert figures["ta_tb_diff_ff"] == pytest.approx(2.5)
     assert figures["ca_cb_ff"] == pytest.approx(2.0)
 
 
@@ -598,6 +599,7 @@ def test_wiring_with_the_nets_swapped():
     figures = wiring.figures(wiring_case("wiring_swapped.spice"))
     assert figures["ta_wire_ff"] == pytest.approx(10.0)
     assert figures["tb_wire_ff"] == pytest.approx(7.5)
+    assert figures["ta_tb_diff_ff"] == pytest.approx(2.5)
     assert figures["ca_cb_ff"] == pytest.approx(2.0)
 
 
