@@ -20,20 +20,23 @@
 # one bar.
 #
 # The gates run left to right as GDA, GQ, GQB, GDB, GO1, GO2 and the PD
-# buffer, with the power-down switches after them. XIS stands under XUTB,
-# both on PDB, and feeds XTP's source over track 4 beyond the end of TB.
+# buffer, with the power-down switches after them. The pull-ups of TA and TB
+# (XUTA, XUTB) stand between GQ and GQB, so that each comparator output is
+# one short track in this part. XIS feeds XTP's source over track 4.
 #
 # The VREF pass gate is 8 um long, so XTP and XTN share a wide column of
 # their own at the right end, VREFP and VREF on the left and VREFI on the
 # right. Their PD and PDB risers overlap in height and stand 1.8 um either
-# side of the centre. Column 14 stays empty because VREFI crosses it to
-# reach its track: TA holds that track above the VREFI pin.
+# side of the centre. Column 16 stays empty because VREFI crosses it to
+# reach its track.
 proc logic_columns {} {
     return {
         {{gda_pa  0.42 0.3  VDD   DA    QN}  {gda_na  0.5 0.13 DA    a1    QN}}
         {{gda_pb  0.42 0.3  DA    VDD   PDB} {gda_nb  0.5 0.13 a1    VSS   PDB}}
         {{gq_pb   0.42 0.3  VDD   Q     QB}  {gq_nb   0.5 0.13 VSS   b1    QB}}
         {{gq_pa   0.42 0.3  Q     VDD   TA}  {gq_na   0.5 0.13 b1    Q     TA}}
+        {{pd_uta  0.42 0.3  VDD   TA    PDB} {}}
+        {{pd_utb  0.42 0.3  VDD   TB    PDB} {}}
         {{gqb_pa  0.42 0.3  QB    VDD   TB}  {gqb_na  0.6 0.13 QB    m1    TB}}
         {{gqb_pb  0.42 0.3  VDD   QB    Q}   {gqb_nb  0.6 0.13 m1    m2    Q}}
         {{gqb_pc  0.42 0.3  QB    VDD   PDB} {gqb_nc  0.6 0.13 m2    VSS   PDB}}
@@ -43,22 +46,20 @@ proc logic_columns {} {
         {{go2_pa  2    0.3  VDD   nm    QN}  {go2_na  0.5 0.13 OSC   VSS   QN}}
         {{go2_pb  2    0.3  nm    OSC   PD}  {go2_nb  0.5 0.13 VSS   OSC   PD}}
         {{pd_bp   1    0.3  VDD   PDB   PD}  {pd_bn   0.5 0.13 VSS   PDB   PD}}
-        {{pd_uta  0.42 0.3  VDD   TA    PDB} {pd_rn   0.3 0.13 VSS   VREFI PD}}
+        {{}                                  {pd_rn   0.3 0.13 VSS   VREFI PD}}
         {{} {}}
         {{}                                  {pd_van  0.3 0.13 VREF  VA    PD}}
         {{}                                  {pd_hn   0.3 0.13 VREF  ND    PD}}
-        {{pd_utb  0.42 0.3  TB    VDD   PDB} {pd_is   0.5 0.13 VREF  VREFP PDB}}
+        {{}                                  {pd_is   0.5 0.13 VREF  VREFP PDB}}
         {{pd_ub1  0.42 0.3  VDD   VB1   PDB} {}}
         {{pd_ub2  0.42 0.3  VDD   VB2   PDB} {}}
         {{pd_tp   0.3  8    VREFP VREFI PD -1.8} {pd_tn 0.3 8    VREF  VREFI PDB 1.8}}
     }
 }
 
-# Column 13 holds a PDB-gated PMOS over a PD-gated NMOS. Their gate risers
-# share one x, so the PDB track must lie above the PD track.
-# TA and VREFI share track 3: TA ends at column 13 and VREFI starts at 14.
+# TA and VREFI share track 3, and TB and VREFP share track 4.
 # QN runs from GO1 back to GDA over the whole latch, so it has track 6 at
-# the top of the channel to itself. The top pins start at column 11, right
+# the top of the channel to itself. The top pins start at column 13, right
 # of its end.
 proc logic_tracks {} {
     return {
@@ -76,17 +77,17 @@ proc logic_pads {} {
     return {
         {DA    bottom  0 L}
         {TA    bottom  3 G}
-        {TB    bottom  4 G}
-        {DB    bottom  8 R}
-        {PDB   bottom 12 R}
-        {VREFI bottom 13 R}
-        {VA    bottom 15 R}
-        {ND    bottom 16 R}
-        {VB1   bottom 18 R}
-        {VB2   bottom 19 R}
-        {OSC   top    11 R}
-        {PD    top    12 G}
-        {VREF  top    13 L}
+        {TB    bottom  6 G}
+        {DB    bottom 10 R}
+        {PDB   bottom 14 R}
+        {VREFI bottom 15 R}
+        {VA    bottom 17 R}
+        {ND    bottom 18 R}
+        {VB1   bottom 20 R}
+        {VB2   bottom 21 R}
+        {OSC   top    13 R}
+        {PD    top    14 G}
+        {VREF  top    15 L}
     }
 }
 
@@ -248,9 +249,9 @@ proc logic_part {x0 y0} {
     }
 
     # VREFI tap. The pin riser beside XRN stops short of the track, and a bar
-    # along the empty NMOS slot of column 14 takes VREFI to a riser there.
-    set xstub [expr {[lindex $centres 13] + [lindex $reaches 13]}]
-    set xtap  [lindex $centres 14]
+    # along the empty NMOS slot of column 16 takes VREFI to a riser there.
+    set xstub [expr {[lindex $centres 15] + [lindex $reaches 15]}]
+    set xtap  [lindex $centres 16]
     set stubs [list [logic_key VREFI $xstub]]
     rect metal1 [expr {$xstub - 0.1}] [expr {$ynrow - 0.08}] [expr {$xtap + 0.1}] [expr {$ynrow + 0.08}]
     logic_reach points VREFI $xtap $ynrow
@@ -287,7 +288,7 @@ proc logic_part {x0 y0} {
     }
 
     # supply pads on the strips
-    foreach {net c} {VSS 6 VSS 17 VDD 1 VDD 18} {
+    foreach {net c} {VSS 8 VSS 19 VDD 1 VDD 20} {
         set x [lindex $centres $c]
         set y [expr {$net eq "VDD" ? $yvdd : $yvss}]
         via1 $x $y

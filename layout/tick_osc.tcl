@@ -24,13 +24,15 @@ load tick_osc
 # The timing part sits at the origin with its capacitor array at the bottom.
 # The converter part stands to its right and the logic part above it, with a
 # routing channel between the timing part and the logic part. The start-up
-# part continues the logic part's rails to the right.
-set timing [timing_part 0 0]
-set v2i    [v2i_part 72.5 0]
-set logic  [logic_part 1 73]
-set start  [start_part [lindex [dict get $logic box] 2] 73]
-
+# part continues the logic part's rails to the right. The logic part is
+# placed first, because TA and TB run in the timing part up to its columns.
 proc at {part net {index 0}} { lindex [dict get $part pins $net] $index }
+
+set logic  [logic_part 1 73]
+set timing [timing_part 0 0 [lindex [at $logic TA] 0] [lindex [at $logic TB] 0]]
+set edge   [lindex [dict get $timing box] 2]
+set v2i    [v2i_part [expr {$edge + 1.1}] 0]
+set start  [start_part [lindex [dict get $logic box] 2] 73]
 
 # ----------------------------------------------------------------------------
 # Top-level wiring
@@ -81,16 +83,29 @@ proc column {y x points} {
     }
 }
 
-# channel tracks, from the timing part upward
-set lane [dict create DA 63.5 DB 64.3 TA 65.1 TB 65.9 VREFI 66.7 PDB 67.5 \
+# Channel tracks, from the timing part upward. The lowest two places are
+# left empty, so that the channel keeps clear of TA along the top of the
+# timing part.
+set lane [dict create DA 65.1 DB 65.9 VREFI 66.7 PDB 67.5 \
                       VSS 68.3 VDD 69.1 VB1 69.9 VB2 70.7 VA 71.5 ND 72.3]
 
 # columns in the gap beside the converter part
-set post [dict create VB1 71.1 VB2 71.9 ND 72.7 VA 73.5 PDB 74.3 VSS 75.1]
+set post [dict create]
+foreach net {VB1 VB2 ND VA PDB VSS} offset {-0.3 0.5 1.3 2.1 2.9 3.7} {
+    dict set post $net [expr {$edge + $offset}]
+}
 
-# comparator and discharge nets
-foreach net {DA DB TA TB VREFI} {
+# discharge nets and VREFI
+foreach net {DA DB VREFI} {
     channel [dict get $lane $net] [list [at $timing $net] [at $logic $net]]
+}
+
+# comparator outputs, dropped from the logic part onto their lines in the
+# timing part
+foreach net {TA TB} {
+    set point [at $logic $net]
+    rise $point
+    drop {*}$point [dict get $timing lines $net]
 }
 
 # a net on its channel track and down its column to the side pins

@@ -69,41 +69,49 @@ proc timing_drop {x y1 y2} {
     timing_via 1 $x $y2
 }
 
+
 # ----------------------------------------------------------------------------
 # Capacitor array
 # ----------------------------------------------------------------------------
 
-# Dummy ring of 2.1 um strips, then two rows A B B A / B A A B of 13 um units
-# with a 3.4 um channel round them and between the rows. The TopMetal1
-# wiring has 180 degree symmetry that swaps A and B, so both branches see the
-# same plate wiring.
+# Dummy ring of 2.1 um strips round two rows of 13 um units, A A B B over
+# B B A A. Each pair of one branch is a single TopMetal1 plate, and a
+# grounded TopMetal1 cross between the pairs keeps every A plate away from
+# every B plate. The centre column gap is widened to take the cross. The
+# layout is mirror-symmetric about its centre line, which swaps A and B, so
+# both branches see the same plate wiring. Each pair comes down to Metal2 on
+# one stack at its outer edge.
 
-set timing_cap_width  71.4
+set timing_cap_width  74.6
 set timing_cap_height 45.2
 
-proc timing_rot {x1 y1 x2 y2} {
-    list [expr {$::timing_cap_width - $x2}] [expr {$::timing_cap_height - $y2}] \
-         [expr {$::timing_cap_width - $x1}] [expr {$::timing_cap_height - $y1}]
-}
+# stacks of the four pairs, mirror images across the centre line
+set timing_plate_stacks [dict create \
+    CA_low  {5.0 13.8}  CB_low  {69.6 13.8} \
+    CB_high {14.0 40.2} CA_high {60.6 40.2}]
 
 proc timing_caps {} {
-    set unit 14.2
-    set strip 3.3
-    set columns {6.7 21.3 35.9 50.5}
+    set unit    14.2
+    set strip   3.3
+    set width   $::timing_cap_width
+    set height  $::timing_cap_height
+    set right   [expr {$width - $strip}]
+    set top     [expr {$height - $strip}]
+    set columns {6.7 21.3 39.1 53.7}
     set rows    {6.7 24.3}
 
     # dummy ring, all plates on VSS
     set index 0
-    foreach y {0 41.9} {
-        foreach x {0 68.1} { timing_cap timing_cd[incr index] $x $y 2.1 2.1 }
-        foreach x $columns  { timing_cap timing_cd[incr index] $x $y 13 2.1 }
+    foreach y [list 0 $top] {
+        foreach x [list 0 $right] { timing_cap timing_cd[incr index] $x $y 2.1 2.1 }
+        foreach x $columns        { timing_cap timing_cd[incr index] $x $y 13 2.1 }
     }
-    foreach x {0 68.1} {
+    foreach x [list 0 $right] {
         foreach y $rows { timing_cap timing_cd[incr index] $x $y 2.1 13 }
     }
 
     # matched units, bottom row first
-    set pattern {{B A A B} {A B B A}}
+    set pattern {{A A B B} {B B A A}}
     set count(A) 0
     set count(B) 0
     foreach y $rows line $pattern {
@@ -115,42 +123,57 @@ proc timing_caps {} {
     # Metal5 bottom plates joined into one VSS sheet. The sheet is erased
     # again over the units, which carry their own Metal5, to keep parent paint
     # off the generated cells.
-    timing_rect metal5 0 0 $::timing_cap_width $::timing_cap_height
-    foreach x {0 68.1} { foreach y {0 41.9} { timing_erase metal5 $x $y [expr {$x + $strip}] [expr {$y + $strip}] } }
+    timing_rect metal5 0 0 $width $height
+    foreach x [list 0 $right] { foreach y [list 0 $top] { timing_erase metal5 $x $y [expr {$x + $strip}] [expr {$y + $strip}] } }
     foreach x $columns {
-        foreach y {0 41.9} { timing_erase metal5 $x $y [expr {$x + $unit}] [expr {$y + $strip}] }
-        foreach y $rows    { timing_erase metal5 $x $y [expr {$x + $unit}] [expr {$y + $unit}] }
+        foreach y [list 0 $top] { timing_erase metal5 $x $y [expr {$x + $unit}] [expr {$y + $strip}] }
+        foreach y $rows         { timing_erase metal5 $x $y [expr {$x + $unit}] [expr {$y + $unit}] }
     }
-    foreach x {0 68.1} { foreach y $rows { timing_erase metal5 $x $y [expr {$x + $strip}] [expr {$y + $unit}] } }
+    foreach x [list 0 $right] { foreach y $rows { timing_erase metal5 $x $y [expr {$x + $strip}] [expr {$y + $unit}] } }
 
     # dummy top plates: one TopMetal1 band round the ring
-    timing_rect metal6 0.8 0.8 70.6 2.5
-    timing_rect metal6 0.8 42.7 70.6 44.4
+    set inner [expr {$width - 0.8}]
+    timing_rect metal6 0.8 0.8 $inner 2.5
+    timing_rect metal6 0.8 42.7 $inner 44.4
     timing_rect metal6 0.8 0.8 2.5 44.4
-    timing_rect metal6 68.9 0.8 70.6 44.4
-    foreach {x y} {5.0 1.65  66.4 1.65  5.0 43.55  66.4 43.55
-                   1.65 5.0  1.65 22.6  1.65 40.2  69.75 5.0  69.75 22.6  69.75 40.2} {
+    timing_rect metal6 [expr {$width - 2.5}] 0.8 $inner 44.4
+
+    # grounded cross, joined to the band at its four ends
+    timing_rect metal6 36.44 0.8 38.16 44.4
+    timing_rect metal6 0.8 21.78 $inner 23.42
+
+    # band and cross down to the sheet
+    set far [expr {$width - 5.0}]
+    set edge [expr {$width - 1.65}]
+    foreach {x y} [list 5.0 1.65  $far 1.65  5.0 43.55  $far 43.55 \
+                        1.65 5.0  1.65 22.6  1.65 40.2  $edge 5.0  $edge 22.6  $edge 40.2 \
+                        37.3 5.0  37.3 13.8  37.3 31.4  37.3 40.2 \
+                        5.0 22.6  14.0 22.6  28.4 22.6  37.3 22.6  46.2 22.6  60.6 22.6  69.6 22.6] {
         timing_via5 $x $y
     }
 
-    # CB half of the plate wiring; its rotation is the CA half
-    set half {
-        4.15 11.8  8.0  15.8
-        4.15 11.8  5.85 41.05
-        4.15 39.35 30.4 41.05
-        26.4 37.2  30.4 41.05
-        11.8 21.75 30.4 23.45
-        11.8 23.0  15.8 25.6
-        26.4 19.6  30.4 22.2
-        34.0 29.4  37.4 33.4
+    # pairs: the two plates of one branch bridged at mid-height
+    foreach y $rows {
+        set mid [expr {$y + 7.1}]
+        foreach {xa xb} {20.1 22.1  52.5 54.5} {
+            timing_rect metal6 $xa [expr {$mid - 0.85}] $xb [expr {$mid + 0.85}]
+        }
     }
-    foreach {x1 y1 x2 y2} $half {
-        timing_rect metal6 $x1 $y1 $x2 $y2
-        timing_rect metal6 {*}[timing_rot $x1 $y1 $x2 $y2]
+
+    # tabs from each pair out to its stack
+    dict for {name point} $::timing_plate_stacks {
+        lassign $point x y
+        if {$y < 20} {
+            set inside [expr {$x < 37.3 ? 7.5 : $width - 7.5}]
+            timing_rect metal6 [expr {$x < 37.3 ? $x - 0.85 : $x + 0.85}] [expr {$y - 0.85}] $inside [expr {$y + 0.85}]
+        } else {
+            timing_rect metal6 [expr {$x - 0.85}] 37.7 [expr {$x + 0.85}] [expr {$y + 0.85}]
+        }
     }
 
     # plate stacks down to Metal2, each on an island cut out of the sheet
-    foreach {x y} {5.0 22.6  66.4 22.6} {
+    dict for {name point} $::timing_plate_stacks {
+        lassign $point x y
         timing_erase metal5 [expr {$x - 0.91}] [expr {$y - 0.91}] [expr {$x + 0.91}] [expr {$y + 0.91}]
         timing_via 2 $x $y
         timing_via 3 $x $y
@@ -164,8 +187,11 @@ proc timing_caps {} {
 # ----------------------------------------------------------------------------
 
 # N devices are stacked with the channel along x: DUM N4 N0 N7 DUM from the
-# bottom, with the footers (dummy NF4 NF0 NF7 dummy) in a column on the right.
+# bottom, with the footers (dummy NF4 NF0 NF7 dummy) in a column on the left.
 # N4 and N7 sit either side of N0 so that both comparators copy it alike.
+# Every device is drawn alike and wired with its left diffusion as source,
+# so the drains face the mirror on the right. Drain and gate points come
+# back under D and G.
 
 proc timing_comparators {} {
     set bx 0.6
@@ -184,17 +210,17 @@ proc timing_comparators {} {
     for {set k 0} {$k < 5} {incr k} {
         set y [expr {$rows_y + $k * $pitch}]
         set cy [expr {$y + 1.37}]
-        set n [timing_mos nmos timing_[lindex $names $k]$k [expr {$bx + 1.6}] $y 2 14]
-        set f [timing_mos nmos timing_[lindex $footers $k]f$k [expr {$bx + 16.58}] [expr {$cy - 0.87}] 1 0.13]
-        dict set result [lindex $names $k] $n
-        dict set result [lindex $footers $k] $f
+        set n [timing_mos nmos timing_[lindex $names $k]$k [expr {$bx + 2.71}] $y 2 14]
+        set f [timing_mos nmos timing_[lindex $footers $k]f$k [expr {$bx + 1.6}] [expr {$cy - 0.87}] 1 0.13]
+        dict set result [lindex $names $k] [dict create D [dict get $n S] G [dict get $n G] GB [dict get $n GB]]
+        dict set result [lindex $footers $k] [dict create G [dict get $f G]]
 
         # N source to footer drain, footer source to the ring
-        set ns [lindex [dict get $n S] 0]
-        set fd [lindex [dict get $f D] 0]
-        set fs [lindex [dict get $f S] 0]
-        timing_rect metal1 [expr {$ns - 0.13}] [expr {$cy - 0.15}] [expr {$fd + 0.13}] [expr {$cy + 0.15}]
-        timing_rect metal1 [expr {$fs - 0.13}] [expr {$cy - 0.15}] [expr {$bx + 17.99}] [expr {$cy + 0.15}]
+        set ns [lindex [dict get $n D] 0]
+        set fd [lindex [dict get $f S] 0]
+        set fs [lindex [dict get $f D] 0]
+        timing_rect metal1 [expr {$fd - 0.13}] [expr {$cy - 0.15}] [expr {$ns + 0.13}] [expr {$cy + 0.15}]
+        timing_rect metal1 [expr {$bx + 1.0}] [expr {$cy - 0.15}] [expr {$fs + 0.13}] [expr {$cy + 0.15}]
 
         # The small footers' unused gate contact is under the Metal1 minimum
         # area, so it is lengthened away from the device.
@@ -206,26 +232,24 @@ proc timing_comparators {} {
         }
     }
 
-    # row end dummies: drain to the left ring, source and footer across to the
-    # right ring, gates to the bottom and top strips
+    # row end dummies: drain to the right ring, source and footer across to
+    # the left ring, gates to the bottom and top strips
     foreach k {0 4} {
         set cy [expr {$rows_y + $k * $pitch + 1.37}]
-        timing_rect metal1 [expr {$bx + 1.0}] [expr {$cy - 0.15}] [expr {$bx + 1.88}] [expr {$cy + 0.15}]
-        timing_rect metal1 [expr {$bx + 16.0}] [expr {$cy - 0.15}] [expr {$bx + 17.99}] [expr {$cy + 0.15}]
+        timing_rect metal1 [expr {$bx + 17.11}] [expr {$cy - 0.15}] [expr {$bx + 17.99}] [expr {$cy + 0.15}]
+        timing_rect metal1 [expr {$bx + 1.0}] [expr {$cy - 0.15}] [expr {$bx + 2.99}] [expr {$cy + 0.15}]
     }
-    set gx [expr {$bx + 10.4}]
-    set fx [expr {$bx + 16.985}]
+    set gx [expr {$bx + 7.59}]
+    set fx [expr {$bx + 2.005}]
     timing_rect metal1 $gx 45.3 [expr {$gx + 1.0}] [expr {$rows_y + 0.23}]
     timing_rect metal1 [expr {$fx - 0.13}] 45.3 [expr {$fx + 0.13}] [expr {$rows_y + 0.5 + 0.23}]
     set top_row [expr {$rows_y + 4 * $pitch}]
     timing_rect metal1 $gx [expr {$top_row + 2.51}] [expr {$gx + 1.0}] 61.4
     timing_rect metal1 [expr {$fx - 0.13}] [expr {$top_row + 0.5 + 1.51}] [expr {$fx + 0.13}] 61.4
 
-    # drain fingers over the channel to their M2 drops
-    foreach k {1 2 3} x {3.6 4.6 5.6} {
-        set cy [expr {$rows_y + $k * $pitch + 1.37}]
-        timing_rect metal1 [expr {$bx + 1.62}] [expr {$cy - 0.15}] [expr {$x + 0.2}] [expr {$cy + 0.15}]
-        timing_via 1 $x $cy
+    # drains: a via on each drain strip
+    foreach name {n4 n0 n7} {
+        timing_via 1 {*}[dict get $result $name D]
     }
 
     # footer gates: a via above each gate contact
@@ -233,11 +257,6 @@ proc timing_comparators {} {
         set cy [expr {$rows_y + $k * $pitch + 1.37}]
         timing_rect metal1 [expr {$fx - 0.13}] [expr {$cy + 0.64}] [expr {$fx + 0.13}] [expr {$cy + 1.2}]
         timing_via 1 $fx [expr {$cy + 1.2}]
-    }
-
-    # comparator gates: vias on the upper gate contact rows
-    foreach k {1 2 3} x {7.1 8.6 10.1} {
-        timing_via 1 $x [expr {$rows_y + $k * $pitch + 1.37 + 1.22}]
     }
     return $result
 }
@@ -306,15 +325,15 @@ proc timing_mirrors {} {
 # Discharge switches
 # ----------------------------------------------------------------------------
 
-# N5 and N6 are 1/1 devices centred under the DA and DB pads. There is no
-# room for a tie strip between them at this length, so each source drops on
-# Metal2 to the strip under the edge of the dummy ring, which also serves as
-# their substrate tie.
+# N6 and N5 are 1/1 devices centred under the DB and DA pads, N5 on the
+# right over the CA plate stack. There is no room for a tie strip between
+# them at this length, so each source drops on Metal2 to the strip under the
+# edge of the dummy ring, which also serves as their substrate tie.
 proc timing_switches {} {
-    timing_ptap 53.5 44.3 71.0 45.4
-    timing_ptap 69.9 44.3 71.0 47.2
+    timing_ptap 56.7 44.3 74.2 45.4
+    timing_ptap 73.1 44.3 74.2 47.2
     set result [dict create]
-    foreach name {n5 n6} x {53.565 56.565} {
+    foreach name {n6 n5} x {57.45 60.45} {
         set m [timing_mos nmos timing_$name $x 45.9 1 1]
         dict set result $name $m
         lassign [dict get $m S] sx sy
@@ -329,7 +348,9 @@ proc timing_switches {} {
 # The part
 # ----------------------------------------------------------------------------
 
-proc timing_part {x0 y0} {
+# ta_x and tb_x are the columns, in part coordinates, where the logic part
+# takes TA and TB from above.
+proc timing_part {x0 y0 ta_x tb_x} {
     set ::timing_ox $x0
     set ::timing_oy $y0
 
@@ -337,53 +358,117 @@ proc timing_part {x0 y0} {
     set n [timing_comparators]
     set p [timing_mirrors]
     set s [timing_switches]
+    set stacks $::timing_plate_stacks
 
-    # M1 tracks under the capacitor array; CA and CB lowest so that the
-    # plate risers cross no other drop
-    set track [dict create CA 35.0 CB 35.9 TA 36.8 TB 37.7 VB1 38.6 VB2 39.5 \
+    # M1 tracks under the capacitor array, with a VSS track between CA and CB
+    set track [dict create CA 35.0 VSS 35.9 CB 36.8 VB1 38.6 VB2 39.5 \
                            VA 40.4 ND 41.3 VDD 42.2 PDB 43.1]
     set reach [dict create \
-        CA  {7.1 66.4}   CB  {5.0 56.715}  TA  {3.6 29.86}  TB  {5.6 43.36} \
-        VB1 {4.6 61.0}   VB2 {33.56 62.2} VA  {38.06 63.4} ND  {38.86 64.6} \
-        VDD {12.6 65.8}  PDB {20.4 67.0}]
+        CA  {5.0 60.6}    VSS {1.15 61.6}   CB  {14.0 69.6}   VB1 {21.5 64.2} \
+        VB2 {33.56 65.4}  VA  {38.06 66.6}  ND  {38.86 67.8}  VDD {10.0 69.0} \
+        PDB {1.9 70.2}]
     dict for {net y} $track {
         lassign [dict get $reach $net] xa xb
         timing_wire metal1 0.3 $xa $y $xb $y
     }
 
-    # plate risers
-    timing_wire metal2 0.3 5.0 22.6 5.0 [dict get $track CB]
-    timing_via 1 5.0 [dict get $track CB]
-    timing_wire metal2 0.3 66.4 22.6 66.4 [dict get $track CA]
-    timing_via 1 66.4 [dict get $track CA]
+    # ------------------------------------------------------------------------
+    # Plate nets
+    # ------------------------------------------------------------------------
 
-    # comparator row drops and top pins
+    # CA: the lower stack rises straight to N4's lower gate row. The upper
+    # stack sits under N5's drain, whose drop joins it.
+    set ca_x [lindex [dict get $stacks CA_low] 0]
+    set n4_gate [list $ca_x [lindex [dict get $n n4 GB] 1]]
+    timing_wire metal2 0.3 $ca_x [lindex [dict get $stacks CA_low] 1] $ca_x [lindex $n4_gate 1]
+    timing_via 1 $ca_x [dict get $track CA]
+    timing_via 1 {*}$n4_gate
+
+    # CB: the upper stack stands on the line from the track to N7's lower
+    # gate row, and the lower stack rises to the track
+    set cb_x [lindex [dict get $stacks CB_high] 0]
+    set n7_gate [list $cb_x [lindex [dict get $n n7 GB] 1]]
+    timing_wire metal2 0.3 $cb_x [dict get $track CB] $cb_x [lindex $n7_gate 1]
+    timing_via 1 $cb_x [dict get $track CB]
+    timing_via 1 {*}$n7_gate
+    lassign [dict get $stacks CB_low] x y
+    timing_wire metal2 0.3 $x $y $x [dict get $track CB]
+    timing_via 1 $x [dict get $track CB]
+
+    # VSS track from the ring's tie stack
+    timing_wire metal2 0.3 1.15 44.85 1.15 [dict get $track VSS]
+    timing_via 1 1.15 [dict get $track VSS]
+
+    # ------------------------------------------------------------------------
+    # Comparator outputs
+    # ------------------------------------------------------------------------
+
+    # TA leaves N4 on Metal3 for a Metal4 riser beside the row, and runs
+    # along the top of the part on Metal3 from the logic column to P5
+    set ta_y 61.0
+    lassign [dict get $n n4 D] dx dy
+    timing_via 2 $dx $dy
+    timing_wire metal3 0.3 $dx $dy 20.6 $dy
+    timing_via 3 20.6 $dy
+    timing_wire metal4 0.3 20.6 $dy 20.6 $ta_y
+    timing_via 3 20.6 $ta_y
+    lassign [dict get $p p5 D] px py
+    timing_wire metal3 0.3 $ta_x $ta_y $px $ta_y
+    timing_wire metal2 0.3 $px $py $px $ta_y
+    timing_via 2 $px $ta_y
+
+    # TB runs on Metal3 at N7's drain, from the logic column to P8
+    lassign [dict get $n n7 D] dx tb_y
+    timing_via 2 $dx $tb_y
+    lassign [dict get $p p8 D] px py
+    timing_wire metal3 0.3 $tb_x $tb_y $px $tb_y
+    timing_wire metal2 0.3 $px $py $px $tb_y
+    timing_via 2 $px $tb_y
+
+    # VB1 from N0's drain round TA's riser to its track
+    lassign [dict get $n n0 D] dx dy
+    timing_wire metal2 0.3 $dx $dy 21.5 $dy
+    timing_wire metal2 0.3 21.5 $dy 21.5 [dict get $track VB1]
+    timing_via 1 21.5 [dict get $track VB1]
+
+    # ------------------------------------------------------------------------
+    # Comparator gates and footers
+    # ------------------------------------------------------------------------
+
     set top 61.85
-    set cy [dict create 1 50.31 2 53.35 3 56.39]
-    timing_drop 3.6  [dict get $cy 1] [dict get $track TA]
-    timing_wire metal2 0.3 3.6 [dict get $cy 1] 3.6 $top
-    timing_drop 4.6  [dict get $cy 2] [dict get $track VB1]
-    timing_drop 5.6  [dict get $cy 3] [dict get $track TB]
-    timing_wire metal2 0.3 5.6 [dict get $cy 3] 5.6 $top
-    timing_wire metal2 0.3 7.1 $top 7.1 [dict get $track CA]
-    timing_via 1 7.1 [dict get $track CA]
-    timing_wire metal2 0.3 8.6 [expr {[dict get $cy 2] + 1.22}] 8.6 $top
-    timing_wire metal2 0.3 10.1 $top 10.1 [dict get $track CB]
-    timing_via 1 10.1 [dict get $track CB]
 
-    # NF0 gate on VDD, NF4 and NF7 gates on PDB
-    set fx 17.585
-    timing_wire metal2 0.3 $fx [expr {[dict get $cy 2] + 1.2}] 12.6 [expr {[dict get $cy 2] + 1.2}]
-    timing_wire metal2 0.3 12.6 [expr {[dict get $cy 2] + 1.2}] 12.6 [dict get $track VDD]
-    timing_via 1 12.6 [dict get $track VDD]
-    foreach k {1 3} {
-        timing_wire metal2 0.3 $fx [expr {[dict get $cy $k] + 1.2}] 20.4 [expr {[dict get $cy $k] + 1.2}]
+    # VREFI on N0's upper gate row, up to its pad
+    set vrefi_x 16.0
+    set gy [lindex [dict get $n n0 G] 1]
+    timing_via 1 $vrefi_x $gy
+    timing_wire metal2 0.3 $vrefi_x $gy $vrefi_x $top
+
+    # NF4 and NF7 gates on PDB, which comes down the left edge. Its pad
+    # stands off the edge, clear of the logic part's DA drop above.
+    set pdb_x 1.9
+    set pdb_pad 3.4
+    foreach name {nf4 nf7} {
+        lassign [dict get $n $name G] fx fy
+        timing_wire metal2 0.3 $fx [expr {$fy + 0.48}] $pdb_x [expr {$fy + 0.48}]
     }
-    timing_wire metal2 0.3 20.4 $top 20.4 [dict get $track PDB]
-    timing_via 1 20.4 [dict get $track PDB]
+    timing_wire metal2 0.3 $pdb_x [dict get $track PDB] $pdb_x $top
+    timing_wire metal2 0.3 $pdb_x $top $pdb_pad $top
+    timing_via 1 $pdb_x [dict get $track PDB]
+
+    # NF0 gate on VDD
+    set vdd_x 10.0
+    lassign [dict get $n nf0 G] fx fy
+    set fy [expr {$fy + 0.48}]
+    timing_wire metal2 0.3 $fx $fy $vdd_x $fy
+    timing_wire metal2 0.3 $vdd_x $fy $vdd_x [dict get $track VDD]
+    timing_via 1 $vdd_x [dict get $track VDD]
+
+    # ------------------------------------------------------------------------
+    # Mirror and switches
+    # ------------------------------------------------------------------------
 
     # mirror drains
-    foreach {name net} {p6 CA p3 VB2 p4 VA p7 CB p5 TA p0 VB1 p1 ND p8 TB} {
+    foreach {name net} {p6 CA p3 VB2 p4 VA p7 CB p0 VB1 p1 ND} {
         lassign [dict get $p $name D] dx dy
         timing_wire metal2 0.3 $dx $dy $dx [dict get $track $net]
         timing_via 1 $dx [dict get $track $net]
@@ -393,43 +478,60 @@ proc timing_part {x0 y0} {
     timing_via 1 51.9 [dict get $track VDD]
 
     # switch drains and gates
-    foreach {name net pin} {n5 CA DA n6 CB DB} {
+    foreach {name net} {n5 CA n6 CB} {
         lassign [dict get $s $name D] dx dy
         timing_drop $dx $dy [dict get $track $net]
         lassign [dict get $s $name G] gx gy
         timing_wire metal2 0.3 $gx $gy $gx $top
     }
 
+    # N6's source drop goes on down to the VSS track, between the two drains
+    lassign [dict get $s n6 S] sx sy
+    timing_wire metal2 0.3 $sx 44.85 $sx [dict get $track VSS]
+    timing_via 1 $sx [dict get $track VSS]
+
     # substrate ties to the Metal5 sheet
-    foreach x {1.15 15.0 19.04 55.85 68.6} {
+    foreach x {1.15 15.0 19.04 63.5 71.8} {
         stack [timing_x $x] [timing_y 44.85] 5
     }
 
-    # pads on the top edge
+    # ------------------------------------------------------------------------
+    # Pads
+    # ------------------------------------------------------------------------
+
+    # top edge
     set pins [dict create]
-    foreach {net x} {TA 3.6 TB 5.6 CA 7.1 VREFI 8.6 CB 10.1 VSS 14.0 PDB 20.4 \
-                     VDD 38.0 DA 54.405 DB 57.405} {
+    foreach {net x} [list PDB $pdb_pad VREFI $vrefi_x VSS 18.5 VDD 38.0 \
+                          DB [lindex [dict get $s n6 G] 0] DA [lindex [dict get $s n5 G] 0]] {
         timing_pad $x $top
         dict lappend pins $net [list [timing_x $x] [timing_y $top]]
     }
-    timing_via 1 14.0 $top
+    timing_via 1 18.5 $top
     timing_via 1 38.0 $top
 
-    # pads on the right edge, fed in a staircase from the tracks
-    foreach {net x y} {VB1 61.0 61.6  VB2 62.2 60.1  VA 63.4 58.6  ND 64.6 57.1 \
-                       VDD 65.8 55.6  PDB 67.0 54.1} {
+    # right edge, fed in a staircase from the tracks
+    set edge [expr {$::timing_cap_width - 1.0}]
+    foreach {net x y} {VB1 64.2 61.6  VB2 65.4 60.1  VA 66.6 58.6  ND 67.8 57.1 \
+                       VDD 69.0 55.6  PDB 70.2 54.1} {
         timing_wire metal2 0.3 $x [dict get $track $net] $x $y
         timing_via 1 $x [dict get $track $net]
-        timing_wire metal2 0.4 $x $y 70.4 $y
-        timing_pad 70.4 $y
-        dict lappend pins $net [list [timing_x 70.4] [timing_y $y]]
+        timing_wire metal2 0.4 $x $y $edge $y
+        timing_pad $edge $y
+        dict lappend pins $net [list [timing_x $edge] [timing_y $y]]
     }
-    timing_via 1 70.45 46.6
-    timing_pad 70.45 46.6
-    dict lappend pins VSS [list [timing_x 70.45] [timing_y 46.6]]
+    set vss_x [expr {$::timing_cap_width - 0.95}]
+    timing_via 1 $vss_x 46.6
+    timing_pad $vss_x 46.6
+    dict lappend pins VSS [list [timing_x $vss_x] [timing_y 46.6]]
+
+    # probe points of the inner nets, on their Metal2
+    foreach {net point} [list TA [dict get $n n4 D] TB [dict get $n n7 D] CA $n4_gate CB $n7_gate] {
+        dict set pins $net [list [list [timing_x [lindex $point 0]] [timing_y [lindex $point 1]]]]
+    }
 
     return [dict create \
-        box     [list $x0 $y0 [timing_x 71.4] [timing_y 62.7]] \
+        box     [list $x0 $y0 [timing_x $::timing_cap_width] [timing_y 62.7]] \
         keepout [list [list $x0 $y0 [timing_x $::timing_cap_width] [timing_y $::timing_cap_height]]] \
+        lines   [dict create TA [timing_y $ta_y] TB [timing_y $tb_y]] \
         pins    $pins]
 }

@@ -78,8 +78,8 @@ proc v2i_join {x1 x2 y half} {
 proc v2i_part {x0 y0} {
     set ::v2i_origin [list $x0 $y0]
 
-    set seg_length    32.5
-    set width         45.2
+    set seg_length    34.6
+    set width         47.05
     set pitch         1.85
     set bank_x        9.6
     set lower_bottom  7.26
@@ -122,23 +122,27 @@ proc v2i_part {x0 y0} {
     # Trim string
     # ------------------------------------------------------------------------
 
-    # Upper bank, left to right: dummy, then XR01 to XR18. The lower bank
-    # runs back right to left from XR19 to XR35, then its dummy, so that the
-    # taps T3 to T0 land on its bottom edge over the switches. Every segment
-    # is drawn in the same orientation.
-    for {set slot 0} {$slot <= 18} {incr slot} {
+    # Upper bank, left to right: dummy, XR01 to XR18, dummy. The lower bank
+    # runs back right to left from XR19 to XR35 between its own dummies, so
+    # that the taps T3 to T0 land on its bottom edge over the switches. Every
+    # segment is drawn in the same orientation.
+    for {set slot 0} {$slot <= 19} {incr slot} {
         set x [expr {$bank_x + $slot * $pitch}]
         if {$slot == 0} {
-            set name v2i_xr_dummy_upper
+            set name v2i_xr_dummy_upper_left
+        } elseif {$slot == 19} {
+            set name v2i_xr_dummy_upper_right
         } else {
             set name [format v2i_xr%02d $slot]
         }
         v2i_rppd $name $x $upper_y 1 $seg_length
     }
-    for {set slot 0} {$slot <= 17} {incr slot} {
+    for {set slot 0} {$slot <= 18} {incr slot} {
         set x [expr {$bank_x + $slot * $pitch}]
         if {$slot == 0} {
-            set name v2i_xr_dummy_lower
+            set name v2i_xr_dummy_lower_left
+        } elseif {$slot == 18} {
+            set name v2i_xr_dummy_lower_right
         } else {
             set name [format v2i_xr%02d [expr {36 - $slot}]]
         }
@@ -163,20 +167,26 @@ proc v2i_part {x0 y0} {
         v2i_join [expr {$x - $pitch}] $x $lower_bottom 0.48
     }
 
-    # R18, from the upper bank's right end down to XR19
+    # R18, from the upper bank's right end down over the lower bank's right
+    # dummy and back along its bottom edge to XR19
     set r18_x [expr {$bank_x + 18 * $pitch}]
     set xr19_x [expr {$bank_x + 17 * $pitch}]
     v2i_via1 $r18_x $upper_bottom
     v2i_wire metal2 0.3 $r18_x $upper_bottom $r18_x $lower_bottom
-    v2i_via1 $r18_x $lower_bottom
-    v2i_join $xr19_x $r18_x $lower_bottom 0.48
+    v2i_wire metal2 0.3 $r18_x $lower_bottom $xr19_x $lower_bottom
+    v2i_via1 $xr19_x $lower_bottom
 
     # dummies tied to VSS at both ends
+    set right_x [expr {$bank_x + 19 * $pitch}]
     v2i_wire metal1 0.5 $bank_x $upper_top $bank_x [expr {$height - 0.6}]
     v2i_rect metal1 0.6 [expr {$upper_bottom - 0.145}] [expr {$bank_x + 0.48}] [expr {$upper_bottom + 0.145}]
+    v2i_wire metal1 0.5 $right_x $upper_top $right_x [expr {$height - 0.6}]
+    v2i_rect metal1 [expr {$right_x - 0.48}] [expr {$upper_bottom - 0.145}] [expr {$width - 0.6}] [expr {$upper_bottom + 0.145}]
     v2i_wire metal1 0.5 $bank_x $lower_top $bank_x 44.0
     v2i_rect metal1 8.2 [expr {$lower_bottom - 0.145}] [expr {$bank_x + 0.48}] [expr {$lower_bottom + 0.145}]
     v2i_rect metal1 8.2 0.6 8.4 [expr {$lower_bottom + 0.145}]
+    v2i_wire metal1 0.5 $r18_x $lower_top $r18_x 44.0
+    v2i_wire metal1 0.5 $r18_x $lower_bottom $r18_x 0.6
 
     # ------------------------------------------------------------------------
     # Trim switches and string footer

@@ -49,50 +49,52 @@ XRZ   VA   NC    VSS rppd w=0.5u l=200u
 * Trim string, 35 equal segments
 * ---------------------------------------------------------------------------
 
-* R(code) = (35 - code) units, so R(0) = 1.30 R(8) and R(15) = 0.74 R(8)
-XR01  VA   R01  VSS rppd w=1u l=32.5u
-XR02  R01  R02  VSS rppd w=1u l=32.5u
-XR03  R02  R03  VSS rppd w=1u l=32.5u
-XR04  R03  R04  VSS rppd w=1u l=32.5u
-XR05  R04  R05  VSS rppd w=1u l=32.5u
-XR06  R05  R06  VSS rppd w=1u l=32.5u
-XR07  R06  R07  VSS rppd w=1u l=32.5u
-XR08  R07  R08  VSS rppd w=1u l=32.5u
-XR09  R08  R09  VSS rppd w=1u l=32.5u
-XR10  R09  R10  VSS rppd w=1u l=32.5u
-XR11  R10  R11  VSS rppd w=1u l=32.5u
-XR12  R11  R12  VSS rppd w=1u l=32.5u
-XR13  R12  R13  VSS rppd w=1u l=32.5u
-XR14  R13  R14  VSS rppd w=1u l=32.5u
-XR15  R14  R15  VSS rppd w=1u l=32.5u
-XR16  R15  R16  VSS rppd w=1u l=32.5u
-XR17  R16  R17  VSS rppd w=1u l=32.5u
-XR18  R17  R18  VSS rppd w=1u l=32.5u
-XR19  R18  R19  VSS rppd w=1u l=32.5u
-XR20  R19  T3   VSS rppd w=1u l=32.5u
+* R(code) = (35 - code) units, so R(0) = 1.30 R(8) and R(15) = 0.74 R(8).
+* Segments are 34.6 um long, which puts the extracted macro at 2.00 MHz at
+* mid-code at tt now that TA and TB are wired short.
+XR01  VA   R01  VSS rppd w=1u l=34.6u
+XR02  R01  R02  VSS rppd w=1u l=34.6u
+XR03  R02  R03  VSS rppd w=1u l=34.6u
+XR04  R03  R04  VSS rppd w=1u l=34.6u
+XR05  R04  R05  VSS rppd w=1u l=34.6u
+XR06  R05  R06  VSS rppd w=1u l=34.6u
+XR07  R06  R07  VSS rppd w=1u l=34.6u
+XR08  R07  R08  VSS rppd w=1u l=34.6u
+XR09  R08  R09  VSS rppd w=1u l=34.6u
+XR10  R09  R10  VSS rppd w=1u l=34.6u
+XR11  R10  R11  VSS rppd w=1u l=34.6u
+XR12  R11  R12  VSS rppd w=1u l=34.6u
+XR13  R12  R13  VSS rppd w=1u l=34.6u
+XR14  R13  R14  VSS rppd w=1u l=34.6u
+XR15  R14  R15  VSS rppd w=1u l=34.6u
+XR16  R15  R16  VSS rppd w=1u l=34.6u
+XR17  R16  R17  VSS rppd w=1u l=34.6u
+XR18  R17  R18  VSS rppd w=1u l=34.6u
+XR19  R18  R19  VSS rppd w=1u l=34.6u
+XR20  R19  T3   VSS rppd w=1u l=34.6u
 
 * bit 3, eight segments
-XR21  T3   R21  VSS rppd w=1u l=32.5u
-XR22  R21  R22  VSS rppd w=1u l=32.5u
-XR23  R22  R23  VSS rppd w=1u l=32.5u
-XR24  R23  R24  VSS rppd w=1u l=32.5u
-XR25  R24  R25  VSS rppd w=1u l=32.5u
-XR26  R25  R26  VSS rppd w=1u l=32.5u
-XR27  R26  R27  VSS rppd w=1u l=32.5u
-XR28  R27  T2   VSS rppd w=1u l=32.5u
+XR21  T3   R21  VSS rppd w=1u l=34.6u
+XR22  R21  R22  VSS rppd w=1u l=34.6u
+XR23  R22  R23  VSS rppd w=1u l=34.6u
+XR24  R23  R24  VSS rppd w=1u l=34.6u
+XR25  R24  R25  VSS rppd w=1u l=34.6u
+XR26  R25  R26  VSS rppd w=1u l=34.6u
+XR27  R26  R27  VSS rppd w=1u l=34.6u
+XR28  R27  T2   VSS rppd w=1u l=34.6u
 
 * bit 2, four segments
-XR29  T2   R29  VSS rppd w=1u l=32.5u
-XR30  R29  R30  VSS rppd w=1u l=32.5u
-XR31  R30  R31  VSS rppd w=1u l=32.5u
-XR32  R31  T1   VSS rppd w=1u l=32.5u
+XR29  T2   R29  VSS rppd w=1u l=34.6u
+XR30  R29  R30  VSS rppd w=1u l=34.6u
+XR31  R30  R31  VSS rppd w=1u l=34.6u
+XR32  R31  T1   VSS rppd w=1u l=34.6u
 
 * bit 1, two segments
-XR33  T1   R33  VSS rppd w=1u l=32.5u
-XR34  R33  T0   VSS rppd w=1u l=32.5u
+XR33  T1   R33  VSS rppd w=1u l=34.6u
+XR34  R33  T0   VSS rppd w=1u l=34.6u
 
 * bit 0, one segment
-XR35  T0   RF   VSS rppd w=1u l=32.5u
+XR35  T0   RF   VSS rppd w=1u l=34.6u
 
 * trim switches, W/L = 4/0.13 keeps all four closed under 0.5 % of R
 XS3   T3   TRIM3 T2   VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
