@@ -703,3 +703,146 @@ Holding DA low as well did not help. The bench now also holds the latch
 node Q low by its extracted name (xdut.xring_q), as the restart decks do,
 and the operating point converges at every corner. These decks therefore
 run on the extracted macro only.
+
+33. Comparator outputs under the capacitor array
+================================================
+
+N4 and N7 had their drains at the end of the comparator row away from P5
+and P8. TA and TB therefore dropped to Metal1 tracks under the capacitor
+array, came back up to the mirror, and ran to pads on the top edge and
+through two channel lanes to the logic part. The extraction gave 19.06 fF
+on TA and 22.61 fF on TB (``signoff sim`` of osc at tt, netlist of the
+run). A plain Magic extraction of a scratch copy with the two lanes left
+out still gave 6.5 fF on TA and 8.1 fF on TB inside the logic part alone,
+because the power-down pull-ups XUTA and XUTB stood ten and thirteen
+columns from the latch gates, so each net ran most of a channel track
+between two neighbours.
+
+Every device of the comparator row is now wired with its left diffusion as
+source, so the drains face the mirror and the footers stand on the left. TA
+leaves N4 on Metal3, rises on Metal4 beside the row and runs on Metal3
+along the top of the timing part from the logic part's TA column to P5. TB
+runs on Metal3 at the height of N7's drain from the logic part's TB column
+to P8. Each net drops on Metal4 from its logic pin straight onto its line,
+and the two channel lanes are gone. XUTA and XUTB stand between GQ and GQB,
+which widens the logic part by 3.6 um. The extraction now gives 7.08 fF on
+TA and 7.32 fF on TB.
+
+The first draw failed LVS with PDB, DA and DB unmatched. The timing part's
+PDB pad stood at x = 1.9 um, 0.3 um from the logic part's DA pin, and both
+nets came through the channel on Metal4 at those columns. The PDB pad now
+stands at 3.4 um on a Metal2 jog.
+
+34. CA and CB coupled inside the capacitor array
+================================================
+
+The 14.5 fF between CA and CB was not only in the Metal1 tracks. A plain
+Magic extraction of a scratch copy without those tracks still gave 11.0 fF
+between the two plate nets. Top plates of the two branches side by side,
+2.0 um apart on TopMetal1, coupled 0.87 fF each, and 0.38 fF each across
+the 5.0 um row channel (5.0 fF in all), and the TopMetal1 plate wiring in
+the channels ran beside plates of the other branch for the rest. A VSS
+track between the Metal1 tracks alone could not reach 2 fF.
+
+The units are now A A B B over B B A A, which keeps the common centroid.
+The two plates of each pair are bridged into one, and a grounded TopMetal1
+cross in the row channel and in the centre column gap, joined to the band
+of the dummy ring, separates every A plate from every B plate. The centre
+gap is 3.2 um wider so that the cross has 1.72 um of width and 1.74 um of
+space on each side, against 1.64 um for both in the TopMetal1 rules. Each
+pair comes down to Metal2 on one stack at its outer edge, and the array is
+mirror-symmetric about its centre line, which swaps A and B. A VSS track
+runs between the CA and CB tracks under the array, and N6's source drop
+continues down between the two switch drains. The extraction gives 0.29 fF
+between CA and CB, and CA and CB carry 42.2 and 42.4 fF of wiring against
+62.8 and 62.2 fF, because the long plate wiring is gone. The timing part is
+74.6 um wide instead of 71.4 um, and the macro covers 10518 um2 instead of
+10085 um2.
+
+The duty at fast (osc bench, extracted) moved from 50.13 to 50.36 %. In a
+copy of the extraction, lowering the coupling of TB to QB to that of TA to
+Q moved it by 0.07 points only, and the cause was not isolated further.
+
+35. String re-centred after the wiring change
+=============================================
+
+With the wiring of notes 33 and 34 and segments of 32.5 um the osc bench at
+tt gave 2.1224 MHz (extracted). Segments of 34.5 um gave 2.0069 MHz, so the
+frequency goes as R to the power -0.94 here, and 34.6 um gives 2.0015 MHz.
+The lower bank's top now ends at 42.3 um, below N1's tie strip at 43.4 um.
+Each trim bank has gained a dummy segment at its other end, so that both
+banks end in a dummy at each side, and all four dummies are tied to VSS at
+both ends. The v2i part is 1.85 um wider for the upper bank's new dummy.
+XR18 now reaches XR19 on Metal2 over the lower bank's right dummy and along
+its bottom edge. The trim bench (extracted) now finds mid-code frequencies
+of 1.665, 2.0015 and 2.434 MHz and picks codes 1101 (1100 before), 1000 and
+0010 at slow, tt and fast, which give 2.019, 2.0015 and 2.018 MHz at 1.2 V
+and 27 C.
+
+36. Temperature ratio checked on the new layout
+===============================================
+
+The trim bench (extracted, segments of 34.6 um, k0/k1 = 2.0) gives a drift
+of 0.42, 0.87 and 1.17 % at slow, 0.78, 1.42 and 1.68 % at tt and 1.36,
+2.04 and 2.16 % at fast, at 1.08, 1.2 and 1.32 V. At every corner the
+frequency stays within 0.3 % from -40 to 27 C and falls above 27 C, so the
+curve bows more than it tilts.
+
+N1 at 2/30 um (k0/k1 = 2.14) was tried in a copy of the extracted netlist
+with the trim bench's own decks at -40, 27 and 125 C. The drift fell to
+1.53 % at fast and 1.32 V and to 1.10 % at tt and 1.32 V, and the frequency
+rose by 2.6 %. At fast, 1.08 V and 125 C, VA rose from 0.807 to 0.832 V,
+which leaves P4 0.248 V of source-drain voltage against 0.273 V. A copy of
+P4 at that bias (operating point of the loop deck, code 0010) carried 1.8 %
+less current at 125 C than at 27 C, against 0.9 % with N1 at 2/28 um, so P4
+is already at the edge of saturation there. The larger ratio was not kept,
+k0/k1 stays at 2.0, and the drift goal of 2.5 % is met at every corner.
+
+37. Loop phase margin against the first CLK pulse
+=================================================
+
+``v2i_loop`` on the extracted macro gives 47.19 to 48.93 degrees at fast,
+64.62 to 65.45 at tt and 67.21 to 78.13 at slow over codes 0000, 1000 and
+1111, against the project's goal of 55 degrees. Copies of the fast, tt and
+slow decks were run with the compensation changed. A longer nulling
+resistor helped fast (55.7 degrees with five 50 um segments) but lifted
+the crossover at slow, where code 1111 fell to 24 degrees with five 45 um
+segments and to -3 degrees with five 50 um segments. A larger Miller
+capacitor helped every corner. Drawn at 30 x 30 um it gave 56.80, 75.06
+and 87.35 degrees (``signoff sim`` of v2i_loop, extracted), with the
+crossover at slow and mid-code down from 2.85 to 2.10 MHz. The first CLK
+pulse after a power-up at slow then fell from 46.73 to 45.11 % at mid-code
+and from 46.51 to 45.56 % at code 1101 (first-pulse bench, extracted),
+which leaves nothing for mismatch. 28.5 x 28.5 um with five 42 um segments
+and 29 x 29 um with five 41 um segments reached 55.6 and 55.8 degrees at
+fast in the copies and gave 45.77 and 45.55 % at slow and mid-code.
+
+A stronger start-up replica offsets the loss. In copies of the extracted
+first-pulse decks with the 30 x 30 um capacitor, NR at 4/3.5 um instead of
+2.5/3.5 um gave 47.06 and 47.84 % at slow (codes 1000 and 1101), 51.21 % at
+tt and 55.44, 51.42 and 50.78 % at fast (codes 1000, 0010 and 0001). NR at
+2.5/2.2 um, which has the same W/L, gave 46.19 % at slow and 58.28 % at
+fast instead, so the replica's length matters as well as its ratio. NR no
+longer fits its row at 4 um, and such a change needs the wake, restart and
+first-pulse benches at every corner, so the Miller capacitor stays at
+26 x 26 um and NR at 2.5/3.5 um. The best phase margin at fast is
+47.19 degrees.
+
+38. First CLK pulse at slow after the wiring change
+===================================================
+
+The first-pulse bench at slow (extracted) gives 46.73 % at mid-code and
+46.51 % at code 1101. The same decks on the previous layout's extraction
+gave 47.15 and 46.98 %. The bench's ten fixed-seed mismatch samples at code
+1101 give 45.30 to 47.10 %, against 46.42 % at worst in the CI run of
+revision 0291736 with the bench of that revision, so the row is met with
+0.3 points to spare. The cause of the loss was not isolated. In copies of
+the extracted decks a weaker replica (NR at 2.35/3.5 or 2.2/3.5 um)
+shortened the pulse further (46.60 and 46.48 % at mid-code), and NR at
+4/3.5 um with the Miller capacitor unchanged lengthened it to 48.57 %.
+
+The wake bench at slow (extracted) gives a shortest CLK pulse of 46.70 %
+against 47.13 % on the previous layout, first edge 354 ns against 352 ns
+and CLK_OK 3.05 us against 3.01 us. Its worst excursion beyond a rail in
+steady operation rose from 40 to 71 mV (limit 200 mV), and the one after
+release fell from 121 to 87 mV.
