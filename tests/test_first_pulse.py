@@ -27,8 +27,8 @@ def log(first_edge="2.1e+02", pulse="4.75e+01", period="5.3e+02", extra=""):
 
 def test_codes_put_mid_code_first_and_drop_repeats():
     assert first_pulse.codes_for("tt") == (8,)
-    assert first_pulse.codes_for("slow") == (8, 12, 13)
-    assert first_pulse.codes_for("fast") == (8, 2, 1)
+    assert first_pulse.codes_for("slow") == (8, 13)
+    assert first_pulse.codes_for("fast") == (8, 2)
 
 
 def test_unknown_corner_fails():
@@ -113,6 +113,6 @@ def test_header_without_libraries_fails():
 
 def test_mismatch_samples_run_the_model_code_alone():
     assert first_pulse.codes_for("slow", mismatch=True) == (13,)
-    assert first_pulse.codes_for("fast", mismatch=True) == (1,)
+    assert first_pulse.codes_for("fast", mismatch=True) == (2,)
     with pytest.raises(first_pulse.PulseError):
         first_pulse.codes_for("tt", mismatch=True)

@@ -17,19 +17,19 @@ ROOT = Path(__file__).resolve().parent.parent
 MID_CODE = 8
 
 # The codes that the trim bench and the model bench gave each process corner
-# in the clean-clone CI run of 8b0903b. Both are kept where they differ,
-# because each is a code that a part of that corner can be trimmed to.
+# on the layout with the short comparator wires (design notes, note 36).
+# Both benches agree at every corner.
 OWN_CODES = {
     "tt":   (8,),
-    "slow": (12, 13),
-    "fast": (2, 1),
+    "slow": (13,),
+    "fast": (2,),
 }
 
-# Mismatch samples run the model bench's code alone, the higher one at slow,
-# where the review of the clean-edge release found the shortest pulse.
+# Mismatch samples run the same code at slow and fast, where the review of
+# the clean-edge release found the shortest pulse and the widest spread.
 MISMATCH_CODES = {
     "slow": (13,),
-    "fast": (1,),
+    "fast": (2,),
 }
 
 RAMP_S        = 1e-6

@@ -86,11 +86,10 @@ The parts are listed in this table with their drawn areas.
 
 | Part | File | Devices | Size (um) | Area (um2) |
 |---|---|---|---|---|
-| timing | layout/timing.tcl | CA and CB as eight 13 x 13 um cap_cmim units in a common-centroid array (B A A B over A B B A) inside a ring of dummy strips; N4, N0 and N7 in one row between dummies, with their footers in the same order; P5, P0, P1, P8 and P6, P3, P4, P7 in two matched rows with dummies; N5, N6 | 71.4 x 62.7 | 4477 |
-| v2i | layout/v2i.tcl | 35 rppd segments of 32.5 um in one serpentine of two banks with a dummy at each end; the nulling resistor as five 40 um segments; the 26 x 26 um Miller capacitor; N1, N2, their footers, N1's drain switch SN1, the trim switches and the string footer | 45.2 x 83.3 | 3765 |
-| logic | layout/logic.tcl | tick_ring and tick_pd in one NMOS row and one PMOS row, with the long VREF pass gate at the right end | 46.1 x 12.7 | 585 |
-| start | layout/start.tcl | tick_start in one NMOS row and one PMOS row beside the logic part, on its rails | 20.9 x 12.7 | 265 |
-| tick_osc | layout/tick_osc.tcl | the four parts and the top-level wiring | 117.7 x 85.7 | 10085 |
+| timing | layout/timing.tcl | CA and CB as eight 13 x 13 um cap_cmim units in a common-centroid array (A A B B over B B A A), each branch's pair of units one plate, the pairs parted by a grounded TopMetal1 cross, inside a ring of dummy strips; N4, N0 and N7 in one row between dummies, drains toward the mirror, with their footers in the same order; P5, P0, P1, P8 and P6, P3, P4, P7 in two matched rows with dummies; N5, N6; TA and TB run beside the row to P5 and P8, and a VSS track parts the CA and CB tracks | 74.6 x 62.7 | 4677 |
+| v2i | layout/v2i.tcl | 35 rppd segments of 34.6 um in one serpentine of two banks, each bank with a dummy at both ends; the nulling resistor as five 40 um segments; the 26 x 26 um Miller capacitor; N1, N2, their footers, N1's drain switch SN1, the trim switches and the string footer | 47.05 x 85.4 | 4018 |
+| logic | layout/logic.tcl | tick_ring and tick_pd in one NMOS row and one PMOS row, with the TA and TB pull-ups beside the latch and the long VREF pass gate at the right end | 49.7 x 12.7 | 631 |
+| tick_osc | layout/tick_osc.tcl | the four parts and the top-level wiring | 122.7 x 85.7 | 10518 |
 
 Substrate and N-well ties surround every row. The pins VDD, VSS, VREF, PD,
 TRIM0 to TRIM3 and OSC, and the inner nets that benches probe (CA, CB, TA,
