@@ -144,7 +144,7 @@ because no PMOS channel or junction connects VREF to an unpowered VDD
 =============================
 
 The figures in this section come from the whole ``signoff run
-signoff/tick.toml`` in ``.ci/run`` on a clean clone of revision 0291736,
+signoff/tick.toml`` in ``.ci/run`` on a clean clone of revision 027599c,
 unless a row names another source. tick_osc is its extracted layout (Magic,
 capacitance only) in every run, and the kit cells of the counter, the OSC
 load and the PD drivers are extracted from the kit's own layouts. The minimum
@@ -166,57 +166,57 @@ in the last column.
    * - Frequency, untrimmed, mid-code
      - tt, 1.2 V, 27 C
      -
-     - 2.012
+     - 2.001
      -
      - MHz
      - 1.94 to 2.06
    * - Frequency, untrimmed, mid-code
      - slow (−40 C, 1.08 V) and fast (125 C, 1.32 V)
-     - 1.686 (slow)
-     - 2.012
-     - 2.352 (fast)
+     - 1.666 (slow)
+     - 2.001
+     - 2.371 (fast)
      - MHz
      - 1.50 to 2.70
    * - Frequency, trimmed, one code per corner
      - 1.08 to 1.32 V, −40 to 125 C
-     - 1.907 (slow)
+     - 1.965 (tt)
      -
-     - 2.052 (fast)
+     - 2.033 (fast)
      - MHz
      - 1.80 to 2.20
    * - Drift, peak to peak, fixed code
      - −40 to 125 C at each supply
-     - 0.73 (slow, 1.08 V)
-     - 2.30 (tt, 1.2 V)
-     - 3.26 (fast, 1.32 V)
+     - 0.42 (slow, 1.08 V)
+     - 1.42 (tt, 1.2 V)
+     - 2.16 (fast, 1.32 V)
      - %
      - 5 or less
    * - Frequency sigma over mismatch
      - slow, 1.08 V, −40 and 125 C, 30 samples each
-     - 0.62 (125 C)
+     - 0.76 (125 C)
      -
-     - 0.68 (−40 C)
+     - 0.95 (−40 C)
      - %
      - 2 or less
    * - Duty cycle of OSC
      - mid-code
-     - 50.04 (slow)
-     - 50.09
-     - 50.13 (fast)
+     - 50.09 (slow)
+     - 50.10
+     - 50.36 (fast)
      - %
      - 45 to 55 (stretch)
    * - Period jitter, rms, estimate from .noise
      - each corner at the model's trim code
-     - 0.070 (slow)
-     - 0.076
-     - 0.104 (fast)
+     - 0.077 (slow)
+     - 0.086
+     - 0.116 (fast)
      - %
      - 0.1 or less (stretch, missed at fast)
    * - Active supply current of the macro
      - mid-code
-     - 20.7 (slow)
-     - 23.2
-     - 25.9 (fast)
+     - 19.9 (slow)
+     - 22.3
+     - 24.7 (fast)
      - uA
      - 40 or less at tt
    * - Power-down current of the macro
@@ -228,18 +228,25 @@ in the last column.
      - 100 or less at fast
    * - Loop phase margin of the converter
      - codes 0000, 1000 and 1111
-     - 47.3 (fast)
-     - 64.7 to 65.8 (tt)
-     - 77.6 (slow)
+     - 47.2 (fast)
+     - 64.6 to 65.5 (tt)
+     - 78.1 (slow)
      - deg
      - 45 or more
    * - Model frequency against transistors
      - same code, each corner
-     - 0.23 (slow)
+     - 0.091 (tt)
      -
-     - 0.62 (fast)
+     - 0.093 (fast)
      - %
      - 1 or less
+   * - Model frequency against transistors, mid-code
+     - parameters from the own code, each corner
+     - 0.052 (slow)
+     -
+     - 0.091 (tt)
+     - %
+     - 1 or less (project row)
 
 The active current at slow and fast, the drift at each supply and the
 phase margin at each code are printed by the benches but judged only at the
@@ -251,14 +258,15 @@ transient (section 9).
 5. Trim
 =======
 
-The string has 35 equal rppd segments of 1 x 32.5 um. TRIM3 to TRIM0
+The string has 35 equal rppd segments of 1 x 34.6 um. TRIM3 to TRIM0
 short binary groups of 8, 4, 2 and 1 segments at the string's grounded end,
 so R falls linearly with the code from 35 segments at 0000 to 20 at 1111,
 and mid-code 1000 leaves 27. The code for a process corner is taken from
 one mid-code run at 27 C and 1.2 V. The trim bench picks the code nearest
 2.00 MHz by the law f(code) = f(1000)·27/(35 − code), and the model bench
 picks it from the model's own string law, which also holds the delay terms
-that do not scale with R. The codes of the CI run are given in this table.
+that do not scale with R. The codes of the CI run of revision 027599c are
+given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -270,30 +278,31 @@ that do not scale with R. The codes of the CI run are given in this table.
      - Model code
      - Transistors at the model code and the corner's own point (MHz)
    * - tt
-     - 2.013
+     - 2.001
      - 1000
-     - 2.013
+     - 2.001
      - 1000
-     - 2.013 (1.2 V, 27 C)
+     - 2.001 (1.2 V, 27 C)
    * - slow
-     - 1.679
-     - 1100
-     - 1.950
+     - 1.665
      - 1101
-     - 2.033 (1.08 V, −40 C)
+     - 2.019
+     - 1101
+     - 2.017 (1.08 V, −40 C)
    * - fast
-     - 2.440
+     - 2.434
      - 0010
-     - 2.028
-     - 0001
-     - 1.913 (1.32 V, 125 C)
+     - 2.017
+     - 0010
+     - 1.973 (1.32 V, 125 C)
 
 The whole trim table is a model record (doc/records/model_trim.csv, made by
 ``make model-records`` from the model bench's named runs at the three
-corners on the extracted layout of revision 1fab6be, which had neither the
-start-up block nor N1's drain switch). It is given below at 27 C and 1.2 V,
-and drawn against the transistors' points of revision 8b0903b in the
-figure that follows. The records were not made again for this revision.
+corners on the extracted layout of revision a77636e, committed in revision
+50bd350). Every figure in it is a model figure, at 27 C and 1.2 V. At
+mid-code the model stands 0.09 % or less at every corner (0.091, 0.052 and 0.084 % at tt, slow and fast) from the transistors (row
+model_agreement_mid, at each corner's own supply and temperature), and it is
+drawn against the transistors' points in the figure that follows.
 
 .. list-table::
    :header-rows: 1
@@ -303,85 +312,91 @@ figure that follows. The records were not made again for this revision.
      - slow (MHz)
      - fast (MHz)
    * - 0000
-     - 1.597
-     - 1.338
-     - 1.928
+     - 1.565
+     - 1.302
+     - 1.908
    * - 0001
-     - 1.639
-     - 1.374
-     - 1.978
+     - 1.608
+     - 1.338
+     - 1.960
    * - 0010
-     - 1.684
-     - 1.412
-     - 2.031
+     - 1.655
+     - 1.377
+     - 2.015
    * - 0011
-     - 1.730
-     - 1.451
-     - 2.086
+     - 1.703
+     - 1.417
+     - 2.073
    * - 0100
-     - 1.781
-     - 1.495
-     - 2.146
+     - 1.755
+     - 1.461
+     - 2.137
    * - 0101
-     - 1.834
-     - 1.539
-     - 2.208
+     - 1.810
+     - 1.506
+     - 2.203
    * - 0110
-     - 1.890
-     - 1.587
+     - 1.868
+     - 1.556
      - 2.274
    * - 0111
-     - 1.949
-     - 1.637
-     - 2.343
+     - 1.930
+     - 1.607
+     - 2.348
    * - 1000
-     - 2.015
-     - 1.694
-     - 2.422
+     - 2.000
+     - 1.665
+     - 2.432
    * - 1001
-     - 2.082
-     - 1.751
-     - 2.500
+     - 2.071
+     - 1.725
+     - 2.518
    * - 1010
-     - 2.155
-     - 1.813
-     - 2.586
+     - 2.148
+     - 1.790
+     - 2.611
    * - 1011
-     - 2.231
-     - 1.879
-     - 2.676
+     - 2.230
+     - 1.859
+     - 2.710
    * - 1100
-     - 2.317
-     - 1.952
-     - 2.776
+     - 2.322
+     - 1.936
+     - 2.821
    * - 1101
-     - 2.406
-     - 2.029
-     - 2.880
+     - 2.419
+     - 2.017
+     - 2.936
    * - 1110
-     - 2.504
-     - 2.113
-     - 2.994
+     - 2.525
+     - 2.107
+     - 3.065
    * - 1111
-     - 2.608
+     - 2.640
      - 2.203
-     - 3.115
+     - 3.202
 
 .. image:: img/trim.png
    :alt: frequency against trim code, model curves and transistor points
 
 The figure is made by ``make datasheet`` (tools/datasheet_plots.py) from the
-CI run of revision 8b0903b and the model records.
+CI run of revision 027599c and the model records.
 
 6. Frequency over temperature and supply
 ========================================
 
 The trimmed frequency of the transistors (trim bench, 3 supplies by 5
 temperatures at each corner's trim bench code) is drawn below with the
-model at the same code, from the parameter sets of doc/records. The
-frequency falls above 27 C at every corner, because the comparator delay
-and the charge lost at each toggle grow with temperature, and k0/k1 = 2.0
-leaves the converter slightly undercompensated at 1.2 and 1.32 V.
+model at the same code, from the parameter sets of doc/records. From −40 to
+27 C the frequency moves by 0.42 % or less at every corner, and above 27 C
+it falls. In the model records at tt the comparator delay td grows from
+15.9 to 19.6 ns between −40 and 27 C and to 26.1 ns at 125 C, while the
+ramp shortens by 3.5 and then 3.8 ns, because Ir rises 4.2 % over the range
+and the timing capacitance only 2.2 %. Below 27 C the two nearly cancel,
+and above it the delay wins. The charge lost at each toggle moves by less
+than 0.4 ns over the range. A larger k0/k1 would lift Ir's slope, but it
+takes P4 to the edge of saturation at fast, 1.08 V and 125 C (design notes,
+note 37), so k0/k1 stays at 2.0.
 
 .. image:: img/freq_temp.png
    :alt: trimmed frequency against temperature at tt, slow and fast
@@ -397,22 +412,35 @@ figure at each corner's model code.
      - 1.08 V against 1.2 V
      - 1.32 V against 1.2 V
    * - tt
-     - +0.51 %
-     - −0.51 %
+     - +0.57 %
+     - −0.45 %
    * - slow
-     - +0.17 %
-     - −0.37 %
+     - +0.30 %
+     - −0.36 %
    * - fast
-     - +0.64 %
-     - −0.54 %
+     - +0.72 %
+     - −0.50 %
 
 The model's drift on a 5 C grid (doc/records/model_drift.csv, at the model
-code, records of revision 1fab6be) is 2.3 to 3.5 % peak to peak at tt, 1.5
-to 2.7 % at slow and 3.3 to 4.0 % at fast over the three supplies. It is
-larger than the transistors' 1.4 to 2.6 %, 0.7 to 1.9 % and 2.2 to 3.3 %
-(trim bench, CI run of 8b0903b), because the model's quadratic
-temperature laws run through −40, 27 and 125 C only and read up to 0.8 %
-low at 125 C.
+code, records of revision 50bd350) is given in this table beside the
+transistors' (trim bench, CI run of revision 027599c), at 1.08, 1.2 and
+1.32 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (%)
+     - Transistors (%)
+   * - tt
+     - 0.93, 1.45, 1.65
+     - 0.78, 1.42, 1.68
+   * - slow
+     - 0.47, 0.87, 1.14
+     - 0.42, 0.87, 1.17
+   * - fast
+     - 1.55, 2.01, 2.08
+     - 1.36, 2.04, 2.16
 
 7. Wake-up timing
 =================
@@ -427,7 +455,7 @@ reaches its trip point (wake), a 1.5 us sleep (wake_short) and a long
 sleep entered at reset with TA and TB pulled low before release
 (wake_long). Every release is counted only after the macro has been seen
 parked. The worst figures over these decks in the CI run of revision
-0291736 are given in this table.
+027599c are given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -438,39 +466,39 @@ parked. The worst figures over these decks in the CI run of revision
      - fast
      - Limit
    * - First CLK edge after release (ns)
-     - 240.8 to 248.6
-     - 296.2 to 352.4
-     - 215.1 to 216.3
+     - 236.0 to 244.6
+     - 292.4 to 354.8
+     - 207.1 to 207.7
      - 500 or less
    * - CLK_OK after release (us)
-     - 2.474 to 2.484
-     - 2.946 to 3.014
-     - 2.133 to 2.134
+     - 2.481 to 2.491
+     - 2.972 to 3.049
+     - 2.110 to 2.111
      - 3.5 or less
    * - Period at CLK_OK against settled (%)
-     - 0.00012
-     - 0.00015
-     - 0.00011
+     - 0.00028
+     - 0.00010
+     - 0.00021
      - 2 or less
    * - Shortest CLK pulse, share of the period (%)
-     - 49.4
-     - 47.1
-     - 50.1
+     - 49.2
+     - 46.7
+     - 50.4
      - 45 or more (project row)
    * - Shortest OSC high phase after a short park, share of the period (%)
      - 50.1
-     - 48.7
-     - 46.9
+     - 48.8
+     - 46.8
      - 45 or more (project row)
    * - Excursion beyond the rails at release (mV)
-     - 121.9
-     - 123.3
-     - 106.3
+     - 136.8
+     - 86.7
+     - 124.3
      - 200 or less (project row)
    * - Excursion beyond the rails in steady operation (mV)
-     - 28.5
-     - 40.4
-     - 25.9
+     - 62.2
+     - 71.1
+     - 28.0
      - 200 or less (project row)
 
 Without help, Ir overshoots while the converter loop starts from VB2 parked
@@ -548,7 +576,7 @@ the macro at the fast corner. The pd bench holds every rail at 0 V for
 1 us with VREF present, ramps the rails, releases reset with pd low,
 raises pd once OSC runs, lets the counter park the macro, and averages
 each supply's current over the last 2 us. Its figures in the CI run of
-revision 0291736 are given in this table.
+revision 027599c are given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -598,13 +626,13 @@ The magnitude of VREF's current in the same run is given in this table.
      - 2.72
      - 100 or less
    * - running
-     - 1.47
-     - 7.15
-     - 0.248
+     - 2.38
+     - 7.35
+     - 0.265
      - 100 or less
    * - parked
      - 0.843
-     - 2.57
+     - 2.61
      - 57.9
      - 100 or less
 
@@ -614,8 +642,10 @@ The magnitude of VREF's current in the same run is given in this table.
 ngspice has no periodic noise analysis, so the period jitter is estimated.
 The jitter bench (tools/jitter.py) runs .noise on the extracted macro at
 each corner, at the code that the model picks, with the ring held in its
-CA state. The comparator's output noise at TA is taken with CA forced at
-its trip point and referred to CA by its low-frequency gain. The charge
+CA state. The comparator's noise is taken with CA forced at its trip
+point, referred to CA, and averaged over the decision time td of the model
+at the same point, and its timing error is that average over the ramp's
+slope. The charge
 current's noise is taken with CA forced at mid-ramp, and its charge over
 one ramp is integrated with the window sin²(πft)/(πf)². Ramp time, slope
 at the trip and period come from the model's own decks at the same point.
@@ -634,24 +664,27 @@ estimate. Its figures are given in this table.
      - Period jitter (% rms)
    * - tt
      - 1000
-     - 256
-     - 71
-     - 0.076
+     - 273
+     - 131
+     - 0.086
    * - slow
      - 1101
-     - 240
-     - 52
-     - 0.070
+     - 247
+     - 111
+     - 0.077
    * - fast
-     - 0001
-     - 377
-     - 88
-     - 0.104
+     - 0010
+     - 385
+     - 156
+     - 0.116
 
 The charge current's noise near the converter loop's crossover (1 to
 10 MHz) carries most of the ramp's share (design notes, note 20). The
-stretch row of 0.1 % is missed at fast by 4 %. The figures come from the
-CI run of revision 8b0903b.
+comparator's share is larger than the 88 ps at fast of the earlier
+estimate, which divided its output noise by the gain at 1 kHz, although TA
+and TB now carry 7 fF of wiring instead of about 20 fF. The stretch row of
+0.1 % is missed at fast by 16 % (design notes, note 40). The figures come
+from the CI run of revision 027599c.
 
 10. Clock-ready counter
 =======================
@@ -825,10 +858,15 @@ netlist in that cell.
 ===================
 
 The macro is drawn in Magic by layout/tick_osc.tcl from the kit's device
-generators and measures 117.7 x 85.7 um (10,085 um2). CA and CB are eight
-13 x 13 um cap_cmim units in a common-centroid array with dummies, N4, N0
-and N7 share one row with dummies, as do the two PMOS mirror rows, and the
-rppd string is one serpentine with dummy ends. The start-up block stands
+generators and measures 122.7 x 85.7 um (10,518 um2). CA and CB are eight
+13 x 13 um cap_cmim units in a common-centroid array with dummies (A A B B
+over B B A A), each branch's pair joined into one plate and the pairs
+parted by a grounded TopMetal1 cross, so CA and CB are coupled by
+0.29 fF. N4, N0 and N7 share one row with dummies, with their drains toward
+the mirror, and TA and TB run beside the row to P5 and P8 with 7.08 and
+7.32 fF of wiring. The two PMOS mirror rows have dummies, and the rppd
+string is one serpentine of two banks, each with a dummy at both ends
+(model bench, CI run of revision 027599c). The start-up block stands
 beside the logic part on its rails, inside the same outline. Pins are
 labelled on metal in the top cell. The counter is placed by the chip's
 flow, and routed on its own it holds 546 um2 of cells after the flow's
@@ -842,9 +880,11 @@ revision 0291736).
 ========================
 
 The whole ``signoff run`` of each configuration in signoff/ ran in
-``.ci/run`` on a clean clone of revision 8c64d93 in 24 min 31 s on 8 quiet
-cores (174 CPU-minutes), with an empty HOME. The spec check of
-signoff/tick.toml took 1379 s. The verdicts are given in this table.
+``.ci/run`` on a clean clone of revision 027599c, with an empty HOME, in
+36 min 55 s on 8 cores while ``make crossings`` ran beside it (178
+CPU-minutes for CI alone). On 8 quiet cores the clean-clone run of revision
+8c64d93, before the margins change, took 24 min 31 s. The verdicts of the
+run of 027599c are given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -853,13 +893,14 @@ signoff/tick.toml took 1379 s. The verdicts are given in this table.
      - Verdict
      - Checks
    * - signoff/tick.toml (models)
-     - SIGNOFF PASS
-     - 72 of 72 spec items met on the extracted macro with extracted kit
-       cells, four planted faults caught
+     - SIGNOFF OPEN
+     - 73 of 73 spec items met on the extracted macro with extracted kit
+       cells, four planted faults caught, five of six goals met; the goal
+       on the loop phase margin is open in signoff/pending
    * - signoff/tick_osc.toml (analog)
      - SIGNOFF PASS
-     - DRC clean, LVS match (125 devices, 9 ports), freq_drawn 1.686 to
-       2.353 MHz, area goal, planted fault
+     - DRC clean, LVS match (124 devices, 9 ports), freq_drawn 1.666 to
+       2.371 MHz, area goal (10,518 um2), planted fault
 
 Five planted faults are caught in the same CI run, each a patch applied to
 a copy, as given in this table.
@@ -888,11 +929,14 @@ a copy, as given in this table.
      - the old Johnson step for count states outside the sequence
      - logic_bench, 44 failures
 
-Each bench's run at slow took the wall time given in this table in the
-same CI run, from its first file to its last. Every core was busy then,
-and trim, model and first_pulse run up to three ngspice processes each, so
-a run's CPU time is lower. In single runs on a lighter machine every wake
-deck took 150 to 234 CPU-s at slow and the counter bench 268 CPU-s.
+Each bench's run at slow took the wall time given in this table in the CI
+run of revision 8c64d93 on quiet cores, from its first file to its last.
+Every core was busy then, and trim, model and first_pulse run up to three
+ngspice processes each, so a run's CPU time is lower. In single runs on a
+lighter machine every wake deck took 150 to 234 CPU-s at slow and the
+counter bench 268 CPU-s. The model bench now also runs the transistors at
+mid-code and holds each toggle for 1.6 us, and took 165 CPU-s at slow in a
+single run.
 
 .. list-table::
    :header-rows: 1
@@ -938,22 +982,31 @@ deck took 150 to 234 CPU-s at slow and the counter bench 268 CPU-s.
    * - counter
      - 324
 
-One item is unmet and stands in signoff/pending. The counter bench costs
+Two items are unmet and stand in signoff/pending. The counter bench costs
 206 to 268 CPU-s a corner in single runs against its 180 s target (design
-notes, note 29). Two
-stretch rows are printed as missed and gate nothing: the period jitter at
-fast (0.104 % against 0.1 %) and the shortest osc_pd pulse of the counter
-alone (section 10). signoff notes that the operating points of the wake
-decks, the pd bench and restart_supply converged only through ngspice's
-transient fallback. Those decks start from 0 V on every supply, reset
-parks the macro before the first release, and the wake measure refuses any
-release that does not follow a park. The wake and first-pulse decks step
-at 5 ns or less, and a 5 ns ceiling moved a lone macro's frequency 1.4 % at
-fast in the restart decks, which step at 1 ns. The jitter and restart
-decks reach the latch nodes by their extracted names and do not run on the
-schematic. The drawn macro's own run does not simulate mismatch and runs
-no antenna rules. The model records of sections 5 and 6 are of revision
-1fab6be and were not made again. The crossings of process, passives,
-supply and temperature are run outside CI (doc/crossings.rst), with the
-macro and counter of revision 885e9fc, and were not run again on this
-revision.
+notes, note 29), and the goal of 55 degrees of loop phase margin is missed
+at fast with 47.19 degrees after three recorded attempts (note 38). The
+goals on the drift (2.16 % at worst against 2.5 %) and on the TA, TB and CA
+to CB wiring (7.08, 7.32, 0.24 and 0.29 fF) are met. Two stretch rows are
+printed as missed and gate nothing: the period jitter at fast (0.116 %
+against 0.1 %, note 40) and the shortest osc_pd pulse of the counter alone
+(section 10). The first CLK pulse over mismatch at slow is met with 0.3
+points to spare (45.30 %, note 39). signoff notes that the operating points
+of the wake decks, the pd bench and restart_supply converged only through
+ngspice's transient fallback. Those decks start from 0 V on every supply,
+reset parks the macro before the first release, and the wake measure
+refuses any release that does not follow a park. The wake and first-pulse
+decks step at 5 ns or less, and a 5 ns ceiling moved a lone macro's
+frequency 1.4 % at fast in the restart decks, which step at 1 ns. The
+jitter and restart decks reach the latch nodes by their extracted names and
+do not run on the schematic, and the model bench refuses a netlist without
+extracted capacitors. The drawn macro's own run does not simulate mismatch
+and runs no antenna rules. The model records of sections 5 and 6 were made
+again on this layout (revision 50bd350); the model bench at −40 and 125 C
+at tt was run on the layout before the margins change only. The crossings
+of process, passives, supply and temperature are run outside CI
+(doc/crossings.rst) and were run again on this layout. At the crossing
+fs_hot_low (fs, 1.08 V, 125 C) the OSC high phase after a 1 ns osc_pd pulse
+is 44.76 % of the period, below the 45 % that the project row holds at the
+three sign-off corners, and the crossings' pd bench could not judge VREF's
+unpowered current at the two cold crossings.

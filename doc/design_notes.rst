@@ -867,3 +867,20 @@ against 47.13 % on the previous layout, first edge 354 ns against 352 ns
 and CLK_OK 3.05 us against 3.01 us. Its worst excursion beyond a rail in
 steady operation rose from 40 to 71 mV (limit 200 mV), and the one after
 release fell from 121 to 87 mV.
+
+40. Period jitter after the wiring change
+=========================================
+
+The jitter bench now averages the comparator's input-referred noise over
+the decision time td instead of dividing its output noise by the gain at
+1 kHz. On the layout before the margins change this raised the comparator's
+share at fast from 88 to 139 ps and the estimate from 0.103 to 0.109 %
+(``signoff sim`` of jitter, extracted). The short TA and TB wires of note 34
+were the one design change tried against it, and in the clean-clone CI run
+of revision 027599c the estimate is 0.086 % at tt, 0.077 % at slow and
+0.116 % at fast, with 385 ps from the ramp and 156 ps from the comparator
+at fast. The shorter wires cut td, and with it the averaging window, so the
+comparator's share did not fall. The stretch row of 0.1 % stays missed at
+fast. A lower loop crossover (a larger Miller capacitor, note 38) or more
+charge current at the same ramp time would cut the ramp's share, and
+neither was tried on the jitter bench in this revision.

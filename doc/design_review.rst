@@ -334,10 +334,81 @@ extracted from the kit's own layouts, unless a row says otherwise.
        corners; the constraint and the reset exception are in the datasheet,
        section 10
 
-C6 to C10 (the layout's comparator wires, the coupling of CA and CB, and
-the model's toggle loss, delay law and test fixture) and P2 to P4 (the
-dither DAC, the spread numbers and the re-centring of the string) are not
-acted on in this revision.
+C6 to C10 and P4 were acted on in the margins release. Their status is
+given in this table, from the whole ``signoff run signoff/tick.toml`` in
+``.ci/run`` on a clean clone of revision 027599c, on the extracted layout,
+unless a row says otherwise. P2 and P3 (the dither DAC and the spread
+numbers) are not acted on in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 18 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C6
+     - TA and TB carried 19.1 and 22.6 fF of wiring under the capacitor
+       array, which slowed the comparator and cost most of the drift.
+     - high
+     - The comparator row faces the mirror, TA and TB run beside it to P5
+       and P8 and drop straight from the logic part's pins, and the TA and
+       TB pull-ups stand beside the latch.
+     - model bench prints ta_wire_ff, tb_wire_ff and their difference from
+       the extracted netlist; stretch rows and goals of 8, 8 and 1 fF; drift
+       row and goal
+     - fixed: 7.08 and 7.32 fF, 0.24 fF apart; drift 2.16 % at worst
+       (design notes, note 34)
+   * - C7
+     - CA and CB were coupled by 14.5 fF, most of it inside the capacitor
+       array.
+     - medium
+     - Units A A B B over B B A A, each pair one plate, parted by a
+       grounded TopMetal1 cross; a VSS track between the CA and CB tracks.
+       Both trim banks end in a dummy at each side.
+     - model bench prints ca_cb_ff; stretch row and goal of 2 fF
+     - fixed: 0.29 fF (design notes, note 35)
+   * - P4
+     - Shorter comparator wires lift freq_typ toward the edge of its row.
+     - medium
+     - String segments of 34.6 um instead of 32.5 um. k0/k1 = 2.14 was
+       tried and not kept, because P4 nears the edge of saturation at fast,
+       1.08 V and 125 C.
+     - freq_typ, trim bench (freq_trimmed, drift), first_pulse codes
+     - fixed: freq_typ 2.0015 MHz; codes 1000, 1101 and 0010 at tt, slow
+       and fast; drift 1.68, 1.17 and 2.16 % at worst at tt, slow and fast; the goal of 2.5 % is met, the phase-margin goal of 55 degrees is not (47.19 degrees at fast, design notes, note 38, and signoff/pending) (design notes, notes 36 and 37)
+   * - C8
+     - The model's toggle loss was integrated for 250 ns against a
+       reference current 0.2 to 0.4 % off, while the loop rang for 400 ns.
+     - medium
+     - The ramp deck collapses the tripped node by its own switch, holds
+       the other node for 1.6 us and refers the loss to its settled current
+       over the last 200 ns of the hold.
+     - model bench at tt at -40, 27 and 125 C (``signoff sim`` with
+       ``--at temp``, outside CI); model_agreement at three corners
+     - fixed: +0.19, -0.035 and +0.18 % at tt and -40, 27 and 125 C on the
+       layout before the margins change; model_agreement 0.093 % at worst
+   * - C9
+     - td was a constant, so the model missed by up to 0.99 % at mid-code.
+     - medium
+     - td = td_ref (S/S_ref)^-n, with n from forced ramps at the own code's
+       slope and at the far code's slope.
+     - project row model_agreement_mid at three corners
+     - fixed: 0.091 % at worst
+   * - C10
+     - The model's test fixture had m = 1, no droop and equal branches,
+       and the jitter test spectrum was flat.
+     - medium
+     - Fixture with mirror ratios 1.03 and 0.98, droop, unequal branches
+       and unequal capacitance; the comparator's jitter term averaged over
+       the decision time; test spectra with a pole.
+     - tests/test_model.py and tests/test_jitter.py; Ic = Ir, Ic = Ir/m,
+       branch B with A's ratio and a gain read at 10 GHz were each applied
+       to a scratch copy and failed tests (not committed)
+     - fixed
 
 5. Review of the clean-edge release
 ===================================

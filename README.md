@@ -102,7 +102,7 @@ resistor body before any check reads the GDS.
 The datasheet, doc/datasheet.rst, gives the macro's and the counter's
 figures by corner, the trim table, wake-up timing, power-down current,
 jitter and layout. The table below is spec/table.md of the whole `signoff
-run signoff/tick.toml` in `.ci/run` on a clean clone of revision 8c64d93.
+run signoff/tick.toml` in `.ci/run` on a clean clone of revision 027599c.
 In every row tick_osc is the extracted layout (Magic, capacitance only),
 and every kit cell that a bench uses is extracted from the kit's own
 layout. "Worst" is the figure nearest its limit over the corners and
@@ -111,98 +111,108 @@ them under tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency at 1.2 V and 27 C, untrimmed at mid-code | at least 1.94, at most 2.06 | 2.0122 | MHz | tt | 2.0122 | 2.0122 | met |
-| Whole circuit oscillates untrimmed, inside the trim's reach | at least 1.5, at most 2.7 | 1.6863 | MHz | slow | 1.6863 | 2.3525 | met |
-| Frequency over supply and temperature, one trim code per process corner | at least 1.8, at most 2.2 | 1.9066 | MHz | slow | 1.9066 | 2.0525 | met |
-| Peak-to-peak drift from -40 to 125 C at each supply, code fixed, share of 27 C value | at most 5 | 3.2556 | % | fast | 0.734 | 3.2556 | met |
+| Frequency at 1.2 V and 27 C, untrimmed at mid-code | at least 1.94, at most 2.06 | 2.0015 | MHz | tt | 2.0015 | 2.0015 | met |
+| Whole circuit oscillates untrimmed, inside the trim's reach | at least 1.5, at most 2.7 | 1.6658 | MHz | slow | 1.6658 | 2.3705 | met |
+| Frequency over supply and temperature, one trim code per process corner | at least 1.8, at most 2.2 | 1.9655 | MHz | tt | 1.9655 | 2.0331 | met |
+| Peak-to-peak drift from -40 to 125 C at each supply, code fixed, share of 27 C value | at most 5 | 2.1566 | % | fast | 0.4207 | 2.1566 | met |
 | Every mismatch sample oscillates at 1.08 V, slow corner, both temperature ends | at least 1 | 1 |  | slow temp=-40 vdd=1.08 sample 1 | 1 | 1 | met |
-| Frequency sigma over mismatch at 1.08 V, slow corner, both temperature ends | at most 0.02 | 0.0067916 |  | slow temp=-40 vdd=1.08, sigma/mean of 30 samples | 0.0062155 | 0.0067916 | met |
-| First CLK edge after release of power-down | at most 500 | 352.05 | ns | slow | 216.27 | 352.05 | met |
-| CLK_OK after release of power-down | at most 3.5 | 3.0135 | us | slow | 2.1341 | 3.0135 | met |
-| Period at CLK_OK against the settled period | at most 2 | 0.00013157 | % | slow | 1.5983e-05 | 0.00013157 | met |
-| Active supply current of the macro | at most 40 | 23.177 | uA | tt | 23.177 | 23.177 | met |
+| Frequency sigma over mismatch at 1.08 V, slow corner, both temperature ends | at most 0.02 | 0.009486 |  | slow temp=-40 vdd=1.08, sigma/mean of 30 samples | 0.0076315 | 0.009486 | met |
+| First CLK edge after release of power-down | at most 500 | 354.45 | ns | slow | 207.65 | 354.45 | met |
+| CLK_OK after release of power-down | at most 3.5 | 3.0484 | us | slow | 2.1108 | 3.0484 | met |
+| Period at CLK_OK against the settled period | at most 2 | 0.00013779 | % | fast | 6.5276e-05 | 0.00013779 | met |
+| Active supply current of the macro | at most 40 | 22.26 | uA | tt | 22.26 | 22.26 | met |
 | Power-down current of the macro at 125 C, fast, 1.32 V | at most 100 | 58.543 | nA | fast | 58.543 | 58.543 | met |
-| Phase margin of the Vref-to-current loop | at least 45 | 47.31 | deg | fast | 47.31 | 77.59 | met |
-| Model frequency against transistors at the same trim code | at most 1 | 0.62008 | % | fast | 0.23432 | 0.62008 | met |
-| Duty cycle of OSC | at least 45, at most 55 | 50.127 | % | fast | 50.037 | 50.127 | met (stretch) |
-| Period jitter, rms, estimated from .noise | at most 0.1 | 0.10387 | % | fast | 0.070385 | 0.10387 | missed (stretch) |
+| Phase margin of the Vref-to-current loop | at least 45 | 47.19 | deg | fast | 47.19 | 78.13 | met |
+| Model frequency against transistors at the same trim code | at most 1 | 0.093005 | % | fast | 0.091202 | 0.093005 | met |
+| Duty cycle of OSC | at least 45, at most 55 | 50.358 | % | fast | 50.092 | 50.358 | met (stretch) |
+| Period jitter, rms, estimated from .noise | at most 0.1 | 0.11581 | % | fast | 0.077147 | 0.11581 | missed (stretch) |
 | Failures in the self-checking bench of the clock-ready counter | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after power-down in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the counter after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the counter at the slow corner, 5% derate | at least 0 | 9.5563 | ns | tt | 9.5563 | 9.5563 | met |
 | Worst hold slack of the counter at the fast corner, 5% derate | at least 0 | 0.1924 | ns | tt | 0.1924 | 0.1924 | met |
-| Shortest CLK pulse from the reset on, through a sleep entered at a trip and its wake-up, share of the period | at least 45 | 47.126 | % | slow | 47.126 | 50.125 | met |
-| Shortest OSC high phase after osc_pd pulses of 1 and 3 ns just after an OSC fall, share of the period | at least 45 | 46.93 | % | fast | 46.93 | 50.678 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after the reset and the trip sleep's release | at most 200 | 123.29 | mV | slow | 106.29 | 123.29 | met |
+| Shortest CLK pulse from the reset on, through a sleep entered at a trip and its wake-up, share of the period | at least 45 | 46.7 | % | slow | 46.7 | 50.355 | met |
+| Shortest OSC high phase after osc_pd pulses of 1 and 3 ns just after an OSC fall, share of the period | at least 45 | 46.811 | % | fast | 46.811 | 50.608 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after the reset and the trip sleep's release | at most 200 | 86.671 | mV | slow | 62.187 | 86.671 | met |
 | Worst clock gating slack of the counter's clock gate, setup at slow and hold at fast, 5% derate | at least 0 | 0.2111 | ns | tt | 0.2111 | 0.2111 | met |
-| Park of the macro by its counter after pd rises, ahead of the 2 us idle window | at most 2 | 1.0543 | us | slow | 0.57553 | 1.0543 | met |
-| OSC within 1 % of its settled frequency after release from Q/QB = 01 and every CA, CB fill | at most 2 | 0.29825 | us | slow | 0.2508 | 0.29825 | met |
-| OSC within 1 % of its settled frequency after release from Q/QB = 10 and every CA, CB fill | at most 2 | 0.29996 | us | slow | 0.22018 | 0.29996 | met |
-| OSC within 1 % of its settled frequency after release from Q/QB = 11 and every CA, CB fill | at most 2 | 0.29994 | us | slow | 0.22018 | 0.29994 | met |
-| OSC within 1 % of its settled frequency after a 10 us supply ramp from 0 V and a dip to 0.6 V, PD low | at most 2 | 0.1569 | us | slow | 0.1569 | 0.1569 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation after the trip sleep | at most 200 | 40.379 | mV | slow | 25.922 | 40.379 | met |
+| Park of the macro by its counter after pd rises, ahead of the 2 us idle window | at most 2 | 1.0641 | us | slow | 0.55779 | 1.0641 | met |
+| OSC within 1 % of its settled frequency after release from Q/QB = 01 and every CA, CB fill | at most 2 | 0.30153 | us | slow | 0.21506 | 0.30153 | met |
+| OSC within 1 % of its settled frequency after release from Q/QB = 10 and every CA, CB fill | at most 2 | 0.30124 | us | slow | 0.21613 | 0.30124 | met |
+| OSC within 1 % of its settled frequency after release from Q/QB = 11 and every CA, CB fill | at most 2 | 0.30121 | us | slow | 0.21609 | 0.30121 | met |
+| OSC within 1 % of its settled frequency after a 10 us supply ramp from 0 V and a dip to 0.6 V, PD low | at most 2 | 0.18184 | us | slow | 0.18184 | 0.18184 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation after the trip sleep | at most 200 | 71.059 | mV | slow | 27.996 | 71.059 | met |
 | Shortest CLK pulse of the counter alone over swept pd falls, resets at every OSC phase and sleeps, share of the period | at least 45 | 49.992 | % | slow | 49.992 | 49.995 | met |
-| Shortest CLK_OK pulse of the counter alone over the same cases, share of the period | at least 45 | 75.008 | % | fast | 75.008 | 75.01 | met |
+| Shortest CLK_OK pulse of the counter alone over the same cases, share of the period | at least 45 | 75.009 | % | fast | 75.009 | 75.01 | met |
 | CLK_OK changes beyond one fall and one rise per pd pulse or reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | CLK_OK rises in reset or before the fifth rising OSC edge after a release | at most 0 | 0 |  | tt | 0 | 0 | met |
 | CLK_OK still low a quarter period after the falling OSC edge that follows the fifth rising edge after a release, pd rises swept up to an OSC fall included | at most 0 | 0 |  | tt | 0 | 0 | met |
 | osc_pd rises while OSC is high, outside the reset window at a rising OSC edge | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Shortest osc_pd pulse, share of the period; a pd fall just after the second falling OSC edge or a short reset gives osc_pd a pulse of any width, which the macro must tolerate, so the counter cannot bound it | at least 45 | 0 | % | tt | 0 | 0 | missed (stretch) |
-| Current drawn from VREF with every rail at 0 V | at most 100 | 2.7235 | nA | fast | 0.00069985 | 2.7235 | met |
-| Current drawn from VREF while the macro runs | at most 100 | 7.1469 | nA | slow | 0.24764 | 7.1469 | met |
-| Current drawn from VREF while the macro is parked | at most 100 | 57.867 | nA | fast | 0.84325 | 57.867 | met |
-| First CLK pulse after a 1 us supply ramp with rst_n released in range, mid-code, share of the period | at least 45 | 47.15 | % | slow | 47.15 | 51.152 | met |
-| First CLK pulse after the same ramp at the corner's own trim codes, share of the period | at least 45 | 46.983 | % | slow | 46.983 | 51.853 | met |
-| First CLK pulse after the same ramp at the model bench's own code, ten fixed-seed mismatch samples, share of the period | at least 45 | 46.502 | % | slow sample 10 | 46.502 | 52.625 | met |
-| First CLK edge after the same ramp's release, over the codes of the first-pulse bench | at most 500 | 295.98 | ns | slow | 218.31 | 295.98 | met |
-| First CLK edge after release from the reset after the supply ramp | at most 500 | 296.2 | ns | slow | 215.75 | 296.2 | met |
-| CLK_OK after release from the reset after the supply ramp | at most 3.5 | 2.9461 | us | slow | 2.1334 | 2.9461 | met |
-| Period at CLK_OK against the settled period, release from the reset after the supply ramp | at most 2 | 6.8365e-05 | % | slow | 6.0173e-05 | 6.8365e-05 | met |
-| Shortest CLK pulse over the deck of the reset after the supply ramp, share of the period | at least 45 | 47.128 | % | slow | 47.128 | 50.125 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after each release, deck of the reset after the supply ramp | at most 200 | 123.28 | mV | slow | 106.29 | 123.28 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation, deck of the reset after the supply ramp | at most 200 | 40.377 | mV | slow | 25.922 | 40.377 | met |
-| First CLK edge after release from a short sleep | at most 500 | 352.35 | ns | slow | 216.27 | 352.35 | met |
-| CLK_OK after release from a short sleep | at most 3.5 | 3.0138 | us | slow | 2.1341 | 3.0138 | met |
-| Period at CLK_OK against the settled period, release from a short sleep | at most 2 | 0.00014254 | % | slow | 1.2499e-05 | 0.00014254 | met |
-| Shortest CLK pulse over the deck of a short sleep, share of the period | at least 45 | 47.128 | % | slow | 47.128 | 50.125 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after each release, deck of a short sleep | at most 200 | 123.28 | mV | slow | 106.29 | 123.28 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation, deck of a short sleep | at most 200 | 40.379 | mV | slow | 25.922 | 40.379 | met |
-| First CLK edge after release from a long sleep with TA and TB discharged | at most 500 | 305.69 | ns | slow | 215.12 | 305.69 | met |
-| CLK_OK after release from a long sleep with TA and TB discharged | at most 3.5 | 2.9597 | us | slow | 2.1332 | 2.9597 | met |
-| Period at CLK_OK against the settled period, release from a long sleep with TA and TB discharged | at most 2 | 0.00015013 | % | slow | 3.5393e-05 | 0.00015013 | met |
-| Shortest CLK pulse over the deck of a long sleep with TA and TB discharged, share of the period | at least 45 | 47.779 | % | slow | 47.779 | 50.125 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after each release, deck of a long sleep with TA and TB discharged | at most 200 | 122.27 | mV | slow | 103.14 | 122.27 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation, deck of a long sleep with TA and TB discharged | at most 200 | 40.378 | mV | slow | 25.922 | 40.378 | met |
-| Shortest CLK pulse ahead of osc_pd pulses of 1 and 3 ns just after an OSC fall, share of the period | at least 45 | 47.128 | % | slow | 47.128 | 50.124 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after the reset and after osc_pd pulses of 1 and 3 ns just after an OSC fall | at most 200 | 123.28 | mV | slow | 45.901 | 123.28 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation ahead of osc_pd pulses of 1 and 3 ns just after an OSC fall | at most 200 | 40.377 | mV | slow | 25.922 | 40.377 | met |
-| Shortest OSC high phase after osc_pd pulses of 10 and 30 ns just after an OSC fall, share of the period | at least 45 | 49.057 | % | slow | 49.057 | 50.502 | met |
-| Shortest CLK pulse ahead of osc_pd pulses of 10 and 30 ns just after an OSC fall, share of the period | at least 45 | 47.128 | % | slow | 47.128 | 50.124 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after the reset and after osc_pd pulses of 10 and 30 ns just after an OSC fall | at most 200 | 123.28 | mV | slow | 45.56 | 123.28 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation ahead of osc_pd pulses of 10 and 30 ns just after an OSC fall | at most 200 | 40.377 | mV | slow | 25.922 | 40.377 | met |
-| Shortest OSC high phase after osc_pd pulses of 3 and 30 ns 120 ns after an OSC fall, share of the period | at least 45 | 48.685 | % | slow | 48.685 | 50.441 | met |
-| Shortest CLK pulse ahead of osc_pd pulses of 3 and 30 ns 120 ns after an OSC fall, share of the period | at least 45 | 47.128 | % | slow | 47.128 | 50.124 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after the reset and after osc_pd pulses of 3 and 30 ns 120 ns after an OSC fall | at most 200 | 123.28 | mV | slow | 71.23 | 123.28 | met |
-| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation ahead of osc_pd pulses of 3 and 30 ns 120 ns after an OSC fall | at most 200 | 40.377 | mV | slow | 25.922 | 40.377 | met |
+| Current drawn from VREF with every rail at 0 V | at most 100 | 2.7231 | nA | fast | 0.00068901 | 2.7231 | met |
+| Current drawn from VREF while the macro runs | at most 100 | 7.3499 | nA | slow | 0.26468 | 7.3499 | met |
+| Current drawn from VREF while the macro is parked | at most 100 | 57.86 | nA | fast | 0.84324 | 57.86 | met |
+| First CLK pulse after a 1 us supply ramp with rst_n released in range, mid-code, share of the period | at least 45 | 46.729 | % | slow | 46.729 | 51.048 | met |
+| First CLK pulse after the same ramp at the corner's own trim codes, share of the period | at least 45 | 46.513 | % | slow | 46.513 | 51.487 | met |
+| First CLK pulse after the same ramp at the model bench's own code, ten fixed-seed mismatch samples, share of the period | at least 45 | 45.302 | % | slow sample 4 | 45.302 | 52.483 | met |
+| First CLK edge after the same ramp's release, over the codes of the first-pulse bench | at most 500 | 292.16 | ns | slow | 208.66 | 292.16 | met |
+| First CLK edge after release from the reset after the supply ramp | at most 500 | 292.39 | ns | slow | 207.14 | 292.39 | met |
+| CLK_OK after release from the reset after the supply ramp | at most 3.5 | 2.9717 | us | slow | 2.1101 | 2.9717 | met |
+| Period at CLK_OK against the settled period, release from the reset after the supply ramp | at most 2 | 0.00020507 | % | fast | 3.3174e-06 | 0.00020507 | met |
+| Shortest CLK pulse over the deck of the reset after the supply ramp, share of the period | at least 45 | 46.702 | % | slow | 46.702 | 50.355 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after each release, deck of the reset after the supply ramp | at most 200 | 86.67 | mV | slow | 62.185 | 86.67 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation, deck of the reset after the supply ramp | at most 200 | 71.062 | mV | slow | 27.991 | 71.062 | met |
+| First CLK edge after release from a short sleep | at most 500 | 354.82 | ns | slow | 207.65 | 354.82 | met |
+| CLK_OK after release from a short sleep | at most 3.5 | 3.0488 | us | slow | 2.1108 | 3.0488 | met |
+| Period at CLK_OK against the settled period, release from a short sleep | at most 2 | 9.6176e-05 | % | slow | 6.1121e-06 | 9.6176e-05 | met |
+| Shortest CLK pulse over the deck of a short sleep, share of the period | at least 45 | 46.702 | % | slow | 46.702 | 50.355 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after each release, deck of a short sleep | at most 200 | 86.67 | mV | slow | 62.185 | 86.67 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation, deck of a short sleep | at most 200 | 71.062 | mV | slow | 27.97 | 71.062 | met |
+| First CLK edge after release from a long sleep with TA and TB discharged | at most 500 | 303.01 | ns | slow | 207.32 | 303.01 | met |
+| CLK_OK after release from a long sleep with TA and TB discharged | at most 3.5 | 2.9876 | us | slow | 2.1105 | 2.9876 | met |
+| Period at CLK_OK against the settled period, release from a long sleep with TA and TB discharged | at most 2 | 0.00028048 | % | tt | 4.1815e-05 | 0.00028048 | met |
+| Shortest CLK pulse over the deck of a long sleep with TA and TB discharged, share of the period | at least 45 | 47.499 | % | slow | 47.499 | 50.355 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after each release, deck of a long sleep with TA and TB discharged | at most 200 | 83.537 | mV | slow | 62.224 | 83.537 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation, deck of a long sleep with TA and TB discharged | at most 200 | 71.062 | mV | slow | 27.921 | 71.062 | met |
+| Shortest CLK pulse ahead of osc_pd pulses of 1 and 3 ns just after an OSC fall, share of the period | at least 45 | 46.702 | % | slow | 46.702 | 50.354 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after the reset and after osc_pd pulses of 1 and 3 ns just after an OSC fall | at most 200 | 136.83 | mV | tt | 42.547 | 136.83 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation ahead of osc_pd pulses of 1 and 3 ns just after an OSC fall | at most 200 | 71.059 | mV | slow | 27.922 | 71.059 | met |
+| Shortest OSC high phase after osc_pd pulses of 10 and 30 ns just after an OSC fall, share of the period | at least 45 | 49.054 | % | slow | 49.054 | 50.464 | met |
+| Shortest CLK pulse ahead of osc_pd pulses of 10 and 30 ns just after an OSC fall, share of the period | at least 45 | 46.702 | % | slow | 46.702 | 50.354 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after the reset and after osc_pd pulses of 10 and 30 ns just after an OSC fall | at most 200 | 86.67 | mV | slow | 52.849 | 86.67 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation ahead of osc_pd pulses of 10 and 30 ns just after an OSC fall | at most 200 | 71.056 | mV | slow | 27.925 | 71.056 | met |
+| Shortest OSC high phase after osc_pd pulses of 3 and 30 ns 120 ns after an OSC fall, share of the period | at least 45 | 48.785 | % | slow | 48.785 | 50.429 | met |
+| Shortest CLK pulse ahead of osc_pd pulses of 3 and 30 ns 120 ns after an OSC fall, share of the period | at least 45 | 46.702 | % | slow | 46.702 | 50.354 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB, first microsecond after the reset and after osc_pd pulses of 3 and 30 ns 120 ns after an OSC fall | at most 200 | 86.67 | mV | slow | 59.729 | 86.67 | met |
+| Worst excursion beyond either rail on VB1, VB2, TA and TB in steady operation ahead of osc_pd pulses of 3 and 30 ns 120 ns after an OSC fall | at most 200 | 71.056 | mV | slow | 27.922 | 71.056 | met |
 | OSC edges in the first 100 ns after the long sleep's release, with TA and TB pulled low before it | at most 0 | 0 |  | tt | 0 | 0 | met |
 | CA ramps first after the long sleep's release (1 for CA, 0 for CB) | at least 1 | 1 |  | tt | 1 | 1 | met |
+| Model frequency against transistors at mid-code, from parameters taken at the corner's own trim code | at most 1 | 0.091202 | % | tt | 0.051765 | 0.091202 | met |
+| Wiring capacitance of TA, every extracted capacitor on the net | at most 8 | 7.0795 | fF | tt | 7.0795 | 7.0795 | met (stretch) |
+| Wiring capacitance of TB, every extracted capacitor on the net | at most 8 | 7.32 | fF | tt | 7.32 | 7.32 | met (stretch) |
+| Difference between the wiring capacitances of TA and TB | at most 1 | 0.24045 | fF | tt | 0.24045 | 0.24045 | met (stretch) |
+| Extracted coupling capacitance between CA and CB | at most 2 | 0.2893 | fF | tt | 0.2893 | 0.2893 | met (stretch) |
 
 The drawn macro's own run, `signoff run signoff/tick_osc.toml` in the same
-CI run, passed DRC (no violation in the kit's deck), LVS (125 devices and
-9 ports match), freq_drawn (1.686 to 2.352 MHz over the three corners,
-extracted), the area goal (10,085 um2 against 12,000) and its planted
+CI run, passed DRC (no violation in the kit's deck), LVS (124 devices and
+9 ports match), freq_drawn (1.666 to 2.371 MHz over the three corners,
+extracted), the area goal (10,518 um2 against 12,000) and its planted
 fault. The four planted faults of tick.toml were caught (freq_typ at
-1.622 and 1.756 MHz, logic_bench with 107 to 117 failures for CLK_OK one
+1.609 and 1.743 MHz, logic_bench with 107 to 117 failures for CLK_OK one
 edge early and 44 for the old count).
 
-Both configurations gave SIGNOFF PASS. signoff/pending holds one row of
-the project's own: the counter bench costs 206 to 268 CPU-s a corner
-against its 180 s target. Two stretch rows are printed as missed and gate
-nothing: the jitter estimate at fast, by 4 %, and the shortest osc_pd
-pulse of the counter alone, which the counter cannot bound when pd falls
-just after its second falling edge and which the macro tolerates
-(wake_short_park). In that CI run the spec check of tick.toml took 1379 s
-and the whole of `.ci/run` 24 min 31 s on 8 quiet cores.
+signoff/tick.toml gave SIGNOFF OPEN and signoff/tick_osc.toml SIGNOFF PASS.
+Five of the six goals of tick.toml are met: drift 2.16 % at worst against
+2.5 %, TA and TB wiring 7.08 and 7.32 fF against 8, their difference
+0.24 fF against 1 and the CA to CB coupling 0.29 fF against 2. The goal of
+55 degrees of loop phase margin is missed at fast (47.19 degrees) and
+stands in signoff/pending with the counter bench's time, 206 to 268 CPU-s
+a corner against its 180 s target. Two stretch rows are printed as missed
+and gate nothing: the jitter estimate at fast, by 16 %, and the shortest
+osc_pd pulse of the counter alone, which the counter cannot bound when pd
+falls just after its second falling edge and which the macro tolerates
+(wake_short_park). The whole of `.ci/run` took 36 min 55 s on 8 cores while
+the crossings ran beside it; the clean-clone run of revision 8c64d93, before
+the margins change, took 24 min 31 s on 8 quiet cores.
 
 ## 4 Use
 
@@ -245,7 +255,7 @@ The benches are listed in this table.
 | pd | deck | power-down current from a transient after the counter parks the macro, the counter's leakage and the sum; VREF's current with every rail at 0 V, running and parked |
 | counter | command, tools/counter_bench.py | the counter's kit cells alone, OSC from a source with real edges at each corner's settled period: shortest pulse on clk, clk_ok and osc_pd over pd falls swept across OSC falls, pd rises swept up to an OSC fall and rst_n pulses at each phase, CLK_OK changes beyond one per event, CLK_OK late after a release |
 | v2i_loop | deck with tools/loop_margin.py | phase margin at codes 0000, 1000 and 1111, bias line capacitance |
-| model | command, python3 -m model.bench | the model's parameters from short decks on the macro, the model's frequency and one transistor run at the same code, their difference |
+| model | command, python3 -m model.bench | the model's parameters from short decks on the macro (the toggle loss against the held node's settled current, td against the ramp's slope at two slopes), the model's frequency against transistor runs at the corner's own code and at mid-code, and the TA, TB and CA to CB wiring read from the extracted netlist |
 | jitter | command, tools/jitter.py | .noise of the charge current and the CA comparator, scaled to period jitter with the model's ramp and period, and a check that an rppd segment makes its thermal noise |
 | logic | command, tools/logic_bench.py | Icarus runs of the self-checking bench and the reset test of tick_ready, on the RTL and on the kit-cell netlist, with the model's period and first edge |
 | flow | command, tools/flow_bench.py | routing and antenna violations of tick_ready after the stock OpenROAD flow, worst setup slack at the slow corner and worst hold slack at the fast corner, clock gating slack of the clock gate, 5 % derate |
