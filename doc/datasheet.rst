@@ -32,7 +32,9 @@ section 2. The design equations are these::
     f    = 1 / (tA + tB)                 t = C·VREF/Ic + kick + td
 
 The half period t holds the ramp, the charge lost while the bias recovers
-from each toggle (kick) and the comparator's decision delay td. Because
+from each toggle (kick) and the comparator's decision delay td, which
+falls with the ramp's slope S as td = td_ref·(S/S_ref)^−n (n of about 0.3,
+measured at two slopes). Because
 both Ir and the trip point follow VREF, an error of VREF moves f by only a
 fraction of it.
 
@@ -1002,8 +1004,9 @@ jitter and restart decks reach the latch nodes by their extracted names and
 do not run on the schematic, and the model bench refuses a netlist without
 extracted capacitors. The drawn macro's own run does not simulate mismatch
 and runs no antenna rules. The model records of sections 5 and 6 were made
-again on this layout (revision 50bd350); the model bench at −40 and 125 C
-at tt was run on the layout before the margins change only. The crossings
+again on this layout (revision 50bd350). The model bench at tt at −40 and
+125 C (``signoff sim`` with ``--at temp``, outside CI, revision 38ae2f7)
+agrees with the transistors within 0.003 and 0.031 %. The crossings
 of process, passives, supply and temperature are run outside CI
 (doc/crossings.rst) and were run again on this layout. At the crossing
 fs_hot_low (fs, 1.08 V, 125 C) the OSC high phase after a 1 ns osc_pd pulse

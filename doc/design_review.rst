@@ -389,8 +389,9 @@ numbers) are not acted on in this revision.
        over the last 200 ns of the hold.
      - model bench at tt at -40, 27 and 125 C (``signoff sim`` with
        ``--at temp``, outside CI); model_agreement at three corners
-     - fixed: +0.19, -0.035 and +0.18 % at tt and -40, 27 and 125 C on the
-       layout before the margins change; model_agreement 0.093 % at worst
+     - fixed: 0.003, 0.091 and 0.031 % at tt and -40, 27 and 125 C
+       (``signoff sim`` of model with ``--at temp``, revision 38ae2f7, and
+       the CI run at 27 C); model_agreement 0.093 % at worst
    * - C9
      - td was a constant, so the model missed by up to 0.99 % at mid-code.
      - medium
