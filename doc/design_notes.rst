@@ -884,3 +884,34 @@ comparator's share did not fall. The stretch row of 0.1 % stays missed at
 fast. A lower loop crossover (a larger Miller capacitor, note 38) or more
 charge current at the same ramp time would cut the ramp's share, and
 neither was tried on the jitter bench in this revision.
+
+41. Model ramp deck with a settled reference
+============================================
+
+The ramp deck now collapses the tripped node by its own switch and holds
+the other node until the loop has settled (``signoff sim`` of model,
+extracted, layout before the margins change). Three failures came up on
+the way.
+
+The first held source followed the discharge gate linearly. DA settles
+about 0.8 mV below the rail, so the open source still carried about 33 uA
+while CA collapsed, against N5. The source's conductance is now cut off
+above 80 % of the supply.
+
+The held charge was first integrated from the toggle's mid-point. DB's
+fall pulls about 2.6 mV from CB before that point (about 0.66 ns), which
+the held source had supplied uncounted, and the model stayed 0.31, 0.45 and
+0.57 % off at tt and 27, 125 and -40 C. A free CB ramp after the same
+forced toggle took 221.91 ns from toggle to crossing against the model's
+221.16 ns, with the gap in the first 6 ns. The node now stays free while its
+gate is high and the held charge is integrated from the crossing, which
+gave -0.035, +0.18 and +0.19 %.
+
+A hold of 1.2 us was too short at slow and -40 C, where the kick still
+moved by 0.07 to 0.11 ns up to 1.6 us, so the hold is 1.6 us.
+
+The model bench's wiring reader once read a netlist without ``.ends
+tick_osc`` through to the next subcircuit. A ``.subckt`` inside tick_osc is
+now refused. Two small biases remain: the forced-ramp td is 0.19 ns below
+the oscillator's at tt and 27 C, and the linear droop law makes the static
+ramp 0.17 ns short.
