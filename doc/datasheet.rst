@@ -456,8 +456,8 @@ decks are the start after the ramp (wake_power), a sleep entered as CA
 reaches its trip point (wake), a 1.5 us sleep (wake_short) and a long
 sleep entered at reset with TA and TB pulled low before release
 (wake_long). Every release is counted only after the macro has been seen
-parked. The worst figures over these decks in the CI run of revision
-027599c are given in this table.
+parked. The worst figures over these decks, all run untrimmed at mid-code
+(1000), in the CI run of revision 027599c are given in this table.
 
 .. list-table::
    :header-rows: 1
@@ -502,6 +502,13 @@ parked. The worst figures over these decks in the CI run of revision
      - 71.1
      - 28.0
      - 200 or less (project row)
+
+CLK_OK rises a fixed number of edges after the first one, so its time
+follows the period of the trim code in use. At slow and fast, mid-code is
+far from 2.00 MHz (section 5), and a part trimmed to its corner's own code
+gives a CLK_OK time set by that code's period, not the one in this table.
+The wake decks were not run at the corners' own codes. The latest first
+edge over mid-code and those codes is given by the first-pulse bench below.
 
 Without help, Ir overshoots while the converter loop starts from VB2 parked
 at VDD, so the first CB ramp, and with it the first CLK pulse, is short.
