@@ -504,11 +504,12 @@ parked. The worst figures over these decks, all run untrimmed at mid-code
      - 200 or less (project row)
 
 CLK_OK rises a fixed number of edges after the first one, so its time
-follows the period of the trim code in use. At slow and fast, mid-code is
-far from 2.00 MHz (section 5), and a part trimmed to its corner's own code
-gives a CLK_OK time set by that code's period, not the one in this table.
-The wake decks were not run at the corners' own codes. The latest first
-edge over mid-code and those codes is given by the first-pulse bench below.
+follows the period of the trim code in use. At tt, mid-code is the corner's
+own code. At slow and fast, mid-code is far from 2.00 MHz (section 5), and
+a part trimmed to 1101 or 0010 gives a CLK_OK time set by that code's
+period, not the one in this table. The wake decks were not run at those two
+codes. The latest first edge over mid-code and the corners' own codes is
+given by the first-pulse bench below.
 
 Without help, Ir overshoots while the converter loop starts from VB2 parked
 at VDD, so the first CB ramp, and with it the first CLK pulse, is short.
